@@ -1,0 +1,37 @@
+"""Agreement bench"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import calibration, measure, spice  # noqa: E402
+
+WIDTHS_PS = (400.0, 600.0, 800.0, 1000.0, 1200.0)
+READ_NS = 46.0
+
+
+def main():
+    header, netlist, folder = spice.signoff_files()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # model calibration and its codes
+    fit, code, reference, shrinks = calibration.calibrate(header, netlist, folder, vdd)
+    predicted = [float(reference.code(width)) for width in WIDTHS_PS]
+
+    # transistor codes at the same trim
+    results = calibration.conversions(code, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
+    for width, result in zip(WIDTHS_PS, results):
+        if not result["valid"]:
+            raise measure.MeasureError(f"{width:.0f} ps gave an invalid code")
+    measured = [result["code"] for result in results]
+    for width, model_code, circuit_code in zip(WIDTHS_PS, predicted, measured):
+        print(f"{width:.0f} ps: model {model_code:.1f}, transistors {circuit_code}", flush=True)
+
+    print(f"trim_code = {code}")
+    print(f"code_error_lsb = {measure.largest_error(predicted, measured):.3f}")
+
+
+if __name__ == "__main__":
+    main()

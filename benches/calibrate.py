@@ -1,0 +1,49 @@
+"""Calibrate bench"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import calibration, measure, runs, spice  # noqa: E402
+
+WIDTHS_PS = (400.0, 800.0, 1000.0, 1200.0)
+READ_NS = 46.0
+
+
+def main():
+    header, netlist, folder = spice.signoff_files()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # model calibration
+    fit, code, reference, shrinks = calibration.calibrate(header, netlist, folder, vdd)
+
+    # converter at the chosen code
+    results = calibration.conversions(code, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
+    by_width = dict(zip(WIDTHS_PS, results))
+    for width, result in by_width.items():
+        if not result["valid"]:
+            raise measure.MeasureError(f"{width:.0f} ps gave an invalid code")
+
+    # step, offset and conversion time
+    short, long = by_width[400.0]["code"], by_width[800.0]["code"]
+    start = runs.START_NS * 1e-9
+    longest = by_width[1200.0]
+
+    # energy of the 1 ns conversion and the following clear
+    one = by_width[1000.0]
+    windows = [(start, one["settled_s"]), (READ_NS * 1e-9, READ_NS * 1e-9 + 10e-9)]
+    energy = measure.energy_j(one["time"], one["supply_a"], vdd, windows)
+
+    print(f"trim_code = {code}")
+    print(f"model_lsb_ps = {reference.window_shrink_ps():.4f}")
+    print(f"lsb_ps = {measure.step_ps(short, long):.4f}")
+    print(f"offset_ps = {measure.offset_ps(short, long):.2f}")
+    print(f"conversion_ns = {(longest['settled_s'] - start) * 1e9:.3f}")
+    print(f"overflow = {longest['ovf']}")
+    print(f"energy_pj = {energy * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,88 @@
+* Convert bench
+
+.include cells/digit_core.spice
+
+* supply and bench current
+vdd vdd 0 {vdd}
+ibias_source vdd ibias_drive 20u
+ribias ibias_drive ibias 1k
+
+* trim code 32
+vtrim5 trim5_drive 0 {vdd}
+rtrim5 trim5_drive trim5 1k
+vtrim4 trim4_drive 0 0
+rtrim4 trim4_drive trim4 1k
+vtrim3 trim3_drive 0 0
+rtrim3 trim3_drive trim3 1k
+vtrim2 trim2_drive 0 0
+rtrim2 trim2_drive trim2 1k
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 1k
+vtrim0 trim0_drive 0 0
+rtrim0 trim0_drive trim0 1k
+
+* 400 ps at 6 ns, 800 ps at 41 ns, 40 ps edges
+vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 6.44n 0 6.48n {vdd}
++ 41n {vdd} 41.04n 0 41.84n 0 41.88n {vdd})
+rstart start_drive start_n 1k
+
+* clear from power-up and between the conversions
+vclear clear_drive 0 pwl(0 {vdd} 5n {vdd} 5.04n 0 30n 0 30.04n {vdd} 40n {vdd} 40.04n 0)
+rclear clear_drive clr 1k
+
+xcore ibias start_n clr trim0 trim1 trim2 trim3 trim4 trim5
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
++ cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core
+
+* Counter outputs feed the encoder's input pins, estimate
+cload_cnt0 cnt0 0 2f
+cload_cnt1 cnt1 0 2f
+cload_cnt2 cnt2 0 2f
+cload_cnt3 cnt3 0 2f
+cload_half half 0 2f
+cload_ovf ovf 0 2f
+
+.options method=gear reltol=1e-4
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
++ v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(half) v(ovf)
+tran 2p 75n
+
+* read each conversion twice, 3 ns apart, to show it has settled
+let k = 0
+while k < 32
+  meas tran q{$&k}_early_a find v(q{$&k}) at=27n
+  meas tran q{$&k}_a find v(q{$&k}) at=29.8n
+  meas tran q{$&k}_early_b find v(q{$&k}) at=72n
+  meas tran q{$&k}_b find v(q{$&k}) at=74.8n
+  let k = k + 1
+end
+meas tran cnt0_early_a find v(cnt0) at=27n
+meas tran cnt0_a find v(cnt0) at=29.8n
+meas tran cnt0_early_b find v(cnt0) at=72n
+meas tran cnt0_b find v(cnt0) at=74.8n
+meas tran cnt1_early_a find v(cnt1) at=27n
+meas tran cnt1_a find v(cnt1) at=29.8n
+meas tran cnt1_early_b find v(cnt1) at=72n
+meas tran cnt1_b find v(cnt1) at=74.8n
+meas tran cnt2_early_a find v(cnt2) at=27n
+meas tran cnt2_a find v(cnt2) at=29.8n
+meas tran cnt2_early_b find v(cnt2) at=72n
+meas tran cnt2_b find v(cnt2) at=74.8n
+meas tran cnt3_early_a find v(cnt3) at=27n
+meas tran cnt3_a find v(cnt3) at=29.8n
+meas tran cnt3_early_b find v(cnt3) at=72n
+meas tran cnt3_b find v(cnt3) at=74.8n
+meas tran half_early_a find v(half) at=27n
+meas tran half_a find v(half) at=29.8n
+meas tran half_early_b find v(half) at=72n
+meas tran half_b find v(half) at=74.8n
+meas tran ovf_early_a find v(ovf) at=27n
+meas tran ovf_a find v(ovf) at=29.8n
+meas tran ovf_early_b find v(ovf) at=72n
+meas tran ovf_b find v(ovf) at=74.8n
+.endc
+
+.end

@@ -1,0 +1,136 @@
+* Sampler and counter testbench
+
+* supply
+vdd vdd 0 {vdd}
+
+* tap and clear drives
+.include sampler_taps.inc
+
+* blocks, wired as in the core
+xsampler
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ clr
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
++ vdd 0 sampler
+xcounter q31 q15 clr cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 counter
+
+* encoder input, estimate
+ccnt0 cnt0 0 5f
+ccnt1 cnt1 0 5f
+ccnt2 cnt2 0 5f
+ccnt3 cnt3 0 5f
+chalf half 0 5f
+covf ovf 0 5f
+
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
+.save v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(half) v(ovf) v(tap31) v(vdd)
+
+.control
+.include sampler_cases.inc
+tran 2p $&stop_time
+let mid = v(vdd)[0] / 2
+let errors = 0
+let points = length(time)
+let later = time[1,points-1]
+echo "sampler: transient done, checking"
+
+* find rising crossings of q31 and tap31
+let high = v(q31) gt mid
+let q31_rising = (high[1,points-1] - high[0,points-2]) gt 0
+let high = v(tap31) gt mid
+let tap31_rising = (high[1,points-1] - high[0,points-2]) gt 0
+
+* measure the first latch delay
+let window = (later gt case_start[0] - 0.2e-9) * (later lt case_start[0] + 1e-9)
+let tap_edge = vecmin(later * tap31_rising * window + (1 - tap31_rising * window))
+let q_edge = vecmin(later * q31_rising * window + (1 - q31_rising * window))
+if tap_edge gt 0.5 or q_edge gt 0.5
+  echo "ERROR: no rising edge of tap31 or q31 at the first pulse"
+else
+  let q31_delay = (q_edge - tap_edge) * 1e12
+  echo "q31_delay_ps = $&q31_delay"
+end
+
+* check every pulse
+let case = 0
+while case < length(case_width)
+  let width = case_width[case]
+  let window = (later gt case_start[case] - 0.2e-9) * (later lt case_check[case])
+  let rises = floor(mean(q31_rising * window) * length(window) + 0.5)
+  let index = floor(mean(time le case_check[case]) * points - 0.5)
+
+  * read the latches
+  let latched = vector(32) * 0
+  let k = 0
+  while k < 32
+    let latched[k] = v(q$&k)[index] gt mid
+    let k = k + 1
+  end
+
+  * find the run
+  let runs = 0
+  let length_run = 0
+  let last = -1
+  let k = 0
+  while k < 32
+    let next = k + 1 - 32 * (k eq 31)
+    let length_run = length_run + latched[k]
+    if latched[k] and not latched[next]
+      let runs = runs + 1
+      let last = k
+    end
+    let k = k + 1
+  end
+  let count = (v(cnt0)[index] gt mid) + 2 * (v(cnt1)[index] gt mid) + 4 * (v(cnt2)[index] gt mid) + 8 * (v(cnt3)[index] gt mid)
+  let half_bit = v(half)[index] gt mid
+  let overflow = v(ovf)[index] gt mid
+  echo "sampler: pulse $&width ps: $&rises rises of q31, count $&count, half $&half_bit, last tap $&last, $&length_run set"
+
+  * compare with the expected result
+  if rises ne case_rises[case]
+    echo "sampler: fail, q31 rose $&rises times"
+    let errors = errors + 1
+  end
+  if count ne case_rises[case] - 16 * floor(case_rises[case] / 16)
+    echo "sampler: fail, count $&count"
+    let errors = errors + 1
+  end
+  if half_bit ne case_half[case] or overflow ne 0
+    echo "sampler: fail, half $&half_bit overflow $&overflow"
+    let errors = errors + 1
+  end
+  if runs ne 1 or length_run gt 3 or last ne case_last[case]
+    echo "sampler: fail, $&runs runs, $&length_run set, last $&last"
+    let errors = errors + 1
+  end
+  if last lt 0
+    echo "ERROR: no latch set after the $&width ps pulse"
+  else
+    echo "count_$&width = $&count"
+    echo "last_tap_$&width = $&last"
+  end
+  let case = case + 1
+end
+
+* check every clear
+let clear = 0
+while clear < length(clear_check)
+  let index = floor(mean(time le clear_check[clear]) * points - 0.5)
+  let stuck = (v(cnt0)[index] gt mid) + (v(cnt1)[index] gt mid) + (v(cnt2)[index] gt mid) + (v(cnt3)[index] gt mid) + (v(half)[index] gt mid) + (v(ovf)[index] gt mid)
+  let k = 0
+  while k < 32
+    let stuck = stuck + (v(q$&k)[index] gt mid)
+    let k = k + 1
+  end
+  echo "sampler: clear $&clear, $&stuck outputs high"
+  if stuck ne 0
+    let errors = errors + 1
+  end
+  let clear = clear + 1
+end
+
+echo "r1_errors = $&errors"
+.endc
+.end

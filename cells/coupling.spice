@@ -1,0 +1,32 @@
+* Ring coupling tile
+
+* Element 31 of the ring: a starved NAND of odd type that injects the low
+* start_n pulse as a high pulse on tap 31, and the loop clear.
+.subckt coupling start_n tap30 clr tap31 vbn vbp vbnx vbpx vdd vss
+
+* starving devices and excess, as in ring_odd
+xps np vbp vdd vdd sg13_lv_pmos w=24u l=1u
+xns nn vbn vss vss sg13_lv_nmos w=6u l=1u
+xnx nn vbnx vss vss sg13_lv_nmos w=4u l=1u
+xpd np vdd vdd vdd sg13_lv_pmos w=16u l=1u
+
+* pull-up switches in parallel
+xspr tap31 tap30 np vdd sg13_lv_pmos w=2u l=0.13u
+xsps tap31 start_n np vdd sg13_lv_pmos w=2u l=0.13u
+
+* Series pull-down, twice the element width so the stack matches one
+* element switch. The ring input sits next to the output like in the elements.
+xsnr tap31 tap30 mid vss sg13_lv_nmos w=1.4u l=0.13u
+xsns mid start_n nn vss sg13_lv_nmos w=1.4u l=0.13u
+
+* clear inverter
+xcip clr_n clr vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcin clr_n clr vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Clear pull-up on tap 30. It must beat element 30's starved pull-down
+* (about 150 uA) in a locked ring, so it is sized for about 400 uA.
+xclr tap30 clr_n vdd vdd sg13_lv_pmos w=3u l=0.13u
+
+* tap wire, estimate for a 10 um tile pitch
+cw tap31 vss 2f
+.ends coupling

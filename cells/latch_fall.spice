@@ -1,0 +1,42 @@
+* Falling-edge set latch
+
+* TSPC latch with its data tied high, clocked from the inverted tap so that
+* it evaluates through NMOS like the rising-edge latch. The inverter presents
+* the same gate area to the tap as the rising-edge latch. The kit's MOS
+* wrapper computes junction areas from w, so as, ad, ps and pd are left out.
+.subckt latch_fall tap clr q2 q3 q vdd vss
+
+* tap inverter
+xp0 clk tap vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn0 clk tap vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* precharge, held off by every reset
+xp1 y clk n1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xp2 n1 clr n2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xp3 n2 q2 n3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xp4 n3 q3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* Discharge the precharged node on reset. It stays low while the tap is low
+* after the reset ends, so the latch waits for the next falling edge.
+xn1 y clr vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn2 y q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn3 y q3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* hold the precharged node high once set
+xp5 y qn vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+
+* evaluate, clock device next to the output
+xp6 qn y vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xn4 qn clk n4 vss sg13_lv_nmos w=1u l=0.13u
+xn5 n4 y vss vss sg13_lv_nmos w=1.2u l=0.13u
+
+* output
+xp7 q qn vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xn6 q qn vss vss sg13_lv_nmos w=0.2u l=0.13u
+
+* keeper, on a local inverter so that the output load does not slow it
+xp8 qk qn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn7 qk qn vss vss sg13_lv_nmos w=0.15u l=0.13u
+xp9 qn qk vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xn8 qn qk vss vss sg13_lv_nmos w=0.15u l=0.3u
+.ends latch_fall

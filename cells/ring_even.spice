@@ -1,0 +1,26 @@
+* Even ring element
+
+* Starved inverter for even taps. It receives a high pulse, so the excess
+* current goes to the pull-up, whose edge ends the pulse.
+.subckt ring_even in out vbn vbp vbnx vbpx vdd vss
+
+* starving devices, long L for current matching
+xps np vbp vdd vdd sg13_lv_pmos w=24u l=1u
+xns nn vbn vss vss sg13_lv_nmos w=6u l=1u
+
+* Trimmed excess on the pull-up. It is wide so that it stays in weak
+* inversion, and saturated at the 0.3 V that np drops during an edge.
+xpx np vbpx vdd vdd sg13_lv_pmos w=16u l=1u
+
+* Dummy of the odd element's excess device, held off. It gives nn the same
+* junction and overlap charge in both parities, so the charge that nn dumps
+* on the tap does not differ between even and odd elements.
+xnd nn vss vss vss sg13_lv_nmos w=4u l=1u
+
+* switches at minimum L, sized so the starving devices set the edge current
+xsp out in np vdd sg13_lv_pmos w=2u l=0.13u
+xsn out in nn vss sg13_lv_nmos w=0.7u l=0.13u
+
+* tap wire, estimate for a 10 um tile pitch
+cw out vss 2f
+.ends ring_even

@@ -1,0 +1,23 @@
+* Odd ring element
+
+* Starved inverter for odd taps. It receives a low pulse, so the excess
+* current goes to the pull-down, whose edge ends the pulse.
+.subckt ring_odd in out vbn vbp vbnx vbpx vdd vss
+
+* starving devices, long L for current matching
+xps np vbp vdd vdd sg13_lv_pmos w=24u l=1u
+xns nn vbn vss vss sg13_lv_nmos w=6u l=1u
+
+* trimmed excess on the pull-down, wide for weak inversion
+xnx nn vbnx vss vss sg13_lv_nmos w=4u l=1u
+
+* dummy of the even element's excess device, held off
+xpd np vdd vdd vdd sg13_lv_pmos w=16u l=1u
+
+* switches at minimum L, sized so the starving devices set the edge current
+xsp out in np vdd sg13_lv_pmos w=2u l=0.13u
+xsn out in nn vss sg13_lv_nmos w=0.7u l=0.13u
+
+* tap wire, estimate for a 10 um tile pitch
+cw out vss 2f
+.ends ring_odd

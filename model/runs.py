@@ -1,0 +1,133 @@
+"""Block and converter runs for the command benches."""
+
+import numpy as np
+
+from model import encoder, measure, shrink, spice
+
+TAPS = 32
+CLEAR_END_NS = 5.0
+START_NS = 6.0
+EDGE_PS = 40.0
+IBIAS_UA = 20.0
+
+TAP_NODES = " ".join(f"tap{k}" for k in range(TAPS))
+Q_NODES = " ".join(f"q{k}" for k in range(TAPS))
+TRIM_NODES = " ".join(f"trim{k}" for k in range(6))
+
+
+def trim_sources(code):
+    """Static trim inputs, each through its driver's resistance."""
+    lines = []
+    for bit in range(6):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit}_drive 0 {level}")
+        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def stimulus(width_ps, read_ns=None, clear_ns=10.0):
+    """Bench current, clear from power-up, one start_n pulse and an optional
+    clear after the read, all through driver resistance with real edges."""
+    edge = EDGE_PS * 1e-12
+    start = START_NS * 1e-9
+    stop = start + edge + width_ps * 1e-12
+    clear = f"0 {{vdd}} {CLEAR_END_NS}n {{vdd}} {CLEAR_END_NS * 1e-9 + edge:.6e} 0"
+    if read_ns is not None:
+        clear += f" {read_ns}n 0 {read_ns * 1e-9 + edge:.6e} {{vdd}}"
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"ibias_source vdd ibias_drive {IBIAS_UA}u",
+        "ribias ibias_drive ibias 1k",
+        f"vstart start_drive 0 pwl(0 {{vdd}} {start:.6e} {{vdd}} {start + edge:.6e} 0 {stop:.6e} 0 "
+        f"{stop + edge:.6e} {{vdd}})",
+        "rstart start_drive start_n 1k",
+        f"vclear clear_drive 0 pwl({clear})",
+        "rclear clear_drive clr 1k",
+    ])
+
+
+def ring_deck(code, width_ps, stop_ns, header, netlist):
+    """Ring with bias, trim DAC and sampler as load."""
+    body = "\n".join([
+        stimulus(width_ps),
+        trim_sources(code),
+        "xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias",
+        f"xdac vref {TRIM_NODES} ix vdd 0 trim_dac",
+        f"xring start_n clr vbp vbn vbpx vbnx {TAP_NODES} vdd 0 ring",
+        f"xsampler {TAP_NODES} clr {Q_NODES} vdd 0 sampler",
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "save v(tap31) v(tap15) " + " ".join(f"v(q{k})" for k in range(TAPS)),
+        f"tran 2p {stop_ns}n",
+        "wrdata taps.txt v(tap31) v(tap15)",
+        *(f"meas tran q{k}_end find v(q{k}) at={stop_ns}n" for k in range(TAPS)),
+        ".endc",
+    ])
+    return spice.deck(f"ring block run at trim {code}", body, header, netlist)
+
+
+def core_deck(code, width_ps, read_ns, header, netlist):
+    """Whole converter, one conversion, then a 10 ns clear."""
+    bits = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
+    body = "\n".join([
+        stimulus(width_ps, read_ns),
+        trim_sources(code),
+        f"xcore ibias start_n clr {TRIM_NODES} {Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "save i(vdd) " + " ".join(f"v({bit})" for bit in bits),
+        f"tran 2p {read_ns + 10.5}n",
+        *(f"meas tran {bit}_end find v({bit}) at={read_ns - 0.2}n" for bit in bits),
+        "linearize",
+        "wrdata bits.txt i(vdd) " + " ".join(f"v({bit})" for bit in bits),
+        ".endc",
+    ])
+    return spice.deck(f"conversion of {width_ps:.0f} ps at trim {code}", body, header, netlist, with_core=True)
+
+
+def final_bits(log, names, vdd):
+    values = spice.figures(log)
+    missing = [f"{name}_end" for name in names if f"{name}_end" not in values]
+    if missing:
+        raise measure.MeasureError(f"missing final values {missing[:4]}")
+    return measure.logic_bits([values[f"{name}_end"] for name in names], vdd)
+
+
+def pulse_count(time, signal, vdd, after_s, high):
+    starts, _ = measure.pulse_widths(time, signal, vdd / 2, high)
+    return int(np.sum(starts > after_s))
+
+
+def ring_trajectory(code, width_ps, folder, log, vdd):
+    """Lap widths at tap 31 and the reference code of one ring block run."""
+    time, (tap31, tap15) = measure.read_wrdata(folder / "taps.txt", 2)
+    start = START_NS * 1e-9
+    starts, widths = measure.pulse_widths(time, tap31, vdd / 2, high=True)
+    keep = starts > start
+    starts, widths = starts[keep], widths[keep] * 1e12
+    if starts.size < 2:
+        raise measure.MeasureError(f"trim {code}: the pulse made fewer than two laps")
+    if time[-1] - starts[-1] < 3e-9:
+        raise measure.MeasureError(f"trim {code}: the pulse was still running at the end of the run")
+    q = final_bits(log, [f"q{k}" for k in range(TAPS)], vdd)
+    laps = starts.size
+    half = pulse_count(time, tap15, vdd, start, high=True) % 2
+    code_value, valid = encoder.encode(q, laps, half, 0)
+    if not valid:
+        raise measure.MeasureError(f"trim {code}: invalid pattern {''.join(map(str, q))} after {laps} laps")
+    # drop the last lap width when the pulse died inside it as a runt
+    full = widths[: max(2, laps - 1)] if widths[-1] < 0.5 * widths[-2] else widths
+    return shrink.Trajectory(code, width_ps, full, code_value)
+
+
+def core_result(folder, log, vdd, read_ns):
+    """Code, settle time, overflow and supply current record of one conversion."""
+    names = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
+    bits = final_bits(log, names, vdd)
+    q, count, half, ovf = bits[:TAPS], int(bits[32] + 2 * bits[33] + 4 * bits[34] + 8 * bits[35]), int(bits[36]), int(bits[37])
+    code_value, valid = encoder.encode(q, count, half, ovf)
+    time, columns = measure.read_wrdata(folder / "bits.txt", 1 + len(names))
+    before_read = time < (read_ns - 0.2) * 1e-9
+    settled = measure.settled_time(time[before_read], [column[before_read] for column in columns[1:]], vdd / 2)
+    return {"code": code_value, "valid": bool(valid), "ovf": ovf, "settled_s": settled,
+            "time": time, "supply_a": -columns[0], "q": q, "count": count, "half": half}
