@@ -1,10 +1,17 @@
 * Falling-edge set latch
 
 * TSPC latch with its data tied high, clocked from the inverted tap so that
-* it evaluates through NMOS like the rising-edge latch. The inverter presents
-* the same gate area to the tap as the rising-edge latch. The kit's MOS
+* it evaluates through NMOS like the rising-edge latch. The kit's MOS
 * wrapper computes junction areas from w, so as, ad, ps and pd are left out.
-.subckt latch_fall tap clr q2 q3 q vdd vss
+.subckt latch_fall tapin clr q2 q3 q vdd vss
+
+* Buffer the tap. The evaluate stack loads only the edge that sets the
+* latch, which made every element shrink 3 ps more in the ring. The
+* balanced buffer loads both tap edges alike.
+xbp1 tapb tapin vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xbn1 tapb tapin vss vss sg13_lv_nmos w=0.2u l=0.13u
+xbp2 tap tapb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbn2 tap tapb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * tap inverter
 xp0 clk tap vdd vdd sg13_lv_pmos w=1u l=0.13u
