@@ -54,14 +54,14 @@ while k < 32
   meas tran b_start_k{$&k} find v(xb.tap{$&k}) at=1.5n
   meas tran a_input_k{$&k} find v(xa.tap{$&k}) at=23.9n
   let odd = k - 2*floor(k/2)
-  let locked_b = locked_b + (odd*(b_start_k{$&k} > high) + (1-odd)*(b_start_k{$&k} < low))
-  let locked_a = locked_a + (odd*(a_input_k{$&k} > high) + (1-odd)*(a_input_k{$&k} < low))
+  let locked_b = locked_b + (odd*(b_start_k{$&k} gt high) + (1-odd)*(b_start_k{$&k} lt low))
+  let locked_a = locked_a + (odd*(a_input_k{$&k} gt high) + (1-odd)*(a_input_k{$&k} lt low))
   let k = k + 1
 end
-if locked_b < 32
+if locked_b lt 32
   echo "ERROR: core b did not power up locked ($&locked_b taps of 32)"
 end
-if locked_a < 32
+if locked_a lt 32
   echo "ERROR: the 10 ns input locked $&locked_a taps of 32"
 end
 
@@ -75,9 +75,9 @@ while k < 32
   meas tran a2_min{$&k} min v(xa.tap{$&k}) from=32n to=38n
   meas tran b_max{$&k} max v(xb.tap{$&k}) from=9n to=38n
   meas tran b_min{$&k} min v(xb.tap{$&k}) from=9n to=38n
-  let toggles = toggles + (a1_max{$&k} > mid)*(a1_min{$&k} < mid)
-  let toggles = toggles + (a2_max{$&k} > mid)*(a2_min{$&k} < mid)
-  let toggles = toggles + (b_max{$&k} > mid)*(b_min{$&k} < mid)
+  let toggles = toggles + (a1_max{$&k} gt mid)*(a1_min{$&k} lt mid)
+  let toggles = toggles + (a2_max{$&k} gt mid)*(a2_min{$&k} lt mid)
+  let toggles = toggles + (b_max{$&k} gt mid)*(b_min{$&k} lt mid)
   let k = k + 1
 end
 
@@ -89,9 +89,9 @@ while k < 32
   meas tran a2_end{$&k} find v(xa.tap{$&k}) at=38n
   meas tran b_end{$&k} find v(xb.tap{$&k}) at=38n
   let odd = k - 2*floor(k/2)
-  let wrong = wrong + odd*(a1_end{$&k} > low) + (1-odd)*(a1_end{$&k} < high)
-  let wrong = wrong + odd*(a2_end{$&k} > low) + (1-odd)*(a2_end{$&k} < high)
-  let wrong = wrong + odd*(b_end{$&k} > low) + (1-odd)*(b_end{$&k} < high)
+  let wrong = wrong + odd*(a1_end{$&k} gt low) + (1-odd)*(a1_end{$&k} lt high)
+  let wrong = wrong + odd*(a2_end{$&k} gt low) + (1-odd)*(a2_end{$&k} lt high)
+  let wrong = wrong + odd*(b_end{$&k} gt low) + (1-odd)*(b_end{$&k} lt high)
   let k = k + 1
 end
 echo "idle_toggles = $&toggles"

@@ -1,10 +1,7 @@
 * DIGIT converter core
 
-.include bias.spice
-.include trim_dac.spice
-.include ring.spice
-.include sampler.spice
-.include counter.spice
+* The blocks come from their own files (bias, trim_dac, ring, sampler and
+* counter), which the deck or the sign-off tool includes beside this one.
 
 .subckt digit_core ibias start_n clr trim0 trim1 trim2 trim3 trim4 trim5
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
