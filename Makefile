@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert signoff lap-sweep plots clean
+.PHONY: all test rtl-test synth pytest convert signoff lap-sweep clean
 
 all: test
 
@@ -35,3 +35,7 @@ signoff:
 
 clean:
 	rm -rf build
+
+# lap boundary sweep at one corner, outside CI; record the result in doc/lap_sweep.rst
+lap-sweep:
+	$(SIGNOFF) sim sweeps/lap_sweep.toml lap_sweep --corner $(CORNER) | tee build/lap_sweep_$(CORNER).txt

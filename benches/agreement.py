@@ -17,8 +17,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # model calibration and its codes
-    fit, code, reference, shrinks = calibration.calibrate(header, netlist, folder, vdd)
-    predicted = [float(reference.code(width)) for width in WIDTHS_PS]
+    fit, code, model, shrinks = calibration.calibrate(header, netlist, folder, vdd)
+    predicted = [model.code(width) for width in WIDTHS_PS]
 
     # transistor codes at the same trim
     results = calibration.conversions(code, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)

@@ -7,7 +7,8 @@ SHRINK_PS = 4.0
 NARROWEST_PS = 120.0
 RAMP_PS = 30.0
 TAPS = 32
-PULSES_PS = [300, 400, 1200]
+PULSES_PS = [300, 400, 1200, 400]
+MISSED_PS = 30.0
 CLEAR_NS = 10.0
 CLEAR_EDGE_PS = 50.0
 
@@ -33,7 +34,13 @@ def main():
         last = int((width - NARROWEST_PS) // SHRINK_PS)
         for element in range(last + 1):
             lead = time + element * ELEMENT_PS * 1e-3
-            edges[tap_of(element)].append((lead, lead + (width - element * SHRINK_PS) * 1e-3))
+            tap_width = width - element * SHRINK_PS
+
+            # The last pulse gives the tap before the last one a pulse too narrow
+            # for its latch, so the q(k+3) reset must clear what lies behind.
+            if index == len(PULSES_PS) - 1 and element == last - 1:
+                tap_width = MISSED_PS
+            edges[tap_of(element)].append((lead, lead + tap_width * 1e-3))
         end = time + (last * ELEMENT_PS + width - last * SHRINK_PS) * 1e-3
         check = end + 2.0
         cases.append(dict(width=width, start=time, check=check, last=tap_of(last),

@@ -2,6 +2,8 @@
 
 * Element 31 of the ring: a starved NAND of odd type that injects the low
 * start_n pulse as a high pulse on tap 31, and the loop clear.
+* The kit's MOS wrapper computes junction areas from w, so as, ad, ps and
+* pd are left out.
 .subckt coupling start_n tap30 clr tap31 vbn vbp vbnx vbpx vdd vss
 
 * starving devices and excess, as in ring_odd

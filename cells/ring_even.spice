@@ -2,6 +2,8 @@
 
 * Starved inverter for even taps. It receives a high pulse, so the excess
 * current goes to the pull-up, whose edge ends the pulse.
+* The kit's MOS wrapper computes junction areas from w, so as, ad, ps and
+* pd are left out.
 .subckt ring_even in out vbn vbp vbnx vbpx vdd vss
 
 * starving devices, long L for current matching

@@ -2,6 +2,8 @@
 
 * Starved inverter for odd taps. It receives a low pulse, so the excess
 * current goes to the pull-down, whose edge ends the pulse.
+* The kit's MOS wrapper computes junction areas from w, so as, ad, ps and
+* pd are left out.
 .subckt ring_odd in out vbn vbp vbnx vbpx vdd vss
 
 * starving devices, long L for current matching

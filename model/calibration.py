@@ -20,17 +20,18 @@ def ring_trajectories(codes, header, netlist, folder, vdd):
 
 def calibrate(header, netlist, folder, vdd):
     """Fit shrink against trim, pick the code for the target step and return
-    the fit, the code and the reference trajectory at that code."""
+    the fit, the code and the ring model at that code."""
     trajectories = ring_trajectories(FIT_CODES, header, netlist, folder, vdd)
-    shrinks = [trajectory.window_shrink_ps() for trajectory in trajectories]
+    models = [shrink.RingModel(trajectory) for trajectory in trajectories]
+    shrinks = [model.window_shrink_ps() for model in models]
     for code, value in zip(FIT_CODES, shrinks):
         print(f"trim {code}: window shrink {value:.3f} ps", flush=True)
     fit = shrink.fit_trim(FIT_CODES, shrinks)
     chosen = fit.code_for(TARGET_PS)
     print(f"fit: scale {fit.scale:.3f} ps, knee {fit.knee:.1f} units, floor {fit.floor:.3f} ps; code {chosen}", flush=True)
-    known = dict(zip(FIT_CODES, trajectories))
-    reference = known.get(chosen) or ring_trajectories([chosen], header, netlist, folder, vdd)[0]
-    return fit, chosen, reference, dict(zip(FIT_CODES, shrinks))
+    known = dict(zip(FIT_CODES, models))
+    model = known.get(chosen) or shrink.RingModel(ring_trajectories([chosen], header, netlist, folder, vdd)[0])
+    return fit, chosen, model, dict(zip(FIT_CODES, shrinks))
 
 
 def conversions(code, widths_ps, read_ns, header, netlist, folder, vdd):

@@ -10,6 +10,7 @@ START_NS = 6.0
 EDGE_PS = 40.0
 IBIAS_UA = 20.0
 
+ODD_TAPS = tuple(range(1, TAPS, 2))
 TAP_NODES = " ".join(f"tap{k}" for k in range(TAPS))
 Q_NODES = " ".join(f"q{k}" for k in range(TAPS))
 TRIM_NODES = " ".join(f"trim{k}" for k in range(6))
@@ -57,26 +58,26 @@ def ring_deck(code, width_ps, stop_ns, header, netlist):
         f"xsampler {TAP_NODES} clr {Q_NODES} vdd 0 sampler",
         ".options method=gear reltol=1e-4",
         ".control",
-        "save v(tap31) v(tap15) " + " ".join(f"v(q{k})" for k in range(TAPS)),
+        "save " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " " + " ".join(f"v(q{k})" for k in range(TAPS)),
         f"tran 2p {stop_ns}n",
-        "wrdata taps.txt v(tap31) v(tap15)",
+        "wrdata taps.txt " + " ".join(f"v(tap{k})" for k in ODD_TAPS),
         *(f"meas tran q{k}_end find v(q{k}) at={stop_ns}n" for k in range(TAPS)),
         ".endc",
     ])
     return spice.deck(f"ring block run at trim {code}", body, header, netlist)
 
 
-def core_deck(code, width_ps, read_ns, header, netlist):
+def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True):
     """Whole converter, one conversion, then a 10 ns clear."""
     bits = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
     body = "\n".join([
-        stimulus(width_ps, read_ns),
+        stimulus(width_ps, read_ns if clear_after else None),
         trim_sources(code),
         f"xcore ibias start_n clr {TRIM_NODES} {Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
         ".options method=gear reltol=1e-4",
         ".control",
         "save i(vdd) " + " ".join(f"v({bit})" for bit in bits),
-        f"tran 2p {read_ns + 10.5}n",
+        f"tran 2p {read_ns + 10.5 if clear_after else read_ns}n",
         *(f"meas tran {bit}_end find v({bit}) at={read_ns - 0.2}n" for bit in bits),
         "linearize",
         "wrdata bits.txt i(vdd) " + " ".join(f"v({bit})" for bit in bits),
@@ -93,31 +94,45 @@ def final_bits(log, names, vdd):
     return measure.logic_bits([values[f"{name}_end"] for name in names], vdd)
 
 
-def pulse_count(time, signal, vdd, after_s, high):
-    starts, _ = measure.pulse_widths(time, signal, vdd / 2, high)
-    return int(np.sum(starts > after_s))
-
-
 def ring_trajectory(code, width_ps, folder, log, vdd):
-    """Lap widths at tap 31 and the reference code of one ring block run."""
-    time, (tap31, tap15) = measure.read_wrdata(folder / "taps.txt", 2)
+    """Widths at every odd tap and the reference code of one ring block run.
+
+    Odd taps carry high pulses and are all read by even elements. Tap t of
+    lap i lies 32 i + t + 1 elements after the injection at tap 31."""
+    time, signals = measure.read_wrdata(folder / "taps.txt", len(ODD_TAPS))
     start = START_NS * 1e-9
-    starts, widths = measure.pulse_widths(time, tap31, vdd / 2, high=True)
-    keep = starts > start
-    starts, widths = starts[keep], widths[keep] * 1e12
-    if starts.size < 2:
+    pulses = {}
+    for tap, signal in zip(ODD_TAPS, signals):
+        starts, widths = measure.pulse_widths(time, signal, vdd / 2, high=True)
+        keep = starts > start
+        pulses[tap] = (starts[keep], widths[keep] * 1e12)
+    starts31 = pulses[TAPS - 1][0]
+    laps = starts31.size
+    if laps < 2:
         raise measure.MeasureError(f"trim {code}: the pulse made fewer than two laps")
-    if time[-1] - starts[-1] < 3e-9:
+    if time[-1] - max(found[0][-1] for found in pulses.values() if found[0].size) < 3e-9:
         raise measure.MeasureError(f"trim {code}: the pulse was still running at the end of the run")
+
+    # element count of every recorded width
+    elements, widths = [], []
+    for tap, (_, found) in pulses.items():
+        offset = 0 if tap == TAPS - 1 else tap + 1
+        elements += [TAPS * lap + offset for lap in range(found.size)]
+        widths += list(found)
+    elements, widths = np.array(elements), np.array(widths)
+    order = np.argsort(elements)
+    elements, widths = elements[order], widths[order]
+
+    # drop the runt the pulse leaves where it dies
+    while widths.size > 2 and widths[-1] < 0.6 * widths[-2]:
+        elements, widths = elements[:-1], widths[:-1]
+
     q = final_bits(log, [f"q{k}" for k in range(TAPS)], vdd)
-    laps = starts.size
-    half = pulse_count(time, tap15, vdd, start, high=True) % 2
+    half = pulses[15][0].size % 2
     code_value, valid = encoder.encode(q, laps, half, 0)
     if not valid:
         raise measure.MeasureError(f"trim {code}: invalid pattern {''.join(map(str, q))} after {laps} laps")
-    # drop the last lap width when the pulse died inside it as a runt
-    full = widths[: max(2, laps - 1)] if widths[-1] < 0.5 * widths[-2] else widths
-    return shrink.Trajectory(code, width_ps, full, code_value)
+    return shrink.Trajectory(code, width_ps, elements, widths, code_value)
 
 
 def core_result(folder, log, vdd, read_ns):

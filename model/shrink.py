@@ -5,14 +5,18 @@ the injection shrink, and loses delta(w) at every element after that until it
 is too narrow to pass. The element shrink depends on the pulse width w and on
 the trim code through the excess current Ix = u * I_unit, u = 17 + code.
 
-The ring is time-invariant, so a pulse of width W behaves exactly like a
-wider reference pulse once that has shrunk to W. One block run with a 1.2 ns
-reference therefore gives the code of every shorter input:
+A pulse always enters at tap 31, and element pair j (elements 2j and 2j+1
+after the injection) shrinks it by
 
-    code(W) = N_ref - k(W - s)
+    delta_j = g(w) + d(j mod 16)
 
-where N_ref is the code of the reference and k(w) is the element count at
-which the reference pulse is w wide.
+where g(w) is the mean pair shrink of a lap at width w and d is the offset of
+the pair's place in the ring (the coupling tile and its neighbours shrink
+more than the rest). The code of an input W is the number of elements the
+pulse passes before it is narrower than the death width w_min, which is set
+so that the reference pulse reproduces its own code. g, d and the injection
+shrink s come from one block run with a 1.2 ns reference recorded at every
+odd tap.
 """
 
 from dataclasses import dataclass
@@ -34,46 +38,114 @@ def units(code):
 
 @dataclass
 class Trajectory:
-    """Widths of one reference pulse at tap 31, lap after lap."""
+    """Widths of one reference pulse against the elements it has passed."""
 
     trim_code: int
     input_ps: float
-    lap_widths_ps: np.ndarray
+    elements: np.ndarray
+    widths_ps: np.ndarray
     passes: int
 
     def __post_init__(self):
-        widths = np.asarray(self.lap_widths_ps, float)
-        if widths.size < 2:
-            raise ModelError("a trajectory needs at least two laps")
+        elements = np.asarray(self.elements, float)
+        widths = np.asarray(self.widths_ps, float)
+        if widths.size < 2 or widths.size != elements.size:
+            raise ModelError("a trajectory needs two or more widths, one for each element count")
+        order = np.argsort(elements)
+        elements, widths = elements[order], widths[order]
+        if np.any(np.diff(elements) <= 0) or elements[0] != 0:
+            raise ModelError("element counts must start at 0 and differ")
         if np.any(np.diff(widths) >= 0):
-            raise ModelError(f"lap widths do not shrink: {np.round(widths, 1)}")
-        self.lap_widths_ps = widths
+            raise ModelError(f"widths do not shrink: {np.round(widths, 1)}")
+        self.elements, self.widths_ps = elements, widths
 
     @property
     def injection_shrink_ps(self):
-        return self.input_ps - self.lap_widths_ps[0]
+        return self.input_ps - self.widths_ps[0]
 
-    def elements(self, width_ps):
-        """Element count at which the pulse is width_ps wide (k(w))."""
-        width_ps = np.asarray(width_ps, float)
-        widths = self.lap_widths_ps
-        if np.any(width_ps > widths[0] + 1e-9) or np.any(width_ps < widths[-1] - 1e-9):
-            raise ModelError(f"{width_ps} ps lies outside the recorded widths {widths[-1]:.0f} to {widths[0]:.0f} ps")
-        counts = TAPS * np.arange(widths.size)
-        return np.interp(width_ps, widths[::-1], counts[::-1])
+
+class RingModel:
+    """Pair-by-pair shrink of a pulse entering at tap 31."""
+
+    PAIRS_PER_LAP = TAPS // 2
+
+    def __init__(self, trajectory):
+        self.trajectory = trajectory
+        elements, widths = trajectory.elements, trajectory.widths_ps
+        step = np.diff(elements) == 2
+        if np.count_nonzero(step) < 2 * self.PAIRS_PER_LAP:
+            raise ModelError("the model needs two full laps recorded at every odd tap")
+        pair = (elements[:-1][step] // 2).astype(int)
+        shrinks = -np.diff(widths)[step]
+        middles = ((widths[:-1] + widths[1:]) / 2)[step]
+
+        # mean shrink of each full lap against its mean width
+        laps = pair // self.PAIRS_PER_LAP
+        full = [lap for lap in np.unique(laps) if np.count_nonzero(laps == lap) == self.PAIRS_PER_LAP]
+        if len(full) < 2:
+            raise ModelError("the model needs two full laps")
+        lap_width = np.array([middles[laps == lap].mean() for lap in full])
+        lap_shrink = np.array([shrinks[laps == lap].mean() for lap in full])
+        order = np.argsort(lap_width)
+        self.lap_width_ps, self.lap_shrink_ps = lap_width[order], lap_shrink[order]
+
+        # offset of every place in the ring, over the full laps
+        in_full = np.isin(laps, full)
+        residual = shrinks[in_full] - self.mean_shrink_ps(middles[in_full])
+        place = pair[in_full] % self.PAIRS_PER_LAP
+        self.offsets_ps = np.array([residual[place == index].mean() for index in range(self.PAIRS_PER_LAP)])
+        self.offsets_ps -= self.offsets_ps.mean()
+
+        # g(w) from every pair less its place offset, smoothed over one lap
+        corrected = shrinks - self.offsets_ps[pair % self.PAIRS_PER_LAP]
+        order = np.argsort(middles)
+        middles, corrected = middles[order], corrected[order]
+        half = self.PAIRS_PER_LAP // 2
+        smooth = np.array([corrected[max(0, index - half):index + half].mean() for index in range(corrected.size)])
+        self.lap_width_ps, self.lap_shrink_ps = middles, smooth
+
+        self.death_ps = self._death_width()
+
+    def mean_shrink_ps(self, width_ps):
+        """g(w): mean pair shrink of a lap at width w, held flat outside the record."""
+        return np.interp(width_ps, self.lap_width_ps, self.lap_shrink_ps)
+
+    def _elements(self, width_ps, death_ps):
+        """Elements passed by a pulse of width_ps leaving tap 31, as a real number."""
+        pairs = 0
+        while True:
+            shrink = self.mean_shrink_ps(width_ps) + self.offsets_ps[pairs % self.PAIRS_PER_LAP]
+            if shrink <= 0:
+                raise ModelError(f"pair {pairs} does not shrink the pulse at {width_ps:.1f} ps")
+            if width_ps - shrink < death_ps:
+                return 2 * (pairs + (width_ps - death_ps) / shrink)
+            width_ps -= shrink
+            pairs += 1
+
+    def _death_width(self):
+        """Width below which the pulse dies, so that the reference gives its own code."""
+        start = self.trajectory.widths_ps[0]
+        target = self.trajectory.passes + 0.5
+        low, high = 1.0, float(self.trajectory.widths_ps[-1])
+        if self._elements(start, high) > target:
+            raise ModelError("the reference passes fewer elements than its recorded widths show")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self._elements(start, middle) > target:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
 
     def code(self, input_ps):
         """Model code of an input pulse."""
-        return self.passes - self.elements(np.asarray(input_ps, float) - self.injection_shrink_ps)
+        widths = np.atleast_1d(np.asarray(input_ps, float)) - self.trajectory.injection_shrink_ps
+        codes = np.array([self._elements(width, self.death_ps) for width in widths])
+        return codes if np.ndim(input_ps) else float(codes[0])
 
     def window_shrink_ps(self, short_ps=400.0, long_ps=800.0):
         """Mean element shrink between two inputs: the calibrated step."""
         return (long_ps - short_ps) / (self.code(long_ps) - self.code(short_ps))
-
-    def element_shrink_ps(self):
-        """Mean element shrink over each lap, against the lap's mean width."""
-        widths = self.lap_widths_ps
-        return (widths[:-1] + widths[1:]) / 2, -np.diff(widths) / TAPS
 
 
 def saturating(units_, scale, knee, floor):

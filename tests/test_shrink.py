@@ -5,51 +5,85 @@ import pytest
 
 from model import shrink
 
-
-def straight_trajectory(step_ps=4.0, input_ps=1200.0, injection_ps=30.0, minimum_ps=60.0, code=32):
-    """A ring whose elements each shrink the pulse by exactly step_ps."""
-    first = input_ps - injection_ps
-    laps = int((first - minimum_ps) // (32 * step_ps)) + 1
-    widths = first - 32 * step_ps * np.arange(laps)
-    passes = int((first - minimum_ps) // step_ps)
-    return shrink.Trajectory(code, input_ps, widths, passes)
+PAIRS = 16
 
 
-def test_codes_of_a_straight_ring_have_the_known_slope_and_offset():
-    trajectory = straight_trajectory()
-    codes = trajectory.code(np.array([400.0, 800.0, 1200.0]))
-    assert np.diff(codes) == pytest.approx([100.0, 100.0])
-    assert trajectory.window_shrink_ps() == pytest.approx(4.0)
-    # the line through the codes reaches 0 at the injection shrink plus the minimum width
-    offset = 400.0 - codes[0] * 4.0
-    assert offset == pytest.approx(30.0 + 60.0, abs=4.0)
+def ring(input_ps=1200.0, injection_ps=30.0, death_ps=60.0, pair_ps=8.0, offsets=None, code=32):
+    """Trajectory of an exact pair-by-pair ring, recorded at every odd tap."""
+    offsets = np.zeros(PAIRS) if offsets is None else np.asarray(offsets, float)
+    widths = [input_ps - injection_ps]
+    while True:
+        step = pair_ps + offsets[(len(widths) - 1) % PAIRS]
+        if widths[-1] - step < death_ps:
+            passes = int(2 * (len(widths) - 1 + (widths[-1] - death_ps) / step))
+            break
+        widths.append(widths[-1] - step)
+    elements = 2 * np.arange(len(widths))
+    return shrink.Trajectory(code, input_ps, elements, widths, passes)
 
 
-def test_wider_step_gives_fewer_codes():
-    slow = straight_trajectory(step_ps=2.0)
-    fast = straight_trajectory(step_ps=4.0)
-    assert slow.window_shrink_ps() == pytest.approx(2.0)
-    assert slow.code(800.0) - slow.code(400.0) == pytest.approx(2 * (fast.code(800.0) - fast.code(400.0)))
+def test_uniform_ring_has_the_known_slope_and_offset():
+    model = shrink.RingModel(ring())
+    codes = model.code(np.array([400.0, 800.0, 1200.0]))
+    assert np.diff(codes) == pytest.approx([100.0, 100.0], abs=0.01)
+    assert model.window_shrink_ps() == pytest.approx(4.0, abs=0.001)
+    # the line through the codes reaches 0 at the injection shrink plus the death width
+    assert 400.0 - codes[0] * 4.0 == pytest.approx(30.0 + 60.0, abs=4.0)
 
 
-def test_width_outside_the_record_fails():
-    trajectory = straight_trajectory()
-    with pytest.raises(shrink.ModelError):
-        trajectory.code(1500.0)
+def test_halving_the_shrink_doubles_the_code_span():
+    slow = shrink.RingModel(ring(pair_ps=4.0))
+    fast = shrink.RingModel(ring(pair_ps=8.0))
+    assert slow.window_shrink_ps() == pytest.approx(2.0, abs=0.001)
+    span = slow.code(800.0) - slow.code(400.0)
+    assert span == pytest.approx(2 * (fast.code(800.0) - fast.code(400.0)), abs=0.02)
+
+
+def test_offsets_of_the_coupling_tile_are_found():
+    offsets = np.full(PAIRS, -1.0)
+    offsets[15] = 15.0
+    model = shrink.RingModel(ring(offsets=offsets))
+    assert model.offsets_ps == pytest.approx(offsets, abs=0.01)
+    # a fresh pulse enters at tap 31, so its code follows the offsets from there
+    exact = ring(input_ps=700.0, offsets=offsets)
+    assert model.code(700.0) == pytest.approx(exact.passes + 0.5, abs=1.0)
+
+
+def test_lap_model_without_places_is_off_but_this_one_is_not():
+    offsets = np.zeros(PAIRS)
+    offsets[15] = 20.0
+    offsets -= offsets.mean()
+    model = shrink.RingModel(ring(offsets=offsets))
+    for width in (450.0, 650.0, 900.0):
+        assert model.code(width) == pytest.approx(ring(input_ps=width, offsets=offsets).passes + 0.5, abs=1.0)
+
+
+def test_width_dependent_shrink_is_followed():
+    # shrink grows as the pulse narrows, like the slow tail near the rail
+    widths, width = [1170.0], 1170.0
+    while width > 200.0:
+        width -= 6.0 + 3000.0 / width
+        widths.append(width)
+    elements = 2 * np.arange(len(widths))
+    trajectory = shrink.Trajectory(32, 1200.0, elements, widths, int(elements[-1]) + 6)
+    model = shrink.RingModel(trajectory)
+    assert model.mean_shrink_ps(300.0) > model.mean_shrink_ps(1000.0)
+    assert model.code(1200.0) == pytest.approx(elements[-1] + 6.5, abs=0.01)
 
 
 def test_trajectory_that_does_not_shrink_fails():
     with pytest.raises(shrink.ModelError):
-        shrink.Trajectory(32, 1200.0, np.array([1100.0, 1100.0, 900.0]), 200)
+        shrink.Trajectory(32, 1200.0, [0, 32, 64], [1100.0, 1100.0, 900.0], 200)
     with pytest.raises(shrink.ModelError):
-        shrink.Trajectory(32, 1200.0, np.array([1100.0]), 10)
+        shrink.Trajectory(32, 1200.0, [0], [1100.0], 10)
+    with pytest.raises(shrink.ModelError):
+        shrink.Trajectory(32, 1200.0, [0, 32], [1100.0, 990.0, 900.0], 10)
 
 
-def test_element_shrink_per_lap():
-    trajectory = straight_trajectory(step_ps=3.0)
-    centres, per_element = trajectory.element_shrink_ps()
-    assert per_element == pytest.approx(np.full(per_element.size, 3.0))
-    assert np.all(np.diff(centres) < 0)
+def test_model_needs_full_laps():
+    short = shrink.Trajectory(32, 1200.0, [0, 2, 4, 6], [1170.0, 1160.0, 1150.0, 1140.0], 200)
+    with pytest.raises(shrink.ModelError):
+        shrink.RingModel(short)
 
 
 def test_trim_fit_recovers_known_curve_and_picks_code():

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed twice by reading it against the specification. The
+first review found R1 to R11, the second S1 to S3. Faults found while the
+first cut was built are listed as B1 to B3. The last column says which test
+or run covers each case, or which part will once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - A set-latch released by q(k+2) while its tap is still active sets again,
+       so q31 clocks the counter twice in one lap.
+     - high
+     - Every reset acts on the precharged node. A released latch waits for
+       its next active edge. Outputs carry static keepers.
+     - Sampler bench (0.3, 0.4 and 1.2 ns, back-to-back clears) at three
+       corners in CI. Met at typical and fast. At slow the counts are right
+       but each run ends early because the latches need wider pulses than the
+       bench's 120 ps (listed as pending).
+   * - R2
+     - The ring took an inverted clear that nothing drove, so the clear PMOS
+       conducted during conversions.
+     - high
+     - The ring takes clr, and the coupling tile holds the inverter.
+     - Convert and start-up benches.
+   * - R3
+     - A pulse that dies at tap 31 leaves a runt that the counter and the
+       latches read differently, a silent error of one lap.
+     - high
+     - A half-lap bit clocked by q15 settles the count when the last latch is
+       within eight taps of tap 31.
+     - Encoder testbench over every position and half-lap state. The lap
+       boundary sweep at typical (make lap-sweep), recorded in the lap sweep
+       record.
+   * - R4
+     - Even and odd elements shrink differently (edge-current imbalance,
+       channel charge, trip point), which the common trim cannot remove.
+     - high
+     - Matched dummies of the other parity's excess device in every element.
+       Generators at the ring devices' own L.
+     - Ring bench prints shrink_even_ps and shrink_odd_ps. Runs at sf and fs
+       are not done yet (pending).
+   * - R5
+     - The mismatch budget did not close with small switches.
+     - high
+     - Not fixed yet. The switches are at minimum L for speed and drive.
+     - Mismatch runs of the ring block, part of the linearity bench (not built).
+   * - R6
+     - The linearity figure had no definition.
+     - medium
+     - Each judged run feeds its own measured shrinks into the model.
+     - Linearity bench (not built).
+   * - R7
+     - Energy had no window and no crowbar term.
+     - medium
+     - The window runs from the leading edge of start_n until the code
+       settles, plus the following 10 ns clear.
+     - Calibrate bench prints energy_pj over that window.
+   * - R8
+     - A 125 ps element delay put the shrink at code 32 out of the trim's
+       reach.
+     - medium
+     - Element delay of about 60 ps at typical.
+     - Ring bench prints td_ps at every corner.
+   * - R9
+     - A symmetric current span gives shrink ratios of 0.52 and 1.43.
+     - high
+     - Base leg of 17 units beside 63 binary units. The measured shrink grows
+       about as the square root of the excess current, so the ratios are
+       still 0.64 and 1.21 at typical.
+     - Ring bench, trim_low_ratio and trim_high_ratio (pending).
+   * - R10
+     - A start-up bench with a 4 ns input never locks the ring.
+     - medium
+     - A 10 ns input that must lock every tap, and a second core that powers
+       up locked.
+     - Start-up bench at every corner. The bench fails if the input does not
+       lock every tap.
+   * - R11
+     - Noise on the excess lines scales every shrink at once.
+     - medium
+     - 2 pF of MOS decoupling on each excess line.
+     - Jitter bench (not built). Settling is 511 ns at typical against the
+       plan's 500 ns.
+   * - S1
+     - The engine owns clr but has no request or ready handshake for
+       measurements after calibration, and no latest arrival for a pulse.
+     - high
+     - Not built yet. The engine will take a measurement request, assert a
+       ready output once clr has fallen, and define the latest pulse arrival.
+     - Engine bench with repeated measurements after cal_done (not built).
+   * - S2
+     - A trip-point shift at sf or fs moves even and odd shrinks apart, and
+       nothing trims it.
+     - high
+     - Not decided yet. A trim of the NMOS to PMOS edge-current ratio will be
+       weighed once the parity figure is measured at sf and fs.
+     - Code bin widths from the lap sweep at typical. Runs at sf and fs are
+       pending.
+   * - S3
+     - A latch that misses a dying pulse while the next one sets leaves the
+       pattern {k-2, k+1}, which the encoder rejects.
+     - high
+     - Latch k is also reset by q(k+3), so only the run behind the miss is
+       cleared.
+     - Sampler bench case with a 30 ps pulse on one tap. The minimum width per
+       latch type in the linearity model is not built yet.
+   * - B1
+     - Each latch's evaluate stack loaded only the leading edge of its tap,
+       which added 3 ps to every element's shrink.
+     - high
+     - A balanced two-inverter buffer at every latch input.
+     - Ring and convert benches.
+   * - B2
+     - A starved edge settles slowly near the rail, so the shrink depends on
+       the pulse width.
+     - medium
+     - Not fixed. The model follows a whole 1.2 ns trajectory.
+     - Agreement bench. The linearity model will need it.
+   * - B3
+     - The clear PMOS adds a junction to tap 30 only, and elements 29 and 30
+       shrink about 10 ps more per lap than the others.
+     - medium
+     - Not fixed yet. The clear device needs a matched dummy on the other
+       taps or a different clear point.
+     - Linearity bench (not built).

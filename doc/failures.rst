@@ -1,0 +1,122 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from
+schematic simulations at the typical corner unless an entry says otherwise.
+
+Excess current that barely trimmed
+----------------------------------
+
+The first element had a 2.4 um excess PMOS beside its starving device. The
+shrink grew roughly with the logarithm of the excess current, and the trim
+span at code 0 and 63 gave shrink ratios of 0.78 and 1.15. During an edge the
+inner node only drops about 0.3 V below the rail, and the small excess device
+left weak inversion there, so most of its current was lost. The excess devices
+are now 16 um (PMOS) and 4 um (NMOS) wide at L = 1 um, which keeps them in weak
+inversion. The ratios improved to 0.62 and 1.22 in the ring bench, but the
+shrink still rises about as the square root of the excess current, so the
+trim rows are not met (see the pending list).
+
+Width alternation that was a threshold artefact
+-----------------------------------------------
+
+Pulse widths read at 0.6 V alternated by 30 ps between even and odd taps, which
+looked like a parity error. The elements' switching point is near 0.63 to
+0.65 V, and a 60 ps edge moves a width by 3 ps for every 10 mV of threshold.
+Widths are now read at the trip point of the element that receives the tap,
+taken from replica elements in the ring bench. The even and odd figures are
+still sensitive to how far that DC trip point lies from the dynamic one.
+
+Excess branch with its own switch
+---------------------------------
+
+A separate excess branch with its own switch was tried to make the excess
+current additive. With the switch next to the tap, its inner node dumped its
+charge onto the tap at every trailing edge and the element shrank 5.4 ps with
+no excess at all. With the switch on the rail side, the inner node fought the
+leading edge and the element delay rose from 76 to 102 ps across the trim
+range. The excess device went back beside the starving device, and every
+element carries a dummy of the other parity's excess device, so that both
+parities have the same inner-node charge.
+
+Slow settling near the rail
+---------------------------
+
+A starved edge reaches 90% of the swing quickly and then creeps to the rail
+with a time constant of about 165 ps, because the starving device and the
+switch are both in triode there. A trailing edge that arrives before the tap
+has settled starts from a different level, so the shrink depends on the pulse
+width (4.9 ps at 260 ps, 2.6 ps at 465 ps and 1.8 ps at 870 ps in a chain
+study). This was not fixed in the first cut. The model takes the shrink from
+the whole trajectory of a 1.2 ns pulse, so it follows this dependence.
+
+Sampler loading one edge only
+-----------------------------
+
+With the sample latches connected straight to the taps, every element shrank
+the pulse by 7 ps at trim code 32 instead of 4 ps. A latch's evaluate stack
+couples back only on the edge that sets it, so it slows the leading edge of
+every tap. A balanced two-inverter buffer now sits in front of each latch, and
+the shrink fell to 3.3 ps.
+
+Falling-edge latch set after the pulse
+--------------------------------------
+
+The first falling-edge latch evaluated through PMOS devices. Its rising output
+coupled into the precharged node, so it set only after the trailing edge. It
+now uses the NMOS evaluate core of the rising-edge latch behind an inverter.
+
+Counter stuck at one
+--------------------
+
+The first counter stage had its data device at the top of the stack, where it
+coupled its node down as the clock rose, and its holds lost the race against
+the slow edge of q31. The data device moved to the foot of the stack and the
+holds were weakened to L = 2 um. Stages whose clocks rest high after a clear
+got weak static holds, and the overflow flag became a cell of its own.
+
+Latches metastable on marginal pulses
+-------------------------------------
+
+Long-channel keeper devices slowed the keeper loop and placed the output load
+inside it, so a marginal pulse left a latch undecided. The keeper is now driven
+from a small local inverter with L = 0.3 um.
+
+DAC reference kicked by trim steps
+----------------------------------
+
+Legs that switched their current on and off moved charge onto vref, a 6% error
+that recovered with a 570 ns time constant. Every leg now steers its current
+either into ix or into the supply, and the reference carries eight units.
+
+Excess lines that settled in 1.2 us
+-----------------------------------
+
+Long-L excess generators at 1.7 uA gave a 1% settling time of 1198 ns after a
+trim step. The generators now use the ring devices' own L = 1 um, which also
+makes the ratio to the ring hold across codes, and settle in 511 ns. The copy
+mirror that feeds the vbnx generator sits at a higher drain voltage than the
+vbpx diode and carries more current, so the vbnx generator was narrowed to
+match at code 32. The NMOS to PMOS excess ratio still moves by a few percent
+from code 0 to code 63.
+
+Counter values read wrongly
+---------------------------
+
+A `foreach` loop over the counter bits in the convert deck's control section
+read values that did not match the waveforms, and the first conversions
+looked as if the counter had stopped. The read-outs are now explicit lines.
+
+Comparisons read as redirection
+-------------------------------
+
+In ngspice's control language, `>` and `<` inside `let` redirect output, so the
+start-up bench counted no locked taps at all. It uses `gt` and `lt`.
+
+Blocks defined twice
+--------------------
+
+The top level included its blocks, and the sign-off tool added its own copies,
+so ngspice ignored the second definitions with warnings. An extracted block
+could then have been shadowed by the schematic. The top level now includes
+nothing, and the blocks come from their own files.
