@@ -12,7 +12,8 @@ after the injection) shrinks it by
 
 where g(w) is the mean pair shrink of a lap at width w and d is the offset of
 the pair's place in the ring (the coupling tile and its neighbours shrink
-more than the rest). The code of an input W is the number of elements the
+more than the rest). The first lap adds e(j) to every pair, because the bias
+lines settle to a slightly different level once a pulse circulates. The code of an input W is the number of elements the
 pulse passes before it is narrower than the death width w_min, which is set
 so that the reference pulse reproduces its own code. g, d and the injection
 shrink s come from one block run with a 1.2 ns reference recorded at every
@@ -79,42 +80,54 @@ class RingModel:
         shrinks = -np.diff(widths)[step]
         middles = ((widths[:-1] + widths[1:]) / 2)[step]
 
-        # mean shrink of each full lap against its mean width
+        # The bias lines step by a few millivolts while a pulse circulates
+        # and settle during the first lap, so lap 0 is kept apart.
         laps = pair // self.PAIRS_PER_LAP
-        full = [lap for lap in np.unique(laps) if np.count_nonzero(laps == lap) == self.PAIRS_PER_LAP]
-        if len(full) < 2:
-            raise ModelError("the model needs two full laps")
+        place = pair % self.PAIRS_PER_LAP
+        first, steady = laps == 0, laps >= 1
+        full = [lap for lap in np.unique(laps[steady]) if np.count_nonzero(laps == lap) == self.PAIRS_PER_LAP]
+        if np.count_nonzero(first) != self.PAIRS_PER_LAP or len(full) < 1:
+            raise ModelError("the model needs the first lap and one more full lap")
+
+        # mean shrink of each full lap against its mean width
         lap_width = np.array([middles[laps == lap].mean() for lap in full])
         lap_shrink = np.array([shrinks[laps == lap].mean() for lap in full])
         order = np.argsort(lap_width)
         self.lap_width_ps, self.lap_shrink_ps = lap_width[order], lap_shrink[order]
 
-        # offset of every place in the ring, over the full laps
+        # offset of every place in the ring, over the full steady laps
         in_full = np.isin(laps, full)
         residual = shrinks[in_full] - self.mean_shrink_ps(middles[in_full])
-        place = pair[in_full] % self.PAIRS_PER_LAP
-        self.offsets_ps = np.array([residual[place == index].mean() for index in range(self.PAIRS_PER_LAP)])
+        self.offsets_ps = np.array([residual[place[in_full] == index].mean() for index in range(self.PAIRS_PER_LAP)])
         self.offsets_ps -= self.offsets_ps.mean()
 
-        # g(w) from every pair less its place offset, smoothed over one lap
-        corrected = shrinks - self.offsets_ps[pair % self.PAIRS_PER_LAP]
-        order = np.argsort(middles)
-        middles, corrected = middles[order], corrected[order]
+        # g(w) from every steady pair less its place offset, smoothed over a lap
+        corrected = shrinks[steady] - self.offsets_ps[place[steady]]
+        order = np.argsort(middles[steady])
+        widths_sorted, corrected = middles[steady][order], corrected[order]
         half = self.PAIRS_PER_LAP // 2
         smooth = np.array([corrected[max(0, index - half):index + half].mean() for index in range(corrected.size)])
-        self.lap_width_ps, self.lap_shrink_ps = middles, smooth
+        self.lap_width_ps, self.lap_shrink_ps = widths_sorted, smooth
+
+        # extra shrink of the first lap, place by place
+        first_order = np.argsort(place[first])
+        self.first_lap_ps = (shrinks[first] - self.mean_shrink_ps(middles[first])
+                             - self.offsets_ps[place[first]])[first_order]
 
         self.death_ps = self._death_width()
 
     def mean_shrink_ps(self, width_ps):
-        """g(w): mean pair shrink of a lap at width w, held flat outside the record."""
+        """g(w): mean pair shrink of a steady lap at width w, flat outside the record."""
         return np.interp(width_ps, self.lap_width_ps, self.lap_shrink_ps)
 
     def _elements(self, width_ps, death_ps):
         """Elements passed by a pulse of width_ps leaving tap 31, as a real number."""
         pairs = 0
         while True:
-            shrink = self.mean_shrink_ps(width_ps) + self.offsets_ps[pairs % self.PAIRS_PER_LAP]
+            place = pairs % self.PAIRS_PER_LAP
+            shrink = self.mean_shrink_ps(width_ps) + self.offsets_ps[place]
+            if pairs < self.PAIRS_PER_LAP:
+                shrink += self.first_lap_ps[place]
             if shrink <= 0:
                 raise ModelError(f"pair {pairs} does not shrink the pulse at {width_ps:.1f} ps")
             if width_ps - shrink < death_ps:
