@@ -1,16 +1,19 @@
 # DIGIT build and checks
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert signoff lap-sweep clean
+.PHONY: all test rtl-test synth pytest convert signoff lap-sweep crossing clean
 
 all: test
 
 # unit tests of the logic and the model
-test: rtl-test pytest
+test: rtl-test synth pytest
 
 build/rtl:
 	mkdir -p $@
@@ -38,4 +41,10 @@ clean:
 
 # lap boundary sweep at one corner, outside CI; record the result in doc/lap_sweep.rst
 lap-sweep:
+	mkdir -p build
 	$(SIGNOFF) sim sweeps/lap_sweep.toml lap_sweep --corner $(CORNER) | tee build/lap_sweep_$(CORNER).txt
+
+# one bench at a crossing outside the locked corners (sf, fs, slow_hot, fast_hot_low)
+crossing:
+	mkdir -p build
+	$(SIGNOFF) sim sweeps/crossings.toml $(BENCH) --corner $(CORNER) | tee build/crossing_$(BENCH)_$(CORNER).txt

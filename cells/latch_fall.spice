@@ -10,40 +10,43 @@
 * balanced buffer loads both tap edges alike.
 xbp1 tapb tapin vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xbn1 tapb tapin vss vss sg13_lv_nmos w=0.2u l=0.13u
-xbp2 tap tapb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xbn2 tap tapb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbp2 tap tapb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbn2 tap tapb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * tap inverter
-xp0 clk tap vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn0 clk tap vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp0 clk tap vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn0 clk tap vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* precharge, held off by every reset
-xp1 y clk n1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xp2 n1 clr n2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xp3 n2 q2 n3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xp4 n3 q3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* Precharge, held off by every reset. The gap between passes leaves
+* hundreds of picoseconds, so minimum devices do.
+xp1 y clk n1 vdd sg13_lv_pmos w=0.15u l=0.13u
+xp2 n1 clr n2 vdd sg13_lv_pmos w=0.15u l=0.13u
+xp3 n2 q2 n3 vdd sg13_lv_pmos w=0.15u l=0.13u
+xp4 n3 q3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * Discharge the precharged node on reset. It stays low while the tap is low
 * after the reset ends, so the latch waits for the next falling edge.
-xn1 y clr vss vss sg13_lv_nmos w=0.3u l=0.13u
-xn2 y q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xn3 y q3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn1 y clr vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn2 y q2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xn3 y q3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * hold the precharged node high once set
-xp5 y qn vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xp5 y qn vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 
 * evaluate, clock device next to the output
-xp6 qn y vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xn4 qn clk n4 vss sg13_lv_nmos w=1u l=0.13u
-xn5 n4 y vss vss sg13_lv_nmos w=1.2u l=0.13u
+xp6 qn y vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xn4 qn clk n4 vss sg13_lv_nmos w=0.35u l=0.13u
+xn5 n4 y vss vss sg13_lv_nmos w=0.35u l=0.13u
 
 * output
-xp7 q qn vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xn6 q qn vss vss sg13_lv_nmos w=0.2u l=0.13u
+xp7 q qn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn6 q qn vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* keeper, on a local inverter so that the output load does not slow it
-xp8 qk qn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* Keep qn, from a local inverter so that the output load does not slow it.
+* The low side returns through the evaluate device on y, so a reset turns it
+* off and the precharge device lifts qn without a fight.
+xp8 qk qn vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xn7 qk qn vss vss sg13_lv_nmos w=0.15u l=0.13u
 xp9 qn qk vdd vdd sg13_lv_pmos w=0.15u l=0.3u
-xn8 qn qk vss vss sg13_lv_nmos w=0.15u l=0.3u
+xn8 qn qk n4 vss sg13_lv_nmos w=0.15u l=0.3u
 .ends latch_fall

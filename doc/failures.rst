@@ -17,6 +17,30 @@ inversion. The ratios improved to 0.62 and 1.22 in the ring bench, but the
 shrink still rises about as the square root of the excess current, so the
 trim rows are not met (see the pending list).
 
+Trim span, three attempts
+-------------------------
+
+The rows trim_low (at most 0.5) and trim_high (at least 1.5) compare the shrink
+at trim codes 0 and 63 with code 32. Three element designs were tried at
+typical, with an 800 ps pulse and the bias lines set for the plan's 17, 49 and
+80 units:
+
+1. Excess PMOS 2.4 um and NMOS 0.6 um at L = 1 um beside the starving device.
+   Chain study 0.65 and 1.19; ring bench with the first sampler 0.78 and 1.12.
+2. A separate excess branch with its own switch, next to the tap or next to
+   the rail. Chain study 0.74 and 1.14 (tap side), 0.56 and 1.37 (rail side),
+   but the rail-side branch changed the element delay from 76 to 102 ps
+   across the trim range and shrank 4 ps with no excess at all.
+3. Excess devices 8, 16, 32 and 64 um wide at L = 1 um (and 0.6 um at L = 4 um
+   in strong inversion). Chain study 0.58 to 0.62 and 1.19 to 1.21 for the
+   wide ones, 0.92 and 1.01 in strong inversion. The 16 um device is used,
+   and the ring bench gives 0.64 and 1.21.
+
+In every case the shrink rose about as the square root of the excess current,
+so a span of 17 to 80 units cannot reach the ratios. A wider current span
+(a smaller base leg) would meet trim_low but not trim_high. Both rows stay
+open.
+
 Width alternation that was a threshold artefact
 -----------------------------------------------
 
