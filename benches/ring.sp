@@ -48,6 +48,10 @@ xload_odd replica_odd load_odd vbn vbp vbnx vbpx vdd 0 ring_even
 cload_even load_even 0 15f
 cload_odd load_odd 0 15f
 
+* Guide the operating point to the idle ring. A bistable loop otherwise
+* leaves the solver a metastable point to wander into at some corners.
+.nodeset v(tap0)={vdd} v(tap1)=0 v(tap2)={vdd} v(tap3)=0 v(tap4)={vdd} v(tap5)=0 v(tap6)={vdd} v(tap7)=0 v(tap8)={vdd} v(tap9)=0 v(tap10)={vdd} v(tap11)=0 v(tap12)={vdd} v(tap13)=0 v(tap14)={vdd} v(tap15)=0 v(tap16)={vdd} v(tap17)=0 v(tap18)={vdd} v(tap19)=0 v(tap20)={vdd} v(tap21)=0 v(tap22)={vdd} v(tap23)=0 v(tap24)={vdd} v(tap25)=0 v(tap26)={vdd} v(tap27)=0 v(tap28)={vdd} v(tap29)=0 v(tap30)={vdd} v(tap31)=0
+
 .options method=gear reltol=1e-4
 
 .control

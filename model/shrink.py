@@ -27,6 +27,8 @@ from scipy.optimize import curve_fit
 
 TAPS = 32
 BASE_UNITS = 17
+WIDENING_PS = 2.0
+MOST_PAIRS = 4000
 
 
 class ModelError(ValueError):
@@ -56,7 +58,8 @@ class Trajectory:
         elements, widths = elements[order], widths[order]
         if np.any(np.diff(elements) <= 0) or elements[0] != 0:
             raise ModelError("element counts must start at 0 and differ")
-        if np.any(np.diff(widths) >= 0):
+        # A pair next to the injection may widen a pulse slightly at low trim.
+        if widths[-1] >= widths[0] or np.any(np.diff(widths) > WIDENING_PS):
             raise ModelError(f"widths do not shrink: {np.round(widths, 1)}")
         self.elements, self.widths_ps = elements, widths
 
@@ -128,8 +131,8 @@ class RingModel:
             shrink = self.mean_shrink_ps(width_ps) + self.offsets_ps[place]
             if pairs < self.PAIRS_PER_LAP:
                 shrink += self.first_lap_ps[place]
-            if shrink <= 0:
-                raise ModelError(f"pair {pairs} does not shrink the pulse at {width_ps:.1f} ps")
+            if pairs > MOST_PAIRS:
+                raise ModelError(f"the pulse does not die within {MOST_PAIRS} pairs")
             if width_ps - shrink < death_ps:
                 return 2 * (pairs + (width_ps - death_ps) / shrink)
             width_ps -= shrink

@@ -73,11 +73,22 @@ def test_width_dependent_shrink_is_followed():
 
 def test_trajectory_that_does_not_shrink_fails():
     with pytest.raises(shrink.ModelError):
-        shrink.Trajectory(32, 1200.0, [0, 32, 64], [1100.0, 1100.0, 900.0], 200)
+        shrink.Trajectory(32, 1200.0, [0, 32, 64], [1100.0, 1105.0, 900.0], 200)
+    with pytest.raises(shrink.ModelError):
+        shrink.Trajectory(32, 1200.0, [0, 32, 64], [1100.0, 1100.5, 1101.0], 200)
     with pytest.raises(shrink.ModelError):
         shrink.Trajectory(32, 1200.0, [0], [1100.0], 10)
     with pytest.raises(shrink.ModelError):
         shrink.Trajectory(32, 1200.0, [0, 32], [1100.0, 990.0, 900.0], 10)
+
+
+def test_slight_widening_next_to_the_injection_is_accepted():
+    offsets = np.zeros(PAIRS)
+    offsets[0], offsets[1:] = -8.5, 8.5 / 15
+    trajectory = ring(offsets=offsets)
+    assert trajectory.widths_ps[1] > trajectory.widths_ps[0]
+    model = shrink.RingModel(trajectory)
+    assert model.code(1200.0) == pytest.approx(trajectory.passes + 0.5, abs=0.01)
 
 
 def test_model_needs_full_laps():
