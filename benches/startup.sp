@@ -36,6 +36,13 @@ xb ibias_b start_b clr_b trim0 trim1 trim2 trim3 trim4 trim5
 + b_q0 b_q1 b_q2 b_q3 b_q4 b_q5 b_q6 b_q7 b_q8 b_q9 b_q10 b_q11 b_q12 b_q13 b_q14 b_q15 b_q16 b_q17 b_q18 b_q19 b_q20 b_q21 b_q22 b_q23 b_q24 b_q25 b_q26 b_q27 b_q28 b_q29 b_q30 b_q31
 + b_cnt0 b_cnt1 b_cnt2 b_cnt3 b_half b_ovf vdd 0 digit_core
 
+* Guide the operating point. A bistable loop otherwise leaves the solver a
+* metastable point to wander into at some corners.
+.nodeset v(xa.tap0)={vdd} v(xa.tap1)=0 v(xa.tap2)={vdd} v(xa.tap3)=0 v(xa.tap4)={vdd} v(xa.tap5)=0 v(xa.tap6)={vdd} v(xa.tap7)=0 v(xa.tap8)={vdd} v(xa.tap9)=0 v(xa.tap10)={vdd} v(xa.tap11)=0 v(xa.tap12)={vdd} v(xa.tap13)=0 v(xa.tap14)={vdd} v(xa.tap15)=0 v(xa.tap16)={vdd} v(xa.tap17)=0 v(xa.tap18)={vdd} v(xa.tap19)=0 v(xa.tap20)={vdd} v(xa.tap21)=0 v(xa.tap22)={vdd} v(xa.tap23)=0 v(xa.tap24)={vdd} v(xa.tap25)=0 v(xa.tap26)={vdd} v(xa.tap27)=0 v(xa.tap28)={vdd} v(xa.tap29)=0 v(xa.tap30)={vdd} v(xa.tap31)=0
+.nodeset v(xb.tap0)=0 v(xb.tap1)={vdd} v(xb.tap2)=0 v(xb.tap3)={vdd} v(xb.tap4)=0 v(xb.tap5)={vdd} v(xb.tap6)=0 v(xb.tap7)={vdd} v(xb.tap8)=0 v(xb.tap9)={vdd} v(xb.tap10)=0 v(xb.tap11)={vdd} v(xb.tap12)=0 v(xb.tap13)={vdd} v(xb.tap14)=0 v(xb.tap15)={vdd} v(xb.tap16)=0 v(xb.tap17)={vdd} v(xb.tap18)=0 v(xb.tap19)={vdd} v(xb.tap20)=0 v(xb.tap21)={vdd} v(xb.tap22)=0 v(xb.tap23)={vdd} v(xb.tap24)=0 v(xb.tap25)={vdd} v(xb.tap26)=0 v(xb.tap27)={vdd} v(xb.tap28)=0 v(xb.tap29)={vdd} v(xb.tap30)=0 v(xb.tap31)={vdd}
+.nodeset v(a_q0)=0 v(a_q1)=0 v(a_q2)=0 v(a_q3)=0 v(a_q4)=0 v(a_q5)=0 v(a_q6)=0 v(a_q7)=0 v(a_q8)=0 v(a_q9)=0 v(a_q10)=0 v(a_q11)=0 v(a_q12)=0 v(a_q13)=0 v(a_q14)=0 v(a_q15)=0 v(a_q16)=0 v(a_q17)=0 v(a_q18)=0 v(a_q19)=0 v(a_q20)=0 v(a_q21)=0 v(a_q22)=0 v(a_q23)=0 v(a_q24)=0 v(a_q25)=0 v(a_q26)=0 v(a_q27)=0 v(a_q28)=0 v(a_q29)=0 v(a_q30)=0 v(a_q31)=0
+.nodeset v(b_q0)=0 v(b_q1)=0 v(b_q2)=0 v(b_q3)=0 v(b_q4)=0 v(b_q5)=0 v(b_q6)=0 v(b_q7)=0 v(b_q8)=0 v(b_q9)=0 v(b_q10)=0 v(b_q11)=0 v(b_q12)=0 v(b_q13)=0 v(b_q14)=0 v(b_q15)=0 v(b_q16)=0 v(b_q17)=0 v(b_q18)=0 v(b_q19)=0 v(b_q20)=0 v(b_q21)=0 v(b_q22)=0 v(b_q23)=0 v(b_q24)=0 v(b_q25)=0 v(b_q26)=0 v(b_q27)=0 v(b_q28)=0 v(b_q29)=0 v(b_q30)=0 v(b_q31)=0
+
 .options method=gear reltol=1e-4
 
 .control

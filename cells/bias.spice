@@ -46,14 +46,14 @@ xur7 vref vref vss vss sg13_lv_nmos w=0.7u l=7u
 
 * Excess generators. They use the ring's excess devices' own L, so that
 * generator and ring run at one current density. The widths set Ix/Idac to
-* 2.45 (12 uA in a 16u/1u PMOS or 4u/1u NMOS at code 32, from 49 DAC units
+* 2.04 (10 uA in a 16u/1u PMOS or 4u/1u NMOS at code 32, from 49 DAC units
 * of 0.1 uA), which centres the trim between the slow and fast corners. They were set in the bias bench at typical: the copy xcy sits
 * at a higher drain voltage than the vbpx diode and carries more, so the
 * vbnx generator is narrower than the scale alone gives.
 
 * vbpx generator, diode-connected through xtn and xtp
-xgxa ix vbpx vdd vdd sg13_lv_pmos w=3.1u l=1u
-xgxb ix vbpx vdd vdd sg13_lv_pmos w=3.1u l=1u
+xgxa ix vbpx vdd vdd sg13_lv_pmos w=3.92u l=1u
+xgxb ix vbpx vdd vdd sg13_lv_pmos w=3.92u l=1u
 
 * Close the vbpx diode through a pass gate rather than a wire, because ix
 * and vbpx are separate ports. It carries no DC current.
@@ -61,11 +61,11 @@ xtn ix vdd vbpx vss sg13_lv_nmos w=1u l=0.13u
 xtp ix vss vbpx vdd sg13_lv_pmos w=1u l=0.13u
 
 * Idac again into the vbnx generator, a copy of the vbpx generator
-xcya vbnx vbpx vdd vdd sg13_lv_pmos w=3.1u l=1u
-xcyb vbnx vbpx vdd vdd sg13_lv_pmos w=3.1u l=1u
+xcya vbnx vbpx vdd vdd sg13_lv_pmos w=3.92u l=1u
+xcyb vbnx vbpx vdd vdd sg13_lv_pmos w=3.92u l=1u
 
 * vbnx generator
-xgy vbnx vbnx vss vss sg13_lv_nmos w=2.06u l=1u
+xgy vbnx vbnx vss vss sg13_lv_nmos w=2.5u l=1u
 
 * decoupling, about 11 fF/um2 in inversion
 xdn vss vbn vss vss sg13_lv_nmos w=10u l=10u

@@ -13,15 +13,15 @@ xnx nn vbnx vss vss sg13_lv_nmos w=4u l=1u
 xpd np vdd vdd vdd sg13_lv_pmos w=16u l=1u
 
 * pull-up switches in parallel
-xspr tap31 tap30 np vdd sg13_lv_pmos w=2u l=0.13u
-xsps tap31 start_n np vdd sg13_lv_pmos w=2u l=0.13u
+xspr tap31 tap30 np vdd sg13_lv_pmos w=2u l=0.15u
+xsps tap31 start_n np vdd sg13_lv_pmos w=2u l=0.15u
 
 * Series pull-down. Its width was set in the ring with the sampler as load,
 * so that element 30, this NAND and element 0 together shrink a pulse as much
 * as any three other elements: 1.4u made each lap lose 25 ps more here, 0.7u
 * 31 ps less. The ring input sits next to the output like in the elements.
-xsnr tap31 tap30 mid vss sg13_lv_nmos w=1u l=0.13u
-xsns mid start_n nn vss sg13_lv_nmos w=1u l=0.13u
+xsnr tap31 tap30 mid vss sg13_lv_nmos w=1u l=0.15u
+xsns mid start_n nn vss sg13_lv_nmos w=1u l=0.15u
 
 * clear inverter
 xcip clr_n clr vdd vdd sg13_lv_pmos w=1u l=0.13u

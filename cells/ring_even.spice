@@ -19,9 +19,10 @@ xpx np vbpx vdd vdd sg13_lv_pmos w=16u l=1u
 * on the tap does not differ between even and odd elements.
 xnd nn vss vss vss sg13_lv_nmos w=4u l=1u
 
-* switches at minimum L, sized so the starving devices set the edge current
-xsp out in np vdd sg13_lv_pmos w=2u l=0.13u
-xsn out in nn vss sg13_lv_nmos w=0.7u l=0.13u
+* Switches at L = 0.15 um. At the minimum L the element delay fell to 44 ps
+* at the fast corner and a lap under 1.5 ns, shorter than the widest input.
+xsp out in np vdd sg13_lv_pmos w=2u l=0.15u
+xsn out in nn vss sg13_lv_nmos w=0.7u l=0.15u
 
 * tap wire, estimate for a 10 um tile pitch
 cw out vss 2f

@@ -75,7 +75,7 @@ or run covers each case, or which part will once it is built.
      - high
      - Base leg of 17 units beside 63 binary units. The measured shrink grows
        about as the square root of the excess current, so the ratios are
-       still 0.64 and 1.21 at typical.
+       still 0.61 and 1.20 at typical and 0.60 and 1.22 at slow.
      - Ring bench, trim_low_ratio and trim_high_ratio (pending).
    * - R10
      - A start-up bench with a 4 ns input never locks the ring.
@@ -101,10 +101,13 @@ or run covers each case, or which part will once it is built.
      - A trip-point shift at sf or fs moves even and odd shrinks apart, and
        nothing trims it.
      - high
-     - Not decided yet. A trim of the NMOS to PMOS edge-current ratio will be
-       weighed once the parity figure is measured at sf and fs.
-     - Code bin widths from the lap sweep at typical. Runs at sf and fs are
-       pending.
+     - The case holds. At trim code 32 the even-minus-odd shrink, read at
+       the DC trip points, is 1.4 ps at sf, 4.5 ps at typical and 7.5 ps at
+       fs, so the parity moves by about 3 ps either way. A trim of the NMOS to
+       PMOS edge-current ratio is still to be designed.
+     - Ring bench at sf and fs (make crossing), run once outside CI. The
+       absolute split depends on the read-out threshold, so the fine input
+       sweep of the linearity bench must confirm it (not built).
    * - S3
      - A latch that misses a dying pulse while the next one sets leaves the
        pattern {k-2, k+1}, which the encoder rejects.
@@ -126,9 +129,13 @@ or run covers each case, or which part will once it is built.
      - Not fixed. The model follows a whole 1.2 ns trajectory.
      - Agreement bench. The linearity model will need it.
    * - B3
-     - The clear PMOS adds a junction to tap 30 only, and elements 29 and 30
-       shrink about 10 ps more per lap than the others.
-     - medium
-     - Not fixed yet. The clear device needs a matched dummy on the other
-       taps or a different clear point.
-     - Linearity bench (not built).
+     - Element 30, the coupling NAND and element 0 shrank a pulse 25 ps more
+       per lap than any other three elements, which put the model 4.9 LSB
+       off and would make one code five LSB wide.
+     - high
+     - The NAND's series pull-down was sized (1.4 um to 1.0 um) so that the
+       three together match, within 0.4 ps a lap. Element 30 alone still
+       shrinks about 7 ps more and the NAND 5 ps less. A dummy of the clear
+       device on every even tap doubled every element's shrink and was not
+       kept.
+     - Agreement bench (0.57 LSB at typical). Linearity bench (not built).

@@ -144,3 +144,42 @@ The top level included its blocks, and the sign-off tool added its own copies,
 so ngspice ignored the second definitions with warnings. An extracted block
 could then have been shadowed by the schematic. The top level now includes
 nothing, and the blocks come from their own files.
+
+Model that assumed an even shrink within a lap
+----------------------------------------------
+
+The first model read the reference pulse once a lap at tap 31 and assumed that
+every element of a lap shrinks it alike. Against the converter it was 2.5 and
+then 4.9 codes off, always low, because a fresh pulse enters at tap 31 while
+the reference reaches a given width anywhere in the ring. The model now reads
+every odd tap and steps a pulse pair by pair, with an offset for each place in
+the ring. The first lap is kept apart, because the bias lines step by 2 to
+3 mV once a pulse circulates (a redistribution of gate charge that four times
+the decoupling only reduced to 1.3 and 2.5 mV).
+
+Coupling tile that shrank a lap's share
+---------------------------------------
+
+Element 30, the coupling NAND and element 0 together shrank the pulse 25 ps
+more a lap than any other three elements. Tap 30 carries the clear PMOS's
+junction and the NAND's wider input, and the NAND's 1.4 um series pull-down
+made its trailing edge fast. The series devices are now 1.0 um, which brings
+the three within 0.4 ps a lap of the rest (0.7 um overshot to 31 ps less).
+A dummy of the clear PMOS on every even tap was tried and dropped: its
+junction doubled every element's shrink.
+
+Step below the function row at the fast corner
+----------------------------------------------
+
+After the coupling tile was fixed and the sampler trimmed, the step at code
+32 fell to 2.45 ps at the fast corner, under the row's 2.67 ps, while the slow
+corner gave 4.65 ps. The excess current at code 32 was doubled to 12 uA in the
+excess generators, which moved the steps to 3.25 ps (fast) and 6.45 ps (slow)
+and keeps 4.0 ps within the trim's reach at both.
+
+Operating point failing at sf
+-----------------------------
+
+The ring bench stopped at sf with 'timestep too small' in its transient
+operating point: the bistable loop gives the solver a metastable point. The
+bench now sets node hints at the idle levels of the taps.

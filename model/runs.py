@@ -47,6 +47,16 @@ def stimulus(width_ps, read_ns=None, clear_ns=10.0):
     ])
 
 
+def operating_point_hints(prefix, with_latches=True):
+    """Idle tap levels and clear latches, so that the bistable loop's operating
+    point does not wander into its metastable solution."""
+    taps = " ".join(f"v({prefix}tap{k})={{vdd}}" if k % 2 == 0 else f"v({prefix}tap{k})=0" for k in range(TAPS))
+    lines = [f".nodeset {taps}"]
+    if with_latches:
+        lines.append(".nodeset " + " ".join(f"v(q{k})=0" for k in range(TAPS)))
+    return "\n".join(lines)
+
+
 def ring_deck(code, width_ps, stop_ns, header, netlist):
     """Ring with bias, trim DAC and sampler as load."""
     body = "\n".join([
@@ -56,6 +66,7 @@ def ring_deck(code, width_ps, stop_ns, header, netlist):
         f"xdac vref {TRIM_NODES} ix vdd 0 trim_dac",
         f"xring start_n clr vbp vbn vbpx vbnx {TAP_NODES} vdd 0 ring",
         f"xsampler {TAP_NODES} clr {Q_NODES} vdd 0 sampler",
+        operating_point_hints(""),
         ".options method=gear reltol=1e-4",
         ".control",
         "save " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " " + " ".join(f"v(q{k})" for k in range(TAPS)),
@@ -74,6 +85,7 @@ def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True):
         stimulus(width_ps, read_ns if clear_after else None),
         trim_sources(code),
         f"xcore ibias start_n clr {TRIM_NODES} {Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
+        operating_point_hints("xcore."),
         ".options method=gear reltol=1e-4",
         ".control",
         "save i(vdd) " + " ".join(f"v({bit})" for bit in bits),

@@ -14,8 +14,9 @@ where g(w) is the mean pair shrink of a lap at width w and d is the offset of
 the pair's place in the ring (the coupling tile and its neighbours shrink
 more than the rest). The first lap adds e(j) to every pair, because the bias
 lines settle to a slightly different level once a pulse circulates. The code of an input W is the number of elements the
-pulse passes before it is narrower than the death width w_min, which is set
-so that the reference pulse reproduces its own code. g, d and the injection
+pulse passes until it is w_cut wide, plus the elements that the reference
+passes after that point. Below w_cut (1.5 times the narrowest width recorded)
+the pulse fades as a runt, which every pulse does alike. g, d and the injection
 shrink s come from one block run with a 1.2 ns reference recorded at every
 odd tap.
 """
@@ -29,6 +30,7 @@ TAPS = 32
 BASE_UNITS = 17
 WIDENING_PS = 2.0
 MOST_PAIRS = 4000
+CUT_FACTOR = 1.5
 
 
 class ModelError(ValueError):
@@ -117,14 +119,22 @@ class RingModel:
         self.first_lap_ps = (shrinks[first] - self.mean_shrink_ps(middles[first])
                              - self.offsets_ps[place[first]])[first_order]
 
-        self.death_ps = self._death_width()
+        # Below the cut-off the pulse fades over a few elements as a runt,
+        # which no smooth g(w) follows. Every pulse spends the same number of
+        # elements there, taken from the reference.
+        self.cut_ps = CUT_FACTOR * self.trajectory.widths_ps[-1]
+        start = self.trajectory.widths_ps[0]
+        self.tail_elements = self.trajectory.passes + 0.5 - self._elements(start, self.cut_ps)
+        if self.tail_elements < 0:
+            raise ModelError("the reference passes fewer elements than its recorded widths show")
 
     def mean_shrink_ps(self, width_ps):
         """g(w): mean pair shrink of a steady lap at width w, flat outside the record."""
         return np.interp(width_ps, self.lap_width_ps, self.lap_shrink_ps)
 
-    def _elements(self, width_ps, death_ps):
-        """Elements passed by a pulse of width_ps leaving tap 31, as a real number."""
+    def _elements(self, width_ps, stop_ps):
+        """Elements passed by a pulse of width_ps leaving tap 31 until it is
+        stop_ps wide, as a real number."""
         pairs = 0
         while True:
             place = pairs % self.PAIRS_PER_LAP
@@ -132,31 +142,18 @@ class RingModel:
             if pairs < self.PAIRS_PER_LAP:
                 shrink += self.first_lap_ps[place]
             if pairs > MOST_PAIRS:
-                raise ModelError(f"the pulse does not die within {MOST_PAIRS} pairs")
-            if width_ps - shrink < death_ps:
-                return 2 * (pairs + (width_ps - death_ps) / shrink)
+                raise ModelError(f"the pulse does not narrow to {stop_ps:.0f} ps within {MOST_PAIRS} pairs")
+            if width_ps - shrink < stop_ps:
+                return 2 * (pairs + (width_ps - stop_ps) / shrink)
             width_ps -= shrink
             pairs += 1
-
-    def _death_width(self):
-        """Width below which the pulse dies, so that the reference gives its own code."""
-        start = self.trajectory.widths_ps[0]
-        target = self.trajectory.passes + 0.5
-        low, high = 1.0, float(self.trajectory.widths_ps[-1])
-        if self._elements(start, high) > target:
-            raise ModelError("the reference passes fewer elements than its recorded widths show")
-        for _ in range(60):
-            middle = (low + high) / 2
-            if self._elements(start, middle) > target:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
 
     def code(self, input_ps):
         """Model code of an input pulse."""
         widths = np.atleast_1d(np.asarray(input_ps, float)) - self.trajectory.injection_shrink_ps
-        codes = np.array([self._elements(width, self.death_ps) for width in widths])
+        if np.any(widths <= self.cut_ps):
+            raise ModelError(f"inputs {input_ps} reach the cut-off width of {self.cut_ps:.0f} ps at injection")
+        codes = np.array([self._elements(width, self.cut_ps) for width in widths]) + self.tail_elements
         return codes if np.ndim(input_ps) else float(codes[0])
 
     def window_shrink_ps(self, short_ps=400.0, long_ps=800.0):
