@@ -8,6 +8,7 @@ TAPS = 32
 CLEAR_END_NS = 5.0
 START_NS = 6.0
 EDGE_PS = 40.0
+COUNTER_LAPS = 15
 IBIAS_UA = 20.0
 
 ODD_TAPS = tuple(range(1, TAPS, 2))
@@ -141,10 +142,24 @@ def ring_trajectory(code, width_ps, folder, log, vdd):
 
     q = final_bits(log, [f"q{k}" for k in range(TAPS)], vdd)
     half = pulses[15][0].size % 2
-    code_value, valid = encoder.encode(q, laps, half, 0)
+    if laps <= COUNTER_LAPS:
+        code_value, valid = encoder.encode(q, laps, half, 0)
+    else:
+        # Past the counter's range the reference only serves the trim fit,
+        # which takes differences of codes, so its elements are counted here.
+        code_value, valid = elements_passed(q, laps)
     if not valid:
         raise measure.MeasureError(f"trim {code}: invalid pattern {''.join(map(str, q))} after {laps} laps")
     return shrink.Trajectory(code, width_ps, elements, widths, code_value)
+
+
+def elements_passed(q, laps):
+    """Elements passed, from the lap count and the last set latch, for a
+    pulse that laps more often than the counter can count."""
+    ends = [k for k in range(TAPS) if q[k] and not q[(k + 1) % TAPS]]
+    if len(ends) != 1 or sum(q) > 3:
+        return 0, False
+    return TAPS * (laps - 1) + (ends[0] + 1) % TAPS, True
 
 
 def core_result(folder, log, vdd, read_ns):

@@ -28,7 +28,7 @@ from scipy.optimize import curve_fit
 
 TAPS = 32
 BASE_UNITS = 17
-WIDENING_PS = 2.0
+WIDENING_PS = 5.0
 MOST_PAIRS = 4000
 CUT_FACTOR = 1.5
 

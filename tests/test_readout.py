@@ -51,3 +51,12 @@ def test_garbled_value_fails():
     garbled = log_for({4, 5}, 3, 0).replace("q7_a            =  0.000000e+00", "q7_a = 0.6")
     with pytest.raises(measure.MeasureError):
         readout.code_from_log(garbled, "a", VDD)
+
+
+def test_elements_past_the_counter_range():
+    from model import runs
+    q = [0] * 32
+    q[4] = q[5] = 1
+    assert runs.elements_passed(q, 21) == (32 * 20 + 6, True)
+    q[20] = 1
+    assert runs.elements_passed(q, 21) == (0, False)

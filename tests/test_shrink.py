@@ -73,7 +73,7 @@ def test_width_dependent_shrink_is_followed():
 
 def test_trajectory_that_does_not_shrink_fails():
     with pytest.raises(shrink.ModelError):
-        shrink.Trajectory(32, 1200.0, [0, 32, 64], [1100.0, 1105.0, 900.0], 200)
+        shrink.Trajectory(32, 1200.0, [0, 32, 64], [1100.0, 1106.0, 900.0], 200)
     with pytest.raises(shrink.ModelError):
         shrink.Trajectory(32, 1200.0, [0, 32, 64], [1100.0, 1100.5, 1101.0], 200)
     with pytest.raises(shrink.ModelError):
