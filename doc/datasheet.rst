@@ -61,17 +61,71 @@ chip, is not built yet.
 Results
 -------
 
-RESULTS_TABLE
+The figures below are the README's results table.
+
+.. code-block:: text
+
+   Figures from the local run of `.ci/run` on commit 701d49a (make signoff, all three corners), simulated on the schematic (no layout exists yet).
+   A dash means the row was not measured at that corner; `signoff/pending` says why. In the same run the start-up bench printed 0 idle toggles and 0 wrong taps at typical and fast (its run logs), but its rows have no value because the slow run fails. The table was written by `doc/results_table.py` from that run's `values.csv`.
+
+   | row | limit | unit | typical | slow | fast |
+   |---|---|---|---|---|---|
+   | function_typical | at least 2.67 and at most 8 | ps | 4.21 | - | - |
+   | function | at least 2.67 and at most 8 | ps | 4.21 | 6.061 | 3.39 |
+   | uncalibrated_typical (stretch) | printed only | ps | 4.21 | - | - |
+   | uncalibrated_slow (stretch) | printed only | ps | - | 6.061 | - |
+   | uncalibrated_fast (stretch) | printed only | ps | - | - | 3.39 |
+   | loop_delay | at least 1.5 | ns | 2.204 | 3.339 | 1.672 |
+   | trim_low | at most 0.5 |  | 0.5837 | 0.5773 | 0.5756 |
+   | trim_high | at least 1.5 |  | 1.223 | 1.24 | 1.22 |
+   | stability | at most 0 |  | - | - | - |
+   | startup | at most 0 |  | - | - | - |
+   | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 |
+   | offset | at most 300 | ps | 196 | 269.3 | 174.3 |
+   | conversion_time | at most 40 | ns | 18.32 | 26.58 | 15.16 |
+   | no_overflow | at most 0 |  | 0 | 0 | 0 |
+   | energy | at most 12 | pJ | 10.69 | - | - |
+   | dnl | at most 0.8 | LSB | - | - | - |
+   | inl | at most 2.5 | LSB | - | - | - |
+   | dnl_stretch (stretch) | at most 0.5 | LSB | - | - | - |
+   | jitter (stretch) | at most 1 | LSB | - | - | - |
+   | model_agreement | at most 2 | LSB | 2.811 | - | - |
+   | engine_bench | at most 0 |  | - | - | - |
+   | engine_reset | at most 0 |  | - | - | - |
+   | flow_route | at most 0 |  | - | - | - |
+   | slack_slow | at least 0 | ns | - | - | - |
+   | slack_fast | at least 0 | ns | - | - | - |
+   | sampler_reset | at most 0 |  | 0 | 3 | 0 |
+
+Plots
+-----
+
+Both plots come from the calibrate and agreement runs of the local run of
+``.ci/run`` on commit 701d49a, at typical, on the schematic, and were drawn by
+``doc/plots.py``.
+
+.. image:: trajectory.png
+
+The width of a 1.2 ns reference pulse against the elements it has passed, at
+the trim codes of the fit. A higher code shrinks the pulse faster. The pulse
+narrows faster as it becomes narrow, and it dies near 100 ps.
+
+.. image:: agreement.png
+
+Codes of the converter at the calibrated trim code against the model. The
+largest difference is 2.8 codes at 600 ps, over the 2 LSB limit, because the
+coupling tile is out of balance after the last change to the switches.
 
 Limitations of this issue
 -------------------------
 
 * The shrink grows about as the square root of the excess current, so the trim
-  spans shrink ratios of about 0.64 and 1.21 instead of 0.5 and 1.5.
+  spans shrink ratios of about 0.58 and 1.22 instead of 0.5 and 1.5.
 * The element shrink rises as the pulse narrows, because a starved edge
   settles slowly near the rail. The model follows it, but the transfer is
   not a straight line below about 400 ps.
-* Element 30, which drives the coupling NAND and carries the clear device,
-  shrinks about 7 ps more than its neighbours, and the NAND about 5 ps less.
-  Their sum matches any other pair, but each is a DNL error on its own.
+* Elements 30 and 31 shrink a pulse 6 ps more a lap than an average pair and
+  elements 0 and 1 4.5 ps less, which is a DNL error and puts the model 2.8
+  codes off at 600 ps.
+* The start-up bench's operating point does not converge at the slow corner.
 * Linearity, jitter, the calibration engine and the layout are not built.

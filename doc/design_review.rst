@@ -68,14 +68,17 @@ or run covers each case, or which part will once it is built.
      - A 125 ps element delay put the shrink at code 32 out of the trim's
        reach.
      - medium
-     - Element delay of about 60 ps at typical.
-     - Ring bench prints td_ps at every corner.
+     - Switches at L = 0.15 um, which keep the element delay at 52 ps at the
+       fast corner (the lap at code 63 is 1.67 ns); at 0.13 um it was 44 ps
+       and a 1.2 ns input locked the ring.
+     - Ring bench prints td_ps at every corner, loop_delay at every corner.
    * - R9
      - A symmetric current span gives shrink ratios of 0.52 and 1.43.
      - high
      - Base leg of 17 units beside 63 binary units. The measured shrink grows
        about as the square root of the excess current, so the ratios are
-       still 0.61 and 1.20 at typical and 0.60 and 1.22 at slow.
+       still 0.58 and 1.22 at typical, 0.58 and 1.24 at slow and 0.58 and
+       1.22 at fast.
      - Ring bench, trim_low_ratio and trim_high_ratio (pending).
    * - R10
      - A start-up bench with a 4 ns input never locks the ring.
@@ -88,7 +91,7 @@ or run covers each case, or which part will once it is built.
      - Noise on the excess lines scales every shrink at once.
      - medium
      - 2 pF of MOS decoupling on each excess line.
-     - Jitter bench (not built). Settling is 511 ns at typical against the
+     - Jitter bench (not built). Settling is 616 ns at typical against the
        plan's 500 ns.
    * - S1
      - The engine owns clr but has no request or ready handshake for
@@ -138,4 +141,6 @@ or run covers each case, or which part will once it is built.
        shrinks about 7 ps more and the NAND 5 ps less. A dummy of the clear
        device on every even tap doubled every element's shrink and was not
        kept.
-     - Agreement bench (0.57 LSB at typical). Linearity bench (not built).
+     - Agreement bench: 0.57 LSB at typical with this sizing, 2.81 LSB after
+       the switches went to L = 0.15 um, when the tile drifted out of balance
+       again (pending). Linearity bench (not built).

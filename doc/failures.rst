@@ -118,7 +118,8 @@ Excess lines that settled in 1.2 us
 
 Long-L excess generators at 1.7 uA gave a 1% settling time of 1198 ns after a
 trim step. The generators now use the ring devices' own L = 1 um, which also
-makes the ratio to the ring hold across codes, and settle in 511 ns. The copy
+makes the ratio to the ring hold across codes, and settle in 511 ns (616 ns
+with the excess current of the final sizing). The copy
 mirror that feeds the vbnx generator sits at a higher drain voltage than the
 vbpx diode and carries more current, so the vbnx generator was narrowed to
 match at code 32. The NMOS to PMOS excess ratio still moves by a few percent
@@ -183,3 +184,34 @@ Operating point failing at sf
 The ring bench stopped at sf with 'timestep too small' in its transient
 operating point: the bistable loop gives the solver a metastable point. The
 bench now sets node hints at the idle levels of the taps.
+
+Lap under 1.5 ns at the fast corner
+-----------------------------------
+
+With switches at the minimum L of 0.13 um the element delay at the fast
+corner was 44 ps and a lap at trim code 63 took 1.39 ns, so a 1.2 ns input
+(1.27 ns after injection) met its own tail and locked the ring. Cutting the
+starving current by 13% moved it by only 1.5%, because at the fast corner the
+switches and their input ramp set the delay. The switches are now at
+L = 0.15 um, which gives 52 ps and a 1.67 ns lap at the fast corner. The
+starving current went back to 150 uA, and the excess current at code 32 was
+set to about 10 uA, so that 4.0 ps stays within the trim's reach at both ends.
+
+Reference pulse past the counter's range
+----------------------------------------
+
+At the fast corner and trim code 0 the 1.2 ns reference makes 21 laps, which
+the 4-bit counter cannot hold, and the encoder refused the count. The trim fit
+only needs differences of codes, so a reference past 15 laps now counts its
+elements from its lap count and last latch. Its first pair also widens the
+pulse by up to 2.6 ps a lap there, which the model now accepts.
+
+Start-up operating point at the slow corner
+-------------------------------------------
+
+The start-up bench's operating point does not converge at the slow corner:
+gmin stepping, source stepping and the transient fallback all fail, and the
+solver names the bench current's node. More iterations, finer stepping, node
+hints, one core alone, another trim code, a 2 ps step and a shunt on the
+current source were tried without success. The convert bench, with the same
+core, converges there. This is open.

@@ -15,15 +15,13 @@ sys.path.insert(0, str(ROOT))
 
 from model import runs  # noqa: E402
 
-CALIBRATE = ROOT / "build/signoff/digit.sim.calibrate/spec/calibrate/typical"
-AGREEMENT = ROOT / "build/signoff/digit.sim.agreement/spec/agreement/typical"
 VDD = 1.2
 
 
-def trajectory_plot(path):
+def trajectory_plot(calibrate, path):
     """Pulse width against elements passed, at the fitted trim codes."""
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for folder in sorted(CALIBRATE.glob("ring*"), key=lambda item: int(item.name[4:])):
+    for folder in sorted(calibrate.glob("ring*"), key=lambda item: int(item.name[4:])):
         code = int(folder.name[4:])
         log = (folder / f"{folder.name}.log").read_text()
         trajectory = runs.ring_trajectory(code, 1200.0, folder, log, VDD)
@@ -38,12 +36,12 @@ def trajectory_plot(path):
     print(f"wrote {path}")
 
 
-def agreement_plot(path):
+def agreement_plot(agreement, path):
     """Model codes against transistor codes from the agreement bench log."""
-    text = (AGREEMENT / "command.log").read_text()
+    text = (agreement / "command.log").read_text()
     pairs = re.findall(r"(\d+) ps: model ([\d.]+), transistors (\d+)", text)
     if not pairs:
-        raise SystemExit(f"no codes in {AGREEMENT / 'command.log'}")
+        raise SystemExit(f"no codes in {agreement / 'command.log'}")
     widths, model, circuit = (np.array([float(pair[index]) for pair in pairs]) for index in range(3))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=110, sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
@@ -65,5 +63,7 @@ def agreement_plot(path):
 
 
 if __name__ == "__main__":
-    trajectory_plot(ROOT / "doc/trajectory.png")
-    agreement_plot(ROOT / "doc/agreement.png")
+    # the spec folder of a sign-off run, e.g. build/signoff/digit/spec
+    spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/digit/spec"
+    trajectory_plot(spec / "calibrate/typical", ROOT / "doc/trajectory.png")
+    agreement_plot(spec / "agreement/typical", ROOT / "doc/agreement.png")
