@@ -98,11 +98,11 @@ class RingModel:
         lap_width = np.array([middles[laps == lap].mean() for lap in full])
         lap_shrink = np.array([shrinks[laps == lap].mean() for lap in full])
         order = np.argsort(lap_width)
-        self.lap_width_ps, self.lap_shrink_ps = lap_width[order], lap_shrink[order]
+        lap_width, lap_shrink = lap_width[order], lap_shrink[order]
 
         # offset of every place in the ring, over the full steady laps
         in_full = np.isin(laps, full)
-        residual = shrinks[in_full] - self.mean_shrink_ps(middles[in_full])
+        residual = shrinks[in_full] - np.interp(middles[in_full], lap_width, lap_shrink)
         self.offsets_ps = np.array([residual[place[in_full] == index].mean() for index in range(self.PAIRS_PER_LAP)])
         self.offsets_ps -= self.offsets_ps.mean()
 
@@ -112,7 +112,7 @@ class RingModel:
         widths_sorted, corrected = middles[steady][order], corrected[order]
         half = self.PAIRS_PER_LAP // 2
         smooth = np.array([corrected[max(0, index - half):index + half].mean() for index in range(corrected.size)])
-        self.lap_width_ps, self.lap_shrink_ps = widths_sorted, smooth
+        self.g_widths_ps, self.g_shrinks_ps = widths_sorted, smooth
 
         # extra shrink of the first lap, place by place
         first_order = np.argsort(place[first])
@@ -130,7 +130,7 @@ class RingModel:
 
     def mean_shrink_ps(self, width_ps):
         """g(w): mean pair shrink of a steady lap at width w, flat outside the record."""
-        return np.interp(width_ps, self.lap_width_ps, self.lap_shrink_ps)
+        return np.interp(width_ps, self.g_widths_ps, self.g_shrinks_ps)
 
     def _elements(self, width_ps, stop_ps):
         """Elements passed by a pulse of width_ps leaving tap 31 until it is
