@@ -1,8 +1,12 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures come from
-schematic simulations at the typical corner unless an entry says otherwise.
+Each entry gives what failed, its cause and the fix. The figures come from
+development runs on the schematic at the typical corner unless an entry says
+otherwise: the project's ring, convert, bias, sampler, calibrate and
+agreement benches run with `signoff sim`, and study decks of an element chain
+or of a ring with stand-in bias references, which are not kept in the
+project.
 
 Excess current that barely trimmed
 ----------------------------------
