@@ -22,9 +22,6 @@ def main():
 
     # transistor codes at the same trim
     results = calibration.conversions(code, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
-    for width, result in zip(WIDTHS_PS, results):
-        if not result["valid"]:
-            raise measure.MeasureError(f"{width:.0f} ps gave an invalid code")
     measured = [result["code"] for result in results]
     for width, model_code, circuit_code in zip(WIDTHS_PS, predicted, measured):
         print(f"{width:.0f} ps: model {model_code:.1f}, transistors {circuit_code}", flush=True)

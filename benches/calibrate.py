@@ -22,9 +22,6 @@ def main():
     # converter at the chosen code
     results = calibration.conversions(code, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
     by_width = dict(zip(WIDTHS_PS, results))
-    for width, result in by_width.items():
-        if not result["valid"]:
-            raise measure.MeasureError(f"{width:.0f} ps gave an invalid code")
 
     # step, offset and conversion time
     short, long = by_width[400.0]["code"], by_width[800.0]["code"]

@@ -1,8 +1,6 @@
 """Model calibration from ring block runs."""
 
-import numpy as np
-
-from model import runs, shrink, spice
+from model import measure, runs, shrink, spice
 
 FIT_CODES = (0, 16, 32, 48, 63)
 REFERENCE_PS = 1200.0
@@ -43,5 +41,7 @@ def conversions(code, widths_ps, read_ns, header, netlist, folder, vdd):
         result = runs.core_result(folder / f"core{width:.0f}", log, vdd, read_ns)
         print(f"{width:.0f} ps: code {result['code']} valid {result['valid']} count {result['count']} "
               f"settled {result['settled_s'] * 1e9:.2f} ns", flush=True)
+        if not result["valid"]:
+            raise measure.MeasureError(f"{width:.0f} ps gave an invalid code")
         results.append(result)
     return results

@@ -27,7 +27,7 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
-def stimulus(width_ps, read_ns=None, clear_ns=10.0):
+def stimulus(width_ps, read_ns=None):
     """Bench current, clear from power-up, one start_n pulse and an optional
     clear after the read, all through driver resistance with real edges."""
     edge = EDGE_PS * 1e-12
@@ -48,14 +48,12 @@ def stimulus(width_ps, read_ns=None, clear_ns=10.0):
     ])
 
 
-def operating_point_hints(prefix, with_latches=True):
+def operating_point_hints(prefix):
     """Idle tap levels and clear latches, so that the bistable loop's operating
     point does not wander into its metastable solution."""
     taps = " ".join(f"v({prefix}tap{k})={{vdd}}" if k % 2 == 0 else f"v({prefix}tap{k})=0" for k in range(TAPS))
-    lines = [f".nodeset {taps}"]
-    if with_latches:
-        lines.append(".nodeset " + " ".join(f"v(q{k})=0" for k in range(TAPS)))
-    return "\n".join(lines)
+    latches = " ".join(f"v(q{k})=0" for k in range(TAPS))
+    return f".nodeset {taps}\n.nodeset {latches}"
 
 
 def ring_deck(code, width_ps, stop_ns, header, netlist):
@@ -80,7 +78,7 @@ def ring_deck(code, width_ps, stop_ns, header, netlist):
 
 
 def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True):
-    """Whole converter, one conversion, then a 10 ns clear."""
+    """Whole converter, one conversion, then a 10 ns clear unless told not to."""
     bits = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
     body = "\n".join([
         stimulus(width_ps, read_ns if clear_after else None),
