@@ -119,6 +119,9 @@ coupling tile is out of balance after the last change to the switches.
 Limitations of this issue
 -------------------------
 
+The figures below are schematic figures from the same run as the results:
+its ring bench, and the model fitted in its agreement bench.
+
 * The shrink grows about as the square root of the excess current, so the trim
   spans shrink ratios of about 0.58 and 1.22 instead of 0.5 and 1.5.
 * The element shrink rises as the pulse narrows, because a starved edge

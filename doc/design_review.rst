@@ -4,7 +4,10 @@ Design review
 The plan was reviewed twice by reading it against the specification. The
 first review found R1 to R11, the second S1 to S3. Faults found while the
 first cut was built are listed as B1 to B3. The last column says which test
-or run covers each case, or which part will once it is built.
+or run covers each case, or which part will once it is built. Every figure in
+the table is simulated on the schematic. Unless a row names another run (the
+bias bench, the crossing runs or an earlier sizing), it comes from the local
+run of ``.ci/run`` on commit 701d49a.
 
 .. list-table::
    :header-rows: 1
