@@ -17,11 +17,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # model calibration and its codes
-    fit, code, model, shrinks = calibration.calibrate(header, netlist, folder, vdd)
-    predicted = [model.code(width) for width in WIDTHS_PS]
+    fit, code, models = calibration.calibrate(header, netlist, folder, vdd)
 
-    # transistor codes at the same trim
-    results = calibration.conversions(code, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
+    # model and transistor codes at the chosen trim
+    model, results = calibration.model_and_conversions(code, models, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
+    predicted = [model.code(width) for width in WIDTHS_PS]
     measured = [result["code"] for result in results]
     for width, model_code, circuit_code in zip(WIDTHS_PS, predicted, measured):
         print(f"{width:.0f} ps: model {model_code:.1f}, transistors {circuit_code}", flush=True)

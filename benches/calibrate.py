@@ -17,7 +17,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # model calibration
-    fit, code, model, shrinks = calibration.calibrate(header, netlist, folder, vdd)
+    fit, code, models = calibration.calibrate(header, netlist, folder, vdd)
 
     # converter at the chosen code
     results = calibration.conversions(code, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
@@ -34,7 +34,7 @@ def main():
     energy = measure.energy_j(one["time"], one["supply_a"], vdd, windows)
 
     print(f"trim_code = {code}")
-    print(f"model_lsb_ps = {model.window_shrink_ps():.4f}")
+    print(f"fit_lsb_ps = {fit.shrink_ps(code):.4f}")
     print(f"lsb_ps = {measure.step_ps(short, long):.4f}")
     print(f"offset_ps = {measure.offset_ps(short, long):.2f}")
     print(f"conversion_ns = {(longest['settled_s'] - start) * 1e9:.3f}")

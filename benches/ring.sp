@@ -52,8 +52,6 @@ cload_odd load_odd 0 15f
 * leaves the solver a metastable point to wander into at some corners.
 .nodeset v(tap0)={vdd} v(tap1)=0 v(tap2)={vdd} v(tap3)=0 v(tap4)={vdd} v(tap5)=0 v(tap6)={vdd} v(tap7)=0 v(tap8)={vdd} v(tap9)=0 v(tap10)={vdd} v(tap11)=0 v(tap12)={vdd} v(tap13)=0 v(tap14)={vdd} v(tap15)=0 v(tap16)={vdd} v(tap17)=0 v(tap18)={vdd} v(tap19)=0 v(tap20)={vdd} v(tap21)=0 v(tap22)={vdd} v(tap23)=0 v(tap24)={vdd} v(tap25)=0 v(tap26)={vdd} v(tap27)=0 v(tap28)={vdd} v(tap29)=0 v(tap30)={vdd} v(tap31)=0
 
-.options method=gear reltol=1e-4
-
 .control
 save v(vdd) v(replica_in) v(replica_even) v(replica_odd) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)
 
@@ -67,7 +65,7 @@ set trip_even = "$&trip_even"
 set trip_odd = "$&trip_odd"
 
 * trim 32: laps, delay and per-tap widths
-tran 2p 18n
+tran 10p 18n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
 meas tran lead0_32 when v(tap31)=$mid rise=1 from=6n
@@ -119,7 +117,7 @@ set shrink_even_ps = "$&shrink_even_ps"
 * trim 0
 alterparam bit5=0
 reset
-tran 2p 18n
+tran 10p 18n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
 meas tran lead0_0 when v(tap31)=$mid rise=1 from=6n
@@ -137,7 +135,7 @@ alterparam bit3=1
 alterparam bit4=1
 alterparam bit5=1
 reset
-tran 2p 18n
+tran 10p 18n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
 meas tran lead0_63 when v(tap31)=$mid rise=1 from=6n

@@ -29,7 +29,7 @@ covf ovf 0 5f
 
 .control
 .include sampler_cases.inc
-tran 2p $&stop_time
+tran 10p $&stop_time 0 50p
 let mid = v(vdd)[0] / 2
 let errors = 0
 let points = length(time)

@@ -43,12 +43,23 @@ xb ibias_b start_b clr_b trim0 trim1 trim2 trim3 trim4 trim5
 .nodeset v(a_q0)=0 v(a_q1)=0 v(a_q2)=0 v(a_q3)=0 v(a_q4)=0 v(a_q5)=0 v(a_q6)=0 v(a_q7)=0 v(a_q8)=0 v(a_q9)=0 v(a_q10)=0 v(a_q11)=0 v(a_q12)=0 v(a_q13)=0 v(a_q14)=0 v(a_q15)=0 v(a_q16)=0 v(a_q17)=0 v(a_q18)=0 v(a_q19)=0 v(a_q20)=0 v(a_q21)=0 v(a_q22)=0 v(a_q23)=0 v(a_q24)=0 v(a_q25)=0 v(a_q26)=0 v(a_q27)=0 v(a_q28)=0 v(a_q29)=0 v(a_q30)=0 v(a_q31)=0
 .nodeset v(b_q0)=0 v(b_q1)=0 v(b_q2)=0 v(b_q3)=0 v(b_q4)=0 v(b_q5)=0 v(b_q6)=0 v(b_q7)=0 v(b_q8)=0 v(b_q9)=0 v(b_q10)=0 v(b_q11)=0 v(b_q12)=0 v(b_q13)=0 v(b_q14)=0 v(b_q15)=0 v(b_q16)=0 v(b_q17)=0 v(b_q18)=0 v(b_q19)=0 v(b_q20)=0 v(b_q21)=0 v(b_q22)=0 v(b_q23)=0 v(b_q24)=0 v(b_q25)=0 v(b_q26)=0 v(b_q27)=0 v(b_q28)=0 v(b_q29)=0 v(b_q30)=0 v(b_q31)=0
 
-.options method=gear reltol=1e-4
+* Hold the counters at zero too, since with clr low at power-up their
+* keepers otherwise leave the cold operating point without a solution.
+.nodeset v(a_cnt0)=0 v(a_cnt1)=0 v(a_cnt2)=0 v(a_cnt3)=0 v(a_half)=0 v(a_ovf)=0
+.nodeset v(xa.xcounter.xs0.qn)={vdd} v(xa.xcounter.xs1.qn)={vdd} v(xa.xcounter.xs2.qn)={vdd} v(xa.xcounter.xs3.qn)={vdd} v(xa.xcounter.xhalf.qn)={vdd} v(xa.xcounter.xovf.qn)={vdd}
+.nodeset v(b_cnt0)=0 v(b_cnt1)=0 v(b_cnt2)=0 v(b_cnt3)=0 v(b_half)=0 v(b_ovf)=0
+.nodeset v(xb.xcounter.xs0.qn)={vdd} v(xb.xcounter.xs1.qn)={vdd} v(xb.xcounter.xs2.qn)={vdd} v(xb.xcounter.xs3.qn)={vdd} v(xb.xcounter.xhalf.qn)={vdd} v(xb.xcounter.xovf.qn)={vdd}
+
+* A locked ring leaves the precharged node of every clear latch floating low,
+* as TSPC does, and at the cold corner the operating point is then singular.
+* A 1 Tohm shunt on every node gives it a solution. It pulls those nodes
+* towards the level they hold and draws at most 1.2 pA from a driven node.
+.options rshunt=1e12
 
 .control
 save v(vdd) v(xa.tap0) v(xa.tap1) v(xa.tap2) v(xa.tap3) v(xa.tap4) v(xa.tap5) v(xa.tap6) v(xa.tap7) v(xa.tap8) v(xa.tap9) v(xa.tap10) v(xa.tap11) v(xa.tap12) v(xa.tap13) v(xa.tap14) v(xa.tap15) v(xa.tap16) v(xa.tap17) v(xa.tap18) v(xa.tap19) v(xa.tap20) v(xa.tap21) v(xa.tap22) v(xa.tap23) v(xa.tap24) v(xa.tap25) v(xa.tap26) v(xa.tap27) v(xa.tap28) v(xa.tap29) v(xa.tap30) v(xa.tap31)
 + v(xb.tap0) v(xb.tap1) v(xb.tap2) v(xb.tap3) v(xb.tap4) v(xb.tap5) v(xb.tap6) v(xb.tap7) v(xb.tap8) v(xb.tap9) v(xb.tap10) v(xb.tap11) v(xb.tap12) v(xb.tap13) v(xb.tap14) v(xb.tap15) v(xb.tap16) v(xb.tap17) v(xb.tap18) v(xb.tap19) v(xb.tap20) v(xb.tap21) v(xb.tap22) v(xb.tap23) v(xb.tap24) v(xb.tap25) v(xb.tap26) v(xb.tap27) v(xb.tap28) v(xb.tap29) v(xb.tap30) v(xb.tap31)
-tran 5p 38n
+tran 10p 38n 0 50p
 let mid = v(vdd)[0]/2
 let high = 0.8*v(vdd)[0]
 let low = 0.2*v(vdd)[0]

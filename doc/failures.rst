@@ -219,3 +219,37 @@ solver names the bench current's node. More iterations, finer stepping, node
 hints, one core alone, another trim code, a 2 ps step and a shunt on the
 current source were tried without success. The convert bench, with the same
 core, converges there. This is open.
+
+Benches that ran past the time-outs
+-----------------------------------
+
+On the two-core CI machine the convert and ring benches at slow had not
+finished after 30 minutes, nor the calibrate bench at typical after 40. Every
+deck asked for a 2 ps print step, which ngspice also takes as its largest time
+step, so even an idle ring was stepped every 2 ps. With the default trtol of 7
+the result still followed that limit: against 1 ps steps, 10 ps steps put the
+lap delay 8.6 ps and the pulse width 1.3 ps a lap out. The decks now run with
+trtol = 1, a 10 ps print step and a 50 ps largest step. Against 1 ps steps
+the lap delay is then within 4 ps and the width within 0.2 ps a lap, and
+neither moves between largest steps of 10 and 100 ps. In a study run of the
+convert deck at typical (one 800 ps input over 20 ns) this took 63 s
+instead of 178 s. At slow, ngspice's default Sparse solver then spent two
+thirds of the run factoring the matrix, so every run now uses KLU, which gave
+the same edge times to 1 fs at typical. With both changes `signoff sim` of
+the convert bench at slow took 86 s, where it had not finished in 21 minutes
+before, and the ring bench at slow 140 s.
+
+Start-up operating point failing at slow
+----------------------------------------
+
+The start-up bench had no operating point at slow, where both of its cores
+power up with clr low. Two parts had no solution there. With clr low, the
+counter stages are bistable through their keepers, and the solver wandered
+among their states; node hints now hold every counter at zero. In the core
+that powers up locked, every clear latch whose tap rests at its active level
+has its precharged node floating low, as TSPC does, and at -40 C the matrix is
+then singular. A 1 Tohm shunt on every node in that bench gives it a
+solution. Weak static holds of that node (two 0.15/2 um NMOS in series, as in
+the counter stages) also solved it, but they broke the operating point of the
+ring runs at slow, so they were taken out again; whether the floating node
+needs a hold against leakage at the fast corner is still open.

@@ -8,40 +8,55 @@ RING_STOP_NS = 56.0
 TARGET_PS = 4.0
 
 
-def ring_trajectories(codes, header, netlist, folder, vdd):
-    jobs = [(runs.ring_deck(code, REFERENCE_PS, RING_STOP_NS, header, netlist), folder / f"ring{code}", f"ring{code}")
-            for code in codes]
-    logs = spice.run_all(jobs)
-    return [runs.ring_trajectory(code, REFERENCE_PS, folder / f"ring{code}", log, vdd)
-            for code, log in zip(codes, logs)]
+def ring_job(code, header, netlist, folder):
+    return runs.ring_deck(code, REFERENCE_PS, RING_STOP_NS, header, netlist), folder / f"ring{code}", f"ring{code}"
+
+
+def ring_model(code, log, folder, vdd):
+    return shrink.RingModel(runs.ring_trajectory(code, REFERENCE_PS, folder / f"ring{code}", log, vdd))
 
 
 def calibrate(header, netlist, folder, vdd):
-    """Fit shrink against trim, pick the code for the target step and return
-    the fit, the code and the ring model at that code."""
-    trajectories = ring_trajectories(FIT_CODES, header, netlist, folder, vdd)
-    models = [shrink.RingModel(trajectory) for trajectory in trajectories]
-    shrinks = [model.window_shrink_ps() for model in models]
+    """Fit shrink against trim and pick the code for the target step; return
+    the fit, the code and the ring models of the fit codes."""
+    logs = spice.run_all([ring_job(code, header, netlist, folder) for code in FIT_CODES])
+    models = {code: ring_model(code, log, folder, vdd) for code, log in zip(FIT_CODES, logs)}
+    shrinks = [model.window_shrink_ps() for model in models.values()]
     for code, value in zip(FIT_CODES, shrinks):
         print(f"trim {code}: window shrink {value:.3f} ps", flush=True)
     fit = shrink.fit_trim(FIT_CODES, shrinks)
     chosen = fit.code_for(TARGET_PS)
     print(f"fit: scale {fit.scale:.3f} ps, knee {fit.knee:.1f} units, floor {fit.floor:.3f} ps; code {chosen}", flush=True)
-    known = dict(zip(FIT_CODES, models))
-    model = known.get(chosen) or shrink.RingModel(ring_trajectories([chosen], header, netlist, folder, vdd)[0])
-    return fit, chosen, model, dict(zip(FIT_CODES, shrinks))
+    return fit, chosen, models
+
+
+def conversion_job(code, width_ps, read_ns, header, netlist, folder):
+    name = f"core{width_ps:.0f}"
+    return runs.core_deck(code, width_ps, read_ns, header, netlist), folder / name, name
+
+
+def conversion_result(width_ps, log, folder, vdd, read_ns):
+    result = runs.core_result(folder / f"core{width_ps:.0f}", log, vdd, read_ns)
+    print(f"{width_ps:.0f} ps: code {result['code']} valid {result['valid']} count {result['count']} "
+          f"settled {result['settled_s'] * 1e9:.2f} ns", flush=True)
+    if not result["valid"]:
+        raise measure.MeasureError(f"{width_ps:.0f} ps gave an invalid code")
+    return result
 
 
 def conversions(code, widths_ps, read_ns, header, netlist, folder, vdd):
-    jobs = [(runs.core_deck(code, width, read_ns, header, netlist), folder / f"core{width:.0f}", f"core{width:.0f}")
-            for width in widths_ps]
+    """Converter runs at one trim code, one input width each."""
+    logs = spice.run_all([conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps])
+    return [conversion_result(width, log, folder, vdd, read_ns) for width, log in zip(widths_ps, logs)]
+
+
+def model_and_conversions(code, models, widths_ps, read_ns, header, netlist, folder, vdd):
+    """The ring model at the code, with its block run beside the converter
+    runs when the fit did not make one, and the converter results."""
+    jobs = [conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps]
+    if code not in models:
+        jobs.append(ring_job(code, header, netlist, folder))
     logs = spice.run_all(jobs)
-    results = []
-    for width, log in zip(widths_ps, logs):
-        result = runs.core_result(folder / f"core{width:.0f}", log, vdd, read_ns)
-        print(f"{width:.0f} ps: code {result['code']} valid {result['valid']} count {result['count']} "
-              f"settled {result['settled_s'] * 1e9:.2f} ns", flush=True)
-        if not result["valid"]:
-            raise measure.MeasureError(f"{width:.0f} ps gave an invalid code")
-        results.append(result)
-    return results
+    results = [conversion_result(width, log, folder, vdd, read_ns) for width, log in zip(widths_ps, logs)]
+    model = models[code] if code in models else ring_model(code, logs[-1], folder, vdd)
+    return model, results

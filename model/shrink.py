@@ -18,7 +18,7 @@ pulse passes until it is w_cut wide, plus the elements that the reference
 passes after that point. Below w_cut (1.5 times the narrowest width recorded)
 the pulse fades as a runt, which every pulse does alike. g, d and the injection
 shrink s come from one block run with a 1.2 ns reference recorded at every
-odd tap.
+odd tap. d comes from the full laps that stay above twice the cut-off width.
 """
 
 from dataclasses import dataclass
@@ -31,6 +31,7 @@ BASE_UNITS = 17
 WIDENING_PS = 5.0
 MOST_PAIRS = 4000
 CUT_FACTOR = 1.5
+OFFSET_FACTOR = 2.0
 
 
 class ModelError(ValueError):
@@ -90,9 +91,13 @@ class RingModel:
         laps = pair // self.PAIRS_PER_LAP
         place = pair % self.PAIRS_PER_LAP
         first, steady = laps == 0, laps >= 1
-        full = [lap for lap in np.unique(laps[steady]) if np.count_nonzero(laps == lap) == self.PAIRS_PER_LAP]
+        # A lap that reaches the steep part of g(w) near the runt shows the
+        # curvature of g there rather than the places, so it gives no offsets.
+        self.cut_ps = CUT_FACTOR * self.trajectory.widths_ps[-1]
+        full = [lap for lap in np.unique(laps[steady]) if np.count_nonzero(laps == lap) == self.PAIRS_PER_LAP
+                and middles[laps == lap].min() > OFFSET_FACTOR * self.cut_ps]
         if np.count_nonzero(first) != self.PAIRS_PER_LAP or len(full) < 1:
-            raise ModelError("the model needs the first lap and one more full lap")
+            raise ModelError("the model needs the first lap and one more full lap above twice the cut-off width")
 
         # mean shrink of each full lap against its mean width
         lap_width = np.array([middles[laps == lap].mean() for lap in full])
@@ -122,7 +127,6 @@ class RingModel:
         # Below the cut-off the pulse fades over a few elements as a runt,
         # which no smooth g(w) follows. Every pulse spends the same number of
         # elements there, taken from the reference.
-        self.cut_ps = CUT_FACTOR * self.trajectory.widths_ps[-1]
         start = self.trajectory.widths_ps[0]
         self.tail_elements = self.trajectory.passes + 0.5 - self._elements(start, self.cut_ps)
         if self.tail_elements < 0:

@@ -65,7 +65,7 @@ def run(text, folder, name, minutes=30):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    print(f"running {name}", flush=True)
+    print(f"running {name}\n", end="", flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60)

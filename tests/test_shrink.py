@@ -11,9 +11,10 @@ PAIRS = 16
 def ring(input_ps=1200.0, injection_ps=30.0, death_ps=60.0, pair_ps=8.0, offsets=None, code=32):
     """Trajectory of an exact pair-by-pair ring, recorded at every odd tap."""
     offsets = np.zeros(PAIRS) if offsets is None else np.asarray(offsets, float)
+    mean_pair = pair_ps if callable(pair_ps) else (lambda width: pair_ps)
     widths = [input_ps - injection_ps]
     while True:
-        step = pair_ps + offsets[(len(widths) - 1) % PAIRS]
+        step = mean_pair(widths[-1]) + offsets[(len(widths) - 1) % PAIRS]
         if widths[-1] - step < death_ps:
             passes = int(2 * (len(widths) - 1 + (widths[-1] - death_ps) / step))
             break
@@ -47,6 +48,20 @@ def test_offsets_of_the_coupling_tile_are_found():
     # a fresh pulse enters at tap 31, so its code follows the offsets from there
     exact = ring(input_ps=700.0, offsets=offsets)
     assert model.code(700.0) == pytest.approx(exact.passes + 0.5, abs=1.0)
+
+
+def test_coupling_tile_near_the_runt_leaves_the_offsets_alone():
+    # the tile shrinks a narrow pulse far more, as on transistors
+    offsets = np.zeros(PAIRS)
+    offsets[0], offsets[15] = -4.0, 4.0
+    widths, width = [1170.0], 1170.0
+    while width > 120.0:
+        place = (len(widths) - 1) % PAIRS
+        width -= 8.0 + offsets[place] + (0.1 * max(0.0, 320.0 - width) if place == 15 else 0.0)
+        widths.append(width)
+    elements = 2 * np.arange(len(widths))
+    model = shrink.RingModel(shrink.Trajectory(32, 1200.0, elements, widths, int(elements[-1]) + 4))
+    assert model.offsets_ps == pytest.approx(offsets, abs=0.2)
 
 
 def test_lap_model_without_places_is_off_but_this_one_is_not():
