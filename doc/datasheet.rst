@@ -4,7 +4,7 @@ DIGIT datasheet
 DIGIT measures the width of a low pulse on ``start_n`` between 0.3 and
 1.2 ns and returns it as a 9-bit code. After calibration one code step is
 4.0 ps. The macro runs from 1.2 V in IHP SG13G2 and is built from sg13_lv
-transistors only. This first issue is characterised on the schematic with
+transistors only. This first cut is characterised on the schematic with
 estimated wire loads. No layout has been drawn yet.
 
 How it converts
@@ -53,7 +53,7 @@ Calibration
 -----------
 
 The trim code is chosen so that a 400 ps and an 800 ps input lie 100 codes
-apart. In this issue the code is picked by the Python model from block runs of
+apart. In this first cut the code is picked by the Python model from block runs of
 the ring at trim codes 0, 16, 32, 48 and 63 at the same corner. The
 calibration engine in SystemVerilog, which will run the same search on the
 chip, is not built yet.
@@ -65,8 +65,8 @@ The figures below are the README's results table.
 
 .. code-block:: text
 
-   Figures from the local run of `.ci/run` on commit 701d49a (make signoff, all three corners), simulated on the schematic (no layout exists yet).
-   A dash means the row was not measured at that corner; `signoff/pending` says why. In the same run the start-up bench printed 0 idle toggles and 0 wrong taps at typical and fast (its run logs), but its rows have no value because the slow run fails. The table was written by `doc/results_table.py` from that run's `values.csv`.
+   Figures from the local run of `.ci/run` on commit b8ee5ea in a fresh clone (all three corners), simulated on the schematic (no layout exists yet).
+   A dash means the row was not measured at that corner; `signoff/pending` says why. The table was written by `doc/results_table.py` from that run's `values.csv`.
 
    | row | limit | unit | typical | slow | fast |
    |---|---|---|---|---|---|
@@ -75,21 +75,21 @@ The figures below are the README's results table.
    | uncalibrated_typical (stretch) | printed only | ps | 4.21 | - | - |
    | uncalibrated_slow (stretch) | printed only | ps | - | 6.061 | - |
    | uncalibrated_fast (stretch) | printed only | ps | - | - | 3.39 |
-   | loop_delay | at least 1.5 | ns | 2.204 | 3.339 | 1.672 |
-   | trim_low | at most 0.5 |  | 0.5837 | 0.5773 | 0.5756 |
-   | trim_high | at least 1.5 |  | 1.223 | 1.24 | 1.22 |
-   | stability | at most 0 |  | - | - | - |
-   | startup | at most 0 |  | - | - | - |
+   | loop_delay | at least 1.5 | ns | 2.208 | 3.343 | 1.675 |
+   | trim_low | at most 0.5 |  | 0.583 | 0.5774 | 0.5772 |
+   | trim_high | at least 1.5 |  | 1.222 | 1.239 | 1.219 |
+   | stability | at most 0 |  | 0 | 0 | 0 |
+   | startup | at most 0 |  | 0 | 0 | 0 |
    | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 |
-   | offset | at most 300 | ps | 196 | 269.3 | 174.3 |
-   | conversion_time | at most 40 | ns | 18.32 | 26.58 | 15.16 |
+   | offset | at most 300 | ps | 196 | 265.4 | 174.3 |
+   | conversion_time | at most 40 | ns | 18.4 | 26.55 | 15.16 |
    | no_overflow | at most 0 |  | 0 | 0 | 0 |
-   | energy | at most 12 | pJ | 10.69 | - | - |
+   | energy | at most 12 | pJ | 10.71 | - | - |
    | dnl | at most 0.8 | LSB | - | - | - |
    | inl | at most 2.5 | LSB | - | - | - |
    | dnl_stretch (stretch) | at most 0.5 | LSB | - | - | - |
    | jitter (stretch) | at most 1 | LSB | - | - | - |
-   | model_agreement | at most 2 | LSB | 2.811 | - | - |
+   | model_agreement | at most 2 | LSB | 1.801 | - | - |
    | engine_bench | at most 0 |  | - | - | - |
    | engine_reset | at most 0 |  | - | - | - |
    | flow_route | at most 0 |  | - | - | - |
@@ -101,7 +101,7 @@ Plots
 -----
 
 Both plots come from the calibrate and agreement runs of the local run of
-``.ci/run`` on commit 701d49a, at typical, on the schematic, and were drawn by
+``.ci/run`` on commit b8ee5ea, at typical, on the schematic, and were drawn by
 ``doc/plots.py``.
 
 .. image:: trajectory.png
@@ -113,11 +113,10 @@ narrows faster as it becomes narrow, and it dies near 100 ps.
 .. image:: agreement.png
 
 Codes of the converter at the calibrated trim code against the model. The
-largest difference is 2.8 codes at 600 ps, over the 2 LSB limit, because the
-coupling tile is out of balance after the last change to the switches.
+largest difference is 1.8 codes, at 600 ps.
 
-Limitations of this issue
--------------------------
+Limitations
+-----------
 
 The figures below are schematic figures from the same run as the results:
 its ring bench, and the model fitted in its agreement bench.
@@ -127,8 +126,8 @@ its ring bench, and the model fitted in its agreement bench.
 * The element shrink rises as the pulse narrows, because a starved edge
   settles slowly near the rail. The model follows it, but the transfer is
   not a straight line below about 400 ps.
-* Elements 30 and 31 shrink a pulse 6 ps more a lap than an average pair and
-  elements 0 and 1 4.5 ps less, which is a DNL error and puts the model 2.8
-  codes off at 600 ps.
-* The start-up bench's operating point does not converge at the slow corner.
+* Elements 30 and 31 shrink a pulse about 3 ps more a lap than an average
+  pair and elements 0 and 1 about 4 ps less, which is a DNL error. The extra
+  shrink of elements 30 and 31 grows as the pulse narrows, to 15 ps on the
+  lap in which it narrows from 390 to 190 ps.
 * Linearity, jitter, the calibration engine and the layout are not built.

@@ -3,11 +3,11 @@ Design review
 
 The plan was reviewed twice by reading it against the specification. The
 first review found R1 to R11, the second S1 to S3. Faults found while the
-first cut was built are listed as B1 to B3. The last column says which test
+first cut was built are listed as B1 to B4. The last column says which test
 or run covers each case, or which part will once it is built. Every figure in
 the table is simulated on the schematic. Unless a row names another run (the
 bias bench, the crossing runs or an earlier sizing), it comes from the local
-run of ``.ci/run`` on commit 701d49a.
+run of ``.ci/run`` on commit b8ee5ea.
 
 .. list-table::
    :header-rows: 1
@@ -88,8 +88,8 @@ run of ``.ci/run`` on commit 701d49a.
      - medium
      - A 10 ns input that must lock every tap, and a second core that powers
        up locked.
-     - Start-up bench at every corner. The bench fails if the input does not
-       lock every tap.
+     - Start-up bench at every corner, met at all three. The bench fails if
+       the input does not lock every tap.
    * - R11
      - Noise on the excess lines scales every shrink at once.
      - medium
@@ -144,6 +144,21 @@ run of ``.ci/run`` on commit 701d49a.
        shrinks about 7 ps more and the NAND 5 ps less. A dummy of the clear
        device on every even tap doubled every element's shrink and was not
        kept.
-     - Agreement bench: 0.57 LSB at typical with this sizing, 2.81 LSB after
-       the switches went to L = 0.15 um, when the tile drifted out of balance
-       again (pending). Linearity bench (not built).
+     - Agreement bench: 0.57 LSB at typical with this sizing and 2.81 LSB
+       after the switches went to L = 0.15 um, when the tile drifted out of
+       balance again. Elements 30 and 31 now shrink 3.4 ps more a lap than
+       the mean pair and elements 0 and 1 4.3 ps less. The model now takes
+       the place offsets only from laps above twice its cut-off width,
+       because on the lap before the runt elements 30 and 31 shrink 15 ps
+       more, and the agreement is 1.80 LSB. Linearity bench (not built).
+   * - B4
+     - A locked ring with clr low leaves the precharged node of every clear
+       latch floating low, and leaves the counters' keepers without a
+       preferred state, so the start-up bench had no operating point at
+       slow.
+     - medium
+     - Node hints hold the counters at zero and a 1 Tohm shunt on every node
+       gives the bench a solution. A weak static hold of the floating node
+       broke the ring runs' operating point at slow and was taken out.
+     - Start-up bench at slow. Leakage of the floating node at the fast
+       corner is not simulated yet (pending).

@@ -253,3 +253,21 @@ solution. Weak static holds of that node (two 0.15/2 um NMOS in series, as in
 the counter stages) also solved it, but they broke the operating point of the
 ring runs at slow, so they were taken out again; whether the floating node
 needs a hold against leakage at the fast corner is still open.
+
+Model offsets taken from the lap before the runt
+------------------------------------------------
+
+After the switches went to L = 0.15 um the model was 2.81 LSB from the
+transistors at typical, and 3.16 LSB with the shorter run settings above,
+mostly high. The place offsets were averaged over every full lap of the
+reference, including the lap in which it narrows from about 390 to 190 ps.
+There the mean shrink changes quickly within the lap, and elements 30 and 31
+shrink the pulse 15 ps more instead of 3 ps, so that lap alone moved their
+offset from 3.4 to 5.9 ps. The offsets now come only from laps that stay
+above twice the model's cut-off width, and a unit test with a tile that
+shrinks narrow pulses more checks it. The agreement bench gave 1.80 LSB at
+typical. Development runs of the agreement bench at slow and fast, where the
+row does not apply, gave 3.06 LSB (3.29 with the old offsets) and 5.06 LSB
+(no change): a fresh 400 ps pulse dies 3 codes early at slow and 4 codes
+late at fast against the reference, so the model still misses an effect that
+the corners move.

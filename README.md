@@ -35,8 +35,8 @@ codes apart.
 
 ## Results
 
-Figures from the local run of `.ci/run` on commit 701d49a (make signoff, all three corners), simulated on the schematic (no layout exists yet).
-A dash means the row was not measured at that corner; `signoff/pending` says why. In the same run the start-up bench printed 0 idle toggles and 0 wrong taps at typical and fast (its run logs), but its rows have no value because the slow run fails. The table was written by `doc/results_table.py` from that run's `values.csv`.
+Figures from the local run of `.ci/run` on commit b8ee5ea in a fresh clone (all three corners), simulated on the schematic (no layout exists yet).
+A dash means the row was not measured at that corner; `signoff/pending` says why. The table was written by `doc/results_table.py` from that run's `values.csv`.
 
 | row | limit | unit | typical | slow | fast |
 |---|---|---|---|---|---|
@@ -45,21 +45,21 @@ A dash means the row was not measured at that corner; `signoff/pending` says why
 | uncalibrated_typical (stretch) | printed only | ps | 4.21 | - | - |
 | uncalibrated_slow (stretch) | printed only | ps | - | 6.061 | - |
 | uncalibrated_fast (stretch) | printed only | ps | - | - | 3.39 |
-| loop_delay | at least 1.5 | ns | 2.204 | 3.339 | 1.672 |
-| trim_low | at most 0.5 |  | 0.5837 | 0.5773 | 0.5756 |
-| trim_high | at least 1.5 |  | 1.223 | 1.24 | 1.22 |
-| stability | at most 0 |  | - | - | - |
-| startup | at most 0 |  | - | - | - |
+| loop_delay | at least 1.5 | ns | 2.208 | 3.343 | 1.675 |
+| trim_low | at most 0.5 |  | 0.583 | 0.5774 | 0.5772 |
+| trim_high | at least 1.5 |  | 1.222 | 1.239 | 1.219 |
+| stability | at most 0 |  | 0 | 0 | 0 |
+| startup | at most 0 |  | 0 | 0 | 0 |
 | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 |
-| offset | at most 300 | ps | 196 | 269.3 | 174.3 |
-| conversion_time | at most 40 | ns | 18.32 | 26.58 | 15.16 |
+| offset | at most 300 | ps | 196 | 265.4 | 174.3 |
+| conversion_time | at most 40 | ns | 18.4 | 26.55 | 15.16 |
 | no_overflow | at most 0 |  | 0 | 0 | 0 |
-| energy | at most 12 | pJ | 10.69 | - | - |
+| energy | at most 12 | pJ | 10.71 | - | - |
 | dnl | at most 0.8 | LSB | - | - | - |
 | inl | at most 2.5 | LSB | - | - | - |
 | dnl_stretch (stretch) | at most 0.5 | LSB | - | - | - |
 | jitter (stretch) | at most 1 | LSB | - | - | - |
-| model_agreement | at most 2 | LSB | 2.811 | - | - |
+| model_agreement | at most 2 | LSB | 1.801 | - | - |
 | engine_bench | at most 0 |  | - | - | - |
 | engine_reset | at most 0 |  | - | - | - |
 | flow_route | at most 0 |  | - | - | - |
