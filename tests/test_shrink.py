@@ -11,10 +11,9 @@ PAIRS = 16
 def ring(input_ps=1200.0, injection_ps=30.0, death_ps=60.0, pair_ps=8.0, offsets=None, code=32):
     """Trajectory of an exact pair-by-pair ring, recorded at every odd tap."""
     offsets = np.zeros(PAIRS) if offsets is None else np.asarray(offsets, float)
-    mean_pair = pair_ps if callable(pair_ps) else (lambda width: pair_ps)
     widths = [input_ps - injection_ps]
     while True:
-        step = mean_pair(widths[-1]) + offsets[(len(widths) - 1) % PAIRS]
+        step = pair_ps + offsets[(len(widths) - 1) % PAIRS]
         if widths[-1] - step < death_ps:
             passes = int(2 * (len(widths) - 1 + (widths[-1] - death_ps) / step))
             break
