@@ -223,7 +223,7 @@ core, converges there. This is open.
 Benches that ran past the time-outs
 -----------------------------------
 
-On the two-core CI machine the convert and ring benches at slow had not
+On the CI machine the convert and ring benches at slow had not
 finished after 30 minutes, nor the calibrate bench at typical after 40. Every
 deck asked for a 2 ps print step, which ngspice also takes as its largest time
 step, so even an idle ring was stepped every 2 ps. With the default trtol of 7
