@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert signoff lap-sweep crossing clean
+.PHONY: all test rtl-test synth pytest convert layout signoff lap-sweep crossing clean
 
 all: test
 
@@ -32,8 +32,21 @@ pytest:
 convert:
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
 
+# drawn ring and its picture; magic exits 0 even when the script fails
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	mkdir -p build/layout
+	rm -f $@ && magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring.tcl </dev/null > build/layout/ring.log && test -s $@
+
+doc/ring_layout.png: build/layout/ring.gds layout/ring_png.py
+	klayout -zz -r layout/ring_png.py -rd gds=$< -rd png=$@
+
 # every check of the specification
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/ring.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

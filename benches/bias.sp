@@ -27,20 +27,20 @@ xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias
 xdac vref trim0 trim1 trim2 trim3 trim4 trim5 ix vdd 0 trim_dac
 
 * ring gate load, drains held mid-swing
-xln dfixn vbn 0 0 sg13_lv_nmos w=6u l=1u m=32
-xlp dfixp vbp vload vload sg13_lv_pmos w=24u l=1u m=32
-xlpx dfixp vbpx vload vload sg13_lv_pmos w=16u l=1u m=16
-xlnx dfixn vbnx 0 0 sg13_lv_nmos w=4u l=1u m=16
+xln dfixn vbn 0 0 sg13_lv_nmos w=6u l=0.2u m=32
+xlp dfixp vbp vload vload sg13_lv_pmos w=16u l=0.2u m=32
+xlpx dfixp vbpx vload vload sg13_lv_pmos w=4u l=0.2u m=16
+xlnx dfixn vbnx 0 0 sg13_lv_nmos w=2u l=0.2u m=16
 
 * replicas of the ring devices, drains at 0.4 V from their rail
 vmn dfixn rn 0
 vmp rp dfixp 0
 vmpx rpx dfixp 0
 vmnx dfixn rnx 0
-xrn rn vbn 0 0 sg13_lv_nmos w=6u l=1u
-xrp rp vbp vload vload sg13_lv_pmos w=24u l=1u
-xrpx rpx vbpx vload vload sg13_lv_pmos w=16u l=1u
-xrnx rnx vbnx 0 0 sg13_lv_nmos w=4u l=1u
+xrn rn vbn 0 0 sg13_lv_nmos w=6u l=0.2u
+xrp rp vbp vload vload sg13_lv_pmos w=16u l=0.2u
+xrpx rpx vbpx vload vload sg13_lv_pmos w=4u l=0.2u
+xrnx rnx vbnx 0 0 sg13_lv_nmos w=2u l=0.2u
 
 .control
 save i(vdd) i(vmn) i(vmp) i(vmpx) i(vmnx)

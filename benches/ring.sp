@@ -25,10 +25,10 @@ rtrim4 trim4_drive trim4 1k
 vtrim5 trim5_drive 0 {vdd*bit5}
 rtrim5 trim5_drive trim5 1k
 
-* clear until 5 ns, then one 800 ps input at 6 ns
+* clear until 5 ns, then one 1.2 ns input at 6 ns
 vclear clear_drive 0 pwl(0 {vdd} 5n {vdd} 5.04n 0)
 rclear clear_drive clr 1k
-vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 6.84n 0 6.88n {vdd})
+vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 7.24n 0 7.28n {vdd})
 rstart start_drive start_n 1k
 
 xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias
@@ -41,10 +41,10 @@ xsampler tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap
 * Replica elements give the trip point that each tap is read at. Each is
 * loaded by the input of the other type, as in the ring.
 vreplica replica_in 0 0.6
-xreplica_even replica_in replica_even vbn vbp vbnx vbpx vdd 0 ring_even
-xreplica_odd replica_in replica_odd vbn vbp vbnx vbpx vdd 0 ring_odd
-xload_even replica_even load_even vbn vbp vbnx vbpx vdd 0 ring_odd
-xload_odd replica_odd load_odd vbn vbp vbnx vbpx vdd 0 ring_even
+xreplica_even replica_in vdd replica_even vbn vbp vbnx vbpx vdd 0 ring_even
+xreplica_odd replica_in vdd replica_odd vbn vbp vbnx vbpx vdd 0 ring_odd
+xload_even replica_even vdd load_even vbn vbp vbnx vbpx vdd 0 ring_odd
+xload_odd replica_odd vdd load_odd vbn vbp vbnx vbpx vdd 0 ring_even
 cload_even load_even 0 15f
 cload_odd load_odd 0 15f
 
@@ -58,37 +58,39 @@ save v(vdd) v(replica_in) v(replica_even) v(replica_odd) v(tap0) v(tap1) v(tap2)
 * trip points at trim 32
 alterparam bit5=1
 reset
-dc vreplica 0.3 0.9 1m
+* Sweep down from above the trip points. Started at 0.3 V the operating
+* point of the idle ring failed at typical.
+dc vreplica 0.75 0.45 -1m
 meas dc trip_even when v(replica_even)=v(replica_in)
 meas dc trip_odd when v(replica_odd)=v(replica_in)
 set trip_even = "$&trip_even"
 set trip_odd = "$&trip_odd"
 
-* trim 32: laps, delay and per-tap widths
+* trim 32: laps 1 and 2, delay and per-tap widths
 tran 10p 18n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
-meas tran lead0_32 when v(tap31)=$mid rise=1 from=6n
-meas tran trail0_32 when v(tap31)=$mid fall=1 from=6n
-meas tran lead1_32 when v(tap31)=$mid rise=2 from=6n
-meas tran trail1_32 when v(tap31)=$mid fall=2 from=6n
+meas tran lead0_32 when v(tap31)=$mid rise=2 from=6n
+meas tran trail0_32 when v(tap31)=$mid fall=2 from=6n
+meas tran lead1_32 when v(tap31)=$mid rise=3 from=6n
+meas tran trail1_32 when v(tap31)=$mid fall=3 from=6n
 let shrink_32 = ((trail0_32-lead0_32)-(trail1_32-lead1_32))/32
 let td_ps = (lead1_32-lead0_32)/32*1e12
 set shrink_32 = "$&shrink_32"
 set td_ps = "$&td_ps"
 
 * Odd taps carry high pulses read by even elements, even taps low pulses
-* read by odd elements. The widths of lap 0 follow the injection at tap 31.
+* read by odd elements. Widths come from lap 1, clear of the injection.
 let k = 1
 while k < 31
-  meas tran lead_k{$&k} when v(tap{$&k})=$trip_even rise=1 from=6n
-  meas tran trail_k{$&k} when v(tap{$&k})=$trip_even fall=1 from=6n
+  meas tran lead_k{$&k} when v(tap{$&k})=$trip_even rise=2 from=6n
+  meas tran trail_k{$&k} when v(tap{$&k})=$trip_even fall=2 from=6n
   let k = k + 2
 end
 let k = 0
 while k < 31
-  meas tran lead_k{$&k} when v(tap{$&k})=$trip_odd fall=1 from=6n
-  meas tran trail_k{$&k} when v(tap{$&k})=$trip_odd rise=1 from=6n
+  meas tran lead_k{$&k} when v(tap{$&k})=$trip_odd fall=2 from=6n
+  meas tran trail_k{$&k} when v(tap{$&k})=$trip_odd rise=2 from=6n
   let k = k + 2
 end
 let even_sum = 0
@@ -120,10 +122,10 @@ reset
 tran 10p 18n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
-meas tran lead0_0 when v(tap31)=$mid rise=1 from=6n
-meas tran trail0_0 when v(tap31)=$mid fall=1 from=6n
-meas tran lead1_0 when v(tap31)=$mid rise=2 from=6n
-meas tran trail1_0 when v(tap31)=$mid fall=2 from=6n
+meas tran lead0_0 when v(tap31)=$mid rise=2 from=6n
+meas tran trail0_0 when v(tap31)=$mid fall=2 from=6n
+meas tran lead1_0 when v(tap31)=$mid rise=3 from=6n
+meas tran trail1_0 when v(tap31)=$mid fall=3 from=6n
 let shrink_0 = ((trail0_0-lead0_0)-(trail1_0-lead1_0))/32
 set shrink_0 = "$&shrink_0"
 
@@ -138,10 +140,10 @@ reset
 tran 10p 18n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
-meas tran lead0_63 when v(tap31)=$mid rise=1 from=6n
-meas tran trail0_63 when v(tap31)=$mid fall=1 from=6n
-meas tran lead1_63 when v(tap31)=$mid rise=2 from=6n
-meas tran trail1_63 when v(tap31)=$mid fall=2 from=6n
+meas tran lead0_63 when v(tap31)=$mid rise=2 from=6n
+meas tran trail0_63 when v(tap31)=$mid fall=2 from=6n
+meas tran lead1_63 when v(tap31)=$mid rise=3 from=6n
+meas tran trail1_63 when v(tap31)=$mid fall=3 from=6n
 let shrink_63 = ((trail0_63-lead0_63)-(trail1_63-lead1_63))/32
 let loop_delay_ns = (lead1_63-lead0_63)*1e9
 

@@ -1,5 +1,47 @@
 * Bias generators
 
+* Sixteen devices in series stand for one long device. Each segment keeps
+* the ring's starving L of 0.2 um, so the generators follow the ring's
+* short-channel threshold across corners. Single long devices moved the
+* NMOS to PMOS edge-current ratio by 15 to 50% at slow and fast.
+.subckt bias_stack_p d g s b w=1u
+x0 d g n1 b sg13_lv_pmos w={w} l=0.2u
+x1 n1 g n2 b sg13_lv_pmos w={w} l=0.2u
+x2 n2 g n3 b sg13_lv_pmos w={w} l=0.2u
+x3 n3 g n4 b sg13_lv_pmos w={w} l=0.2u
+x4 n4 g n5 b sg13_lv_pmos w={w} l=0.2u
+x5 n5 g n6 b sg13_lv_pmos w={w} l=0.2u
+x6 n6 g n7 b sg13_lv_pmos w={w} l=0.2u
+x7 n7 g n8 b sg13_lv_pmos w={w} l=0.2u
+x8 n8 g n9 b sg13_lv_pmos w={w} l=0.2u
+x9 n9 g n10 b sg13_lv_pmos w={w} l=0.2u
+x10 n10 g n11 b sg13_lv_pmos w={w} l=0.2u
+x11 n11 g n12 b sg13_lv_pmos w={w} l=0.2u
+x12 n12 g n13 b sg13_lv_pmos w={w} l=0.2u
+x13 n13 g n14 b sg13_lv_pmos w={w} l=0.2u
+x14 n14 g n15 b sg13_lv_pmos w={w} l=0.2u
+x15 n15 g s b sg13_lv_pmos w={w} l=0.2u
+.ends bias_stack_p
+
+.subckt bias_stack_n d g s b w=1u
+x0 d g n1 b sg13_lv_nmos w={w} l=0.2u
+x1 n1 g n2 b sg13_lv_nmos w={w} l=0.2u
+x2 n2 g n3 b sg13_lv_nmos w={w} l=0.2u
+x3 n3 g n4 b sg13_lv_nmos w={w} l=0.2u
+x4 n4 g n5 b sg13_lv_nmos w={w} l=0.2u
+x5 n5 g n6 b sg13_lv_nmos w={w} l=0.2u
+x6 n6 g n7 b sg13_lv_nmos w={w} l=0.2u
+x7 n7 g n8 b sg13_lv_nmos w={w} l=0.2u
+x8 n8 g n9 b sg13_lv_nmos w={w} l=0.2u
+x9 n9 g n10 b sg13_lv_nmos w={w} l=0.2u
+x10 n10 g n11 b sg13_lv_nmos w={w} l=0.2u
+x11 n11 g n12 b sg13_lv_nmos w={w} l=0.2u
+x12 n12 g n13 b sg13_lv_nmos w={w} l=0.2u
+x13 n13 g n14 b sg13_lv_nmos w={w} l=0.2u
+x14 n14 g n15 b sg13_lv_nmos w={w} l=0.2u
+x15 n15 g s b sg13_lv_nmos w={w} l=0.2u
+.ends bias_stack_n
+
 * Junction areas are left at zero on purpose, so that the kit's wrapper
 * computes them from w.
 .subckt bias ibias ix vbp vbn vbpx vbnx vref vdd vss
@@ -20,19 +62,17 @@ xmi9 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
 xmn1a vbp ibias mn1 vss sg13_lv_nmos w=5u l=10u
 xmn1b mn1 ibias vss vss sg13_lv_nmos w=5u l=10u
 
-* vbp generator, 1 uA for 150 uA in the ring's 24u/1u starving PMOS
-xgp vbp vbp vdd vdd sg13_lv_pmos w=2.55u l=25u
+* vbp generator, 1 uA for 300 uA in the ring's 16u/0.2u starving PMOS
+xgp vbp vbp vdd vdd bias_stack_p w=0.8u
 
 * copy of the vbp generator current into the vbn generator
-xmp2 vbn vbp vdd vdd sg13_lv_pmos w=2.55u l=25u
+xmp2 vbn vbp vdd vdd bias_stack_p w=0.8u
 
-* vbn generator, 1 uA for 150 uA in the ring's 6u/1u starving NMOS
-xgn vbn vbn vss vss sg13_lv_nmos w=1.45u l=52u
+* vbn generator, 1 uA for 300 uA in the ring's 6u/0.2u starving NMOS
+xgn vbn vbn vss vss bias_stack_n w=0.45u
 
-* 0.8 uA into the DAC reference. The width is trimmed 10% below 0.8 of the
-* generator, because the DAC units sit at a higher drain voltage than the
-* reference and carry about 10% more.
-xmp3 vref vbp vdd vdd sg13_lv_pmos w=1.84u l=25u
+* 0.8 uA into the DAC reference
+xmp3 vref vbp vdd vdd bias_stack_p w=0.64u
 
 * DAC reference, eight DAC unit devices at 0.1 uA each
 xur0 vref vref vss vss sg13_lv_nmos w=0.7u l=7u
@@ -44,16 +84,13 @@ xur5 vref vref vss vss sg13_lv_nmos w=0.7u l=7u
 xur6 vref vref vss vss sg13_lv_nmos w=0.7u l=7u
 xur7 vref vref vss vss sg13_lv_nmos w=0.7u l=7u
 
-* Excess generators. They use the ring's excess devices' own L, so that
-* generator and ring run at one current density. The widths set Ix/Idac to
-* 2.04 (10 uA in a 16u/1u PMOS or 4u/1u NMOS at code 32, from 49 DAC units
-* of 0.1 uA), which centres the trim between the slow and fast corners. They were set in the bias bench at typical: the copy xcy sits
-* at a higher drain voltage than the vbpx diode and carries more, so the
-* vbnx generator is narrower than the scale alone gives.
+* Excess generators at the ring's excess-device L and current density, so
+* that the ratio to the ring holds across codes: 30 uA in the ring's 4u/0.2u
+* PMOS or 2u/0.2u NMOS for 4.2 uA of DAC current at 42 units.
 
 * vbpx generator, diode-connected through xtn and xtp
-xgxa ix vbpx vdd vdd sg13_lv_pmos w=3.92u l=1u
-xgxb ix vbpx vdd vdd sg13_lv_pmos w=3.92u l=1u
+xgxa ix vbpx vdd vdd sg13_lv_pmos w=0.28u l=0.2u
+xgxb ix vbpx vdd vdd sg13_lv_pmos w=0.28u l=0.2u
 
 * Close the vbpx diode through a pass gate rather than a wire, because ix
 * and vbpx are separate ports. It carries no DC current.
@@ -61,11 +98,11 @@ xtn ix vdd vbpx vss sg13_lv_nmos w=1u l=0.13u
 xtp ix vss vbpx vdd sg13_lv_pmos w=1u l=0.13u
 
 * Idac again into the vbnx generator, a copy of the vbpx generator
-xcya vbnx vbpx vdd vdd sg13_lv_pmos w=3.92u l=1u
-xcyb vbnx vbpx vdd vdd sg13_lv_pmos w=3.92u l=1u
+xcya vbnx vbpx vdd vdd sg13_lv_pmos w=0.28u l=0.2u
+xcyb vbnx vbpx vdd vdd sg13_lv_pmos w=0.28u l=0.2u
 
 * vbnx generator
-xgy vbnx vbnx vss vss sg13_lv_nmos w=2.5u l=1u
+xgy vbnx vbnx vss vss sg13_lv_nmos w=0.32u l=0.2u
 
 * decoupling, about 11 fF/um2 in inversion
 xdn vss vbn vss vss sg13_lv_nmos w=10u l=10u

@@ -1,29 +1,35 @@
 * Even ring element
 
-* Starved inverter for even taps. It receives a high pulse, so the excess
-* current goes to the pull-up, whose edge ends the pulse.
+* Starved gate for even taps. It receives a high pulse, so the trimmed excess
+* goes to the pull-up, whose edge ends the pulse. Every element is the same
+* two-input gate: side is tied high except at elements 30 and 31, where it
+* carries the clear and the injected pulse, so every tap sees the same load.
 * The kit's MOS wrapper computes junction areas from w, so as, ad, ps and
 * pd are left out.
-.subckt ring_even in out vbn vbp vbnx vbpx vdd vss
+.subckt ring_even in side out vbn vbp vbnx vbpx vdd vss
 
-* starving devices, long L for current matching
-xps np vbp vdd vdd sg13_lv_pmos w=24u l=1u
-xns nn vbn vss vss sg13_lv_nmos w=6u l=1u
+* Starving devices, 300 uA. L = 0.2 um keeps the overdrive near 0.3 V, so
+* the edge stays starved close to the rail and settles within 300 ps.
+xps np vbp vdd vdd sg13_lv_pmos w=16u l=0.2u
+xns nn vbn foot vss sg13_lv_nmos w=6u l=0.2u
 
-* Trimmed excess on the pull-up. It is wide so that it stays in weak
-* inversion, and saturated at the 0.3 V that np drops during an edge.
-xpx np vbpx vdd vdd sg13_lv_pmos w=16u l=1u
+* trimmed excess on the pull-up, about 30 uA at code 32
+xpx np vbpx vdd vdd sg13_lv_pmos w=4u l=0.2u
 
-* Dummy of the odd element's excess device, held off. It gives nn the same
-* junction and overlap charge in both parities, so the charge that nn dumps
-* on the tap does not differ between even and odd elements.
-xnd nn vss vss vss sg13_lv_nmos w=4u l=1u
+* Dummy of the odd element's excess device, held off, so that nn carries
+* the same junction and overlap charge in both parities.
+xnd nn vss foot vss sg13_lv_nmos w=2u l=0.2u
 
-* Switches at L = 0.15 um. At the minimum L the element delay fell to 44 ps
-* at the fast corner and a lap under 1.5 ns, shorter than the widest input.
-xsp out in np vdd sg13_lv_pmos w=2u l=0.15u
-xsn out in nn vss sg13_lv_nmos w=0.7u l=0.15u
+* Input switches at the minimum L. Longer ones limited the edge current
+* and doubled the delay; their threshold spread sets most of the
+* element-to-element spread of the shrink.
+xsp out in np vdd sg13_lv_pmos w=4u l=0.13u
+xsn out in nn vss sg13_lv_nmos w=3u l=0.13u
 
-* tap wire, estimate for a 10 um tile pitch
-cw out vss 2f
+* Side input: a parallel pull-up and a foot device below the starving
+* NMOS, wide so that its drop stays near 20 mV. The side pull-up took 95 ps
+* off an injected pulse at 1 um, 24 ps at 2 um and 3 ps at 3 um.
+xss out side np vdd sg13_lv_pmos w=3u l=0.13u
+xsf foot side vss vss sg13_lv_nmos w=6u l=0.13u
+
 .ends ring_even

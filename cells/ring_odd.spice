@@ -1,26 +1,28 @@
 * Odd ring element
 
-* Starved inverter for odd taps. It receives a low pulse, so the excess
-* current goes to the pull-down, whose edge ends the pulse.
+* Starved gate for odd taps. It receives a low pulse, so the trimmed excess
+* goes to the pull-down, whose edge ends the pulse. Sizes and side input as
+* in ring_even.
 * The kit's MOS wrapper computes junction areas from w, so as, ad, ps and
 * pd are left out.
-.subckt ring_odd in out vbn vbp vbnx vbpx vdd vss
+.subckt ring_odd in side out vbn vbp vbnx vbpx vdd vss
 
-* starving devices, long L for current matching
-xps np vbp vdd vdd sg13_lv_pmos w=24u l=1u
-xns nn vbn vss vss sg13_lv_nmos w=6u l=1u
+* starving devices, 300 uA
+xps np vbp vdd vdd sg13_lv_pmos w=16u l=0.2u
+xns nn vbn foot vss sg13_lv_nmos w=6u l=0.2u
 
-* trimmed excess on the pull-down, wide for weak inversion
-xnx nn vbnx vss vss sg13_lv_nmos w=4u l=1u
+* trimmed excess on the pull-down
+xnx nn vbnx foot vss sg13_lv_nmos w=2u l=0.2u
 
 * dummy of the even element's excess device, held off
-xpd np vdd vdd vdd sg13_lv_pmos w=16u l=1u
+xpd np vdd vdd vdd sg13_lv_pmos w=4u l=0.2u
 
-* Switches at L = 0.15 um. At the minimum L the element delay fell to 44 ps
-* at the fast corner and a lap under 1.5 ns, shorter than the widest input.
-xsp out in np vdd sg13_lv_pmos w=2u l=0.15u
-xsn out in nn vss sg13_lv_nmos w=0.7u l=0.15u
+* input switches
+xsp out in np vdd sg13_lv_pmos w=4u l=0.13u
+xsn out in nn vss sg13_lv_nmos w=3u l=0.13u
 
-* tap wire, estimate for a 10 um tile pitch
-cw out vss 2f
+* side input
+xss out side np vdd sg13_lv_pmos w=3u l=0.13u
+xsf foot side vss vss sg13_lv_nmos w=6u l=0.13u
+
 .ends ring_odd

@@ -34,10 +34,11 @@ xin4 trim4n trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xip5 trim5n trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xin5 trim5n trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* base leg, 17 units, always on
+* Base leg, 4 units, always on. The element shrink grows more slowly than
+* the excess current near code 63, most at slow, where a base of 10 units
+* left code 63 at 1.47 times the shrink of code 32.
 xsb ix vdd legb vss sg13_lv_nmos w=0.5u l=0.13u
-xb16 legb vref vss trim_dac_unit16
-xb1 legb vref vss vss sg13_lv_nmos w=0.7u l=7u
+xb4 legb vref vss trim_dac_unit4
 
 * leg 0, 1 unit
 xs0 ix trim0 leg0 vss sg13_lv_nmos w=0.5u l=0.13u

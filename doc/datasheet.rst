@@ -4,17 +4,20 @@ DIGIT datasheet
 DIGIT measures the width of a low pulse on ``start_n`` between 0.3 and
 1.2 ns and returns it as a 9-bit code. After calibration one code step is
 4.0 ps. The macro runs from 1.2 V in IHP SG13G2 and is built from sg13_lv
-transistors only. This first cut is characterised on the schematic with
-estimated wire loads. No layout has been drawn yet.
+transistors only. The ring and its coupling tile are drawn and simulated
+from the extracted layout with its capacitance. The bias, trim DAC,
+sampler and counter are simulated on the schematic.
 
 How it converts
 ---------------
 
-The pulse enters a loop of 32 inverting elements through a starved NAND
-(element 31, output tap 31). The other 31 elements are current-starved
-inverters. Each element delays the edge that starts the pulse a little more
-than the edge that ends it, so the pulse is a few picoseconds narrower after
-every element. It circulates until it is too narrow to pass an element, which
+The pulse enters a loop of 32 inverting elements at element 31 (output tap
+31). Every element is the same current-starved two-input gate. Elements 0 to
+29 have their second input tied high, element 30 takes the inverted clear
+and element 31 takes ``start_n``, so every tap sees the same load. Each
+element delays the edge that starts the pulse a little more than the edge
+that ends it, so the pulse is a few picoseconds narrower after every
+element. It circulates until it is too narrow to pass an element, which
 takes up to about ten laps for a 1.2 ns input.
 
 One set-latch sits on every tap. Odd taps carry high pulses and use
@@ -31,7 +34,8 @@ runt at tap 31 was counted, and the encoder corrects the count by one lap.
 
 The shrink per element follows the ratio of a trimmed excess current to the
 edge current of the elements. Both come from the 20 uA bench current. The
-6-bit trim adds 0 to 63 units of about 0.1 uA to a base of 17 units. A larger
+6-bit trim adds 0 to 63 units of about 0.1 uA to a base of 4 units, and
+each element carries about 7 times the DAC current. A larger
 code gives a larger shrink and so a smaller code for a given input.
 
 Using the macro

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice by reading it against the specification. The
 first review found R1 to R11, the second S1 to S3. Faults found while the
-first cut was built are listed as B1 to B4. The last column says which test
+first cut was built are listed as B1 to B4. The measurements of the first cut
+were reviewed once more before the ring element was revised, which gave C1
+to C8; their figures name the study runs and benches that made them. The last column says which test
 or run covers each case, or which part will once it is built. Every figure in
 the table is simulated on the schematic. Unless a row names another run (the
 bias bench, the crossing runs or an earlier sizing), it comes from the local
@@ -162,3 +164,74 @@ run of ``.ci/run`` on commit b8ee5ea.
        broke the ring runs' operating point at slow and was taken out.
      - Start-up bench at slow. Leakage of the floating node at the fast
        corner is not simulated yet (pending).
+   * - C1
+     - The element-to-element spread of the shrink from mismatch was 2.1 ps
+       at typical and 4.2 ps at slow, almost all from the 0.15 um switches,
+       so about 1.7 and 2.8 LSB of peak DNL.
+     - high
+     - Revised element with wider minimum-L switches and starving devices at
+       L = 0.2 um. Study rings of the revised element (stand-in bias, three
+       seeds) give 1.34 ps at typical and 2.0 ps at slow, still above the
+       plan's 0.8 and 1.0 ps. Longer switches limited the edge current and
+       made the spread larger, not smaller.
+     - Linearity bench, mismatch samples at three corners.
+   * - C2
+     - Element 30 shrank 6 to 7 ps more than its parity and element 0 3 to 4
+       ps less, so the coupling tile was balanced only as a sum, and the bins
+       next to it were 1.5 to 2.4 LSB too wide, which a model with flat bins
+       misses.
+     - high
+     - Every element is the same starved two-input gate. Elements 0 to 29
+       tie the side input high, element 30 takes the inverted clear and
+       element 31 takes start_n, so every tap sees the same load and every
+       element the same stack. The drawn ring gives every tap the same wire.
+     - Ring bench, linearity bench (per-element shrinks), extracted ring.
+   * - C3
+     - The shrink rose for narrow pulses (5.0 ps per code at 300 ps against
+       3.3 to 3.9 ps above 600 ps), an INL of +6.5 and -4.3 LSB.
+     - high
+     - Starving devices with a lower overdrive keep the edge starved nearer
+       the rail. The study ring's shrink is flat within 2% from 480 to 800 ps
+       and 6.5% higher at 415 ps.
+     - Linearity bench, INL from the per-element shrink against width.
+   * - C4
+     - With a shrink close to the square root of the excess current, no base
+       leg reaches 1.5 times the code-32 shrink at code 63.
+     - high
+     - The revised shrink is close to linear in the excess current (study
+       ring: 1.12, 1.98, 3.01 and 3.82 ps at 8, 15, 24 and 32 uA). The base
+       leg is 4 units.
+     - Ring bench, trim_low and trim_high at every corner.
+   * - C5
+     - The latches needed 130 ps wide pulses at slow, wider than the ring's
+       own death width, so a latch threshold rather than the ring decided
+       the code there.
+     - high
+     - Revised latches (sampler bench with a narrower dying pulse).
+     - Sampler bench at every corner, sampler_reset.
+   * - C6
+     - The element delay was 104 ps at slow because the switches set the
+       slow edge, which also scaled the mismatch spread there.
+     - medium
+     - Not met. The revised element is at 77 ps at typical and 101 ps at
+       slow, against 47 to 65 ps. The switches still limit the edge at
+       1.08 V and -40 C, and larger ones cost energy and delay at the other
+       corners.
+     - Ring bench, td_ps at every corner.
+   * - C7
+     - The lap at trim 63 was 1.525 ns at ff, 1.32 V, -40 C, and the whole
+       converter's deck there fell back to a transient operating point with
+       the bias lines 9 mV off.
+     - high
+     - The revised element is slower, so the lap has margin. Each whole
+       converter deck must find its operating point or fail.
+     - Ring and convert benches at the fast and cold crossing (make
+       crossing).
+   * - C8
+     - After a conversion, a clear latch's precharged node floats while its
+       tap rests at the active level, and the hold at the fast corner was
+       never simulated.
+     - medium
+     - See the sampler's latch_hold item.
+     - A conversion followed by 5 us with clr low at fast and at fast, hot
+       and low supply.

@@ -271,3 +271,73 @@ row does not apply, gave 3.06 LSB (3.29 with the old offsets) and 5.06 LSB
 (no change): a fresh 400 ps pulse dies 3 codes early at slow and 4 codes
 late at fast against the reference, so the model still misses an effect that
 the corners move.
+
+Switch spread that set the element-to-element spread
+----------------------------------------------------
+
+In the first cut the element-to-element spread of the shrink from mismatch
+was 2.1 ps at typical and 4.2 ps at slow, almost all from the 0.15 um input
+switches. Study rings of 32 revised elements with stand-in bias references
+(typical, three fixed seeds, the kit's mismatch switched off device group by
+device group) split the spread of the revised element: 0.83 ps from the
+NMOS switch, 0.95 ps from the PMOS switch and 0.23 ps from the starving and
+excess devices, 1.34 ps in all. The PMOS switch counts most although its
+threshold spread is the smaller, because it limits the edge current and the
+kit's 2 nm length spread is 1.5% of its 0.13 um length.
+
+Switches at L = 0.2 and 0.3 um were tried for their smaller threshold
+spread. They limited the edge current, so the element delay rose from 72 ps
+to 110 ps (0.2 um) and the pulse died within a lap (0.3 um), and the spread
+grew with the delay (1.61 ps at 0.2 um). The switches stay at the minimum L
+and are wider instead (4 um PMOS, 3 um NMOS). The spread is still above the
+plan's 0.8 ps at typical, and the study gave 2.0 ps at slow, where the
+switches limit the edge at 1.08 V and -40 C and the element delay is 96 ps.
+
+Shrink that rose for narrow pulses
+----------------------------------
+
+The first element's tap and its starving nodes were still 5 to 60 mV off
+the rail when the next edge of a narrow pulse began, so a 300 ps pulse lost
+twice the shrink of a 1 ns one. Starving devices with a lower overdrive
+(16 um PMOS and 6 um NMOS at L = 0.2 um, 300 uA) keep the edge starved closer
+to the rail. In the study ring at typical the shrink is now flat within 2%
+from 480 to 800 ps and 6.5% higher at 415 ps, against 12% at 389 ps with
+6 um and 3 um devices at L = 0.3 um.
+
+Injection through a narrow side pull-up
+---------------------------------------
+
+Every element is now the same two-input gate, and element 31 takes start_n
+on its side input. With a 1 um side pull-up the injected pulse left tap 31
+95 ps narrower than it came in, which put the offset at 326 ps in the convert
+bench. At 2 um it loses 24 ps (study ring), and the convert bench gives
+codes 35 and 129 at trim 32, an offset of 251 ps.
+
+Generators with single long devices
+-----------------------------------
+
+The vbp and vbn generators carry 1 uA for 300 uA in the ring's 0.2 um
+starving devices. As single long devices (L = 1 to 8 um) they put the NMOS to
+PMOS starving-current ratio 15 to 50% off across the corners, because the
+ring's short devices and the long generator follow different thresholds. Each
+generator is now 16 devices in series at the ring's L of 0.2 um, which keeps
+the ratio within 5% at slow, fast, sf and fs (DC study at the ring devices'
+drain voltage).
+
+Trim ratios taken over the injection lap
+----------------------------------------
+
+The ring bench took the mean shrink from the lap that starts at the
+injection, where element 31 and element 0 shrink a fresh pulse by a fixed
+amount that does not follow the trim. With the revised element this held
+trim_high at 1.42 to 1.46 at typical. The bench now takes laps 1 and 2 of a
+1.2 ns input, and the base leg of the trim DAC is 10 units instead of 17,
+because the revised shrink is close to linear in the excess current. The
+ratios are 0.29 and 1.53 at typical.
+
+Ring bench operating point at the start of its trip-point sweep
+---------------------------------------------------------------
+
+With the revised element the ring bench's DC sweep of the replica elements
+found no operating point at its first point, 0.3 V, at typical. It now
+sweeps down from 0.75 V.
