@@ -1,5 +1,7 @@
 """Block and converter runs for the command benches."""
 
+import re
+
 import numpy as np
 
 from model import encoder, measure, shrink, spice
@@ -168,3 +170,128 @@ def core_result(folder, log, vdd, read_ns):
     settled = measure.settled_time(time[before_read], [column[before_read] for column in columns[1:]], vdd / 2)
     return {"code": code_value, "valid": bool(valid), "ovf": ovf, "settled_s": settled,
             "time": time, "supply_a": -columns[0], "q": q, "count": count, "half": half}
+
+
+# Replica elements for the trip points. Each has its side input high and its
+# input tied to its output, so it settles at its trip point without a sweep.
+# Four of each type are averaged, so that one replica's own mismatch does
+# not move the widths of a whole parity.
+REPLICA_PORTS = "{node} vdd {node} vbn vbp vbnx vbpx vdd 0"
+REPLICAS = 4
+CHECK_FROM_NS = 12.0
+IDLE_NS = 1.5
+
+
+def replica_lines():
+    """The schematic elements under names of their own, and their replicas.
+    An extracted ring holds no element subcircuits, and a trip point is a DC
+    figure that wire capacitance does not move."""
+    lines = []
+    for kind in ("even", "odd"):
+        text = (spice.ROOT / "cells" / f"ring_{kind}.spice").read_text()
+        found = re.search(rf"(?ims)^\.subckt\s+ring_{kind}\b(.*?)^\.ends\b", text)
+        if not found:
+            raise spice.SimulationError(f"cells/ring_{kind}.spice holds no subcircuit ring_{kind}")
+        lines += [f".subckt replica_{kind}{found[1]}.ends replica_{kind}"]
+        for index in range(REPLICAS):
+            node = f"trip_{kind}{index}"
+            lines.append(f"xreplica_{kind}{index} {REPLICA_PORTS.format(node=node)} replica_{kind}")
+    return "\n".join(lines)
+
+
+def tap_deck(code, width_ps, most_ns, header, netlist, vdd):
+    """Ring with bias, trim DAC and sampler as load, every tap recorded, and
+    the trip points of both element types from replicas in the same deck.
+    The run stops once the ring has been idle for IDLE_NS, or at most_ns."""
+    replicas = [f"trip_{kind}{index}" for kind in ("even", "odd") for index in range(REPLICAS)]
+    activity = " + ".join(f"abs(v(tap{k}) - {vdd})" if k % 2 == 0 else f"abs(v(tap{k}))" for k in range(TAPS))
+    body = "\n".join([
+        stimulus(width_ps),
+        trim_sources(code),
+        "xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias",
+        f"xdac vref {TRIM_NODES} ix vdd 0 trim_dac",
+        f"xring start_n clr vbp vbn vbpx vbnx {TAP_NODES} vdd 0 ring",
+        f"xsampler {TAP_NODES} clr {Q_NODES} vdd 0 sampler",
+        replica_lines(),
+        operating_point_hints(""),
+        ".control",
+        "save " + " ".join(f"v({node})" for node in replicas) + " " + " ".join(f"v(tap{k})" for k in range(TAPS)),
+
+        # Halt every nanosecond and stop once no tap has moved for a while,
+        # since the reference's life varies threefold over trim and corners.
+        f"let checked = {CHECK_FROM_NS}e-9",
+        "stop when time > $&checked",
+        f"tran 10p {most_ns}n 0 50p",
+        f"while checked < {most_ns - 1}e-9",
+        f"  let active = {activity}",
+        f"  meas tran active_until when active={vdd / 2} cross=LAST",
+        "  let now = length(time) - 1",
+        f"  let idle = (active[now] lt {vdd / 2}) * (time[now] - active_until)",
+        f"  if idle > {IDLE_NS}e-9",
+        "    break",
+        "  end",
+        "  let checked = checked + 1e-9",
+        "  delete all",
+        "  stop when time > $&checked",
+        "  resume",
+        "end",
+        "delete all",
+        *(f"meas tran {node} find v({node}) at=1n" for node in replicas),
+        "wrdata taps.txt " + " ".join(f"v(tap{k})" for k in range(TAPS)),
+        ".endc",
+    ])
+    return spice.deck(f"ring block run at trim {code}, every tap", body, header, netlist)
+
+
+def trip_points(log, vdd):
+    """Mean trip point of the even and of the odd replicas."""
+    values = spice.figures(log)
+    trips = {}
+    for kind in ("even", "odd"):
+        names = [f"trip_{kind}{index}" for index in range(REPLICAS)]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise measure.MeasureError(f"missing trip points {missing}")
+        level = float(np.mean([values[name] for name in names]))
+        if not 0.25 * vdd < level < 0.75 * vdd:
+            raise measure.MeasureError(f"{kind} trip point {level:.3f} V lies far from mid-supply")
+        trips[kind] = level
+    return trips
+
+
+def tap_widths(folder, log, vdd):
+    """Widths of the reference pulse at every tap it reached, in the order it
+    reached them, each read at the trip point of the element it drives.
+
+    Odd taps carry high pulses into even elements, even taps low pulses into
+    odd elements. Position 0 is tap 31 at injection, and position n >= 1 is
+    tap (n - 1) mod 32, driven by element (n - 1) mod 32."""
+    if "Transient op finished" in log:
+        raise measure.MeasureError("the operating point fell back to a transient one")
+    trips = trip_points(log, vdd)
+    time, signals = measure.read_wrdata(folder / "taps.txt", TAPS)
+    start = START_NS * 1e-9
+    positions, leads, widths = [], [], []
+    for tap, signal in enumerate(signals):
+        odd = tap % 2 == 1
+        found_leads, found = measure.pulse_widths(time, signal, trips["even" if odd else "odd"], high=odd)
+        keep = found_leads > start
+        offset = 0 if tap == TAPS - 1 else tap + 1
+        positions += [TAPS * lap + offset for lap in range(np.count_nonzero(keep))]
+        leads += list(found_leads[keep])
+        widths += list(found[keep] * 1e12)
+    if len(positions) < 2 * TAPS:
+        raise measure.MeasureError(f"the pulse reached only {len(positions)} taps")
+    order = np.argsort(positions)
+    positions, leads, widths = np.array(positions)[order], np.array(leads)[order], np.array(widths)[order]
+    if np.any(np.diff(positions) != 1) or positions[0] != 0:
+        raise measure.MeasureError("a tap was skipped or passed twice in a lap")
+    if np.any(np.diff(leads) <= 0):
+        raise measure.MeasureError("the taps were not reached in ring order")
+    if time[-1] - np.max(leads + widths * 1e-12) < IDLE_NS * 1e-9 / 2:
+        raise measure.MeasureError("the pulse was still running at the end of the run")
+
+    # drop the runt the pulse leaves where it dies
+    while widths.size > 2 and widths[-1] < 0.6 * widths[-2]:
+        widths = widths[:-1]
+    return widths, trips

@@ -1,0 +1,65 @@
+"""Linearity bench"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import linearity, runs, spice  # noqa: E402
+
+REFERENCE_PS = 1200.0
+LOW_CODE, HIGH_CODE = 16, 48
+MOST_NS = 60.0
+STEP_PS = 0.05
+RINGS = 1000
+SEED = 1
+DNL_LIMIT_LSB = 0.8
+INL_LIMIT_LSB = 2.5
+
+
+def main():
+    header, netlist, folder = spice.signoff_files()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # reference pulse at two trim codes
+    jobs = [(runs.tap_deck(code, REFERENCE_PS, MOST_NS, header, netlist, vdd), folder / f"ring{code}", f"ring{code}")
+            for code in (LOW_CODE, HIGH_CODE)]
+    logs = spice.run_all(jobs)
+    measured = []
+    for code, log in zip((LOW_CODE, HIGH_CODE), logs):
+        widths, trips = runs.tap_widths(folder / f"ring{code}", log, vdd)
+        measured.append(linearity.ring_from_record(linearity.Record(code, REFERENCE_PS, widths)))
+        print(f"trim {code}: {widths.size - 1} elements passed, narrowest width {widths[-1]:.1f} ps, "
+              f"trip points {trips['even']:.4f} V even and {trips['odd']:.4f} V odd", flush=True)
+
+    # calibrated ring
+    code, ring = linearity.calibrated(measured[0], LOW_CODE, measured[1], HIGH_CODE)
+    print(f"calibrated at trim {code}: window shrink {linearity.window_shrink_ps(ring):.3f} ps", flush=True)
+
+    # code of every input
+    inputs = np.arange(linearity.RANGE_PS[0], linearity.RANGE_PS[1] + STEP_PS / 2, STEP_PS)
+    found = linearity.codes(ring, inputs)
+    edges = linearity.grid_transitions(inputs, found)
+    dnl, inl = linearity.peaks(edges)
+    print(f"codes {found[0]} to {found[-1]} over {inputs[0]:.0f} to {inputs[-1]:.0f} ps", flush=True)
+
+    # spread, parity and yield
+    (even, odd), parity = linearity.spread(ring)
+    print(f"element spread {even:.3f} ps even, {odd:.3f} ps odd; drawing {RINGS} rings", flush=True)
+    share = linearity.share_within(linearity.drawn(ring, RINGS, SEED), DNL_LIMIT_LSB, INL_LIMIT_LSB)
+
+    print(f"trim_code = {code}")
+    print(f"bin_ps = {np.mean(np.diff(edges)):.4f}")
+    print(f"dnl_peak_lsb = {dnl:.4f}")
+    print(f"inl_peak_lsb = {inl:.4f}")
+    print(f"shrink_sigma_ps = {math.sqrt((even ** 2 + odd ** 2) / 2):.4f}")
+    print(f"parity_ps = {parity:.4f}")
+    print(f"yield_pct = {100 * share:.1f}")
+
+
+if __name__ == "__main__":
+    main()
