@@ -341,3 +341,16 @@ Ring bench operating point at the start of its trip-point sweep
 With the revised element the ring bench's DC sweep of the replica elements
 found no operating point at its first point, 0.3 V, at typical. It now
 sweeps down from 0.75 V.
+
+Converter without an operating point at slow
+--------------------------------------------
+
+With the stacked bias generators the convert deck at slow found no operating
+point: gmin and source stepping failed and the transient fallback stopped at
+the bench current's node. Node hints on the bias lines and on the counters
+did not help, nor did shunts of 100 and 10 Gohm. A 1 Gohm shunt on every node
+(``rshunt`` in the sign-off options) lets source stepping finish, and the
+convert deck at slow then gave codes 35 and 135 at trim 32 with the drawn
+ring (a step of 4.00 ps and an offset of 260 ps). The shunt drains a floating
+node of 2 fF by 25 mV in 50 ns, so hold over microseconds must be judged
+with that in mind.
