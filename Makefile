@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert layout signoff lap-sweep crossing clean
+.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep crossing clean
 
 all: test
 
@@ -24,6 +24,7 @@ rtl-test: | build/rtl
 
 synth: | build/rtl
 	yosys -q -p "read_slang rtl/digit_encoder.sv; synth -top digit_encoder; stat" -l build/rtl/synth.log
+	yosys -q -p "read_slang rtl/digit_encoder.sv rtl/digit_engine.sv; synth -top digit_engine; stat" -l build/rtl/engine_synth.log
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -43,6 +44,19 @@ build/layout/ring.gds: layout/ring.tcl
 
 doc/ring_layout.png: build/layout/ring.gds layout/ring_png.py
 	klayout -zz -r layout/ring_png.py -rd gds=$< -rd png=$@
+
+# engine through the stock flow, timed at slow and fast
+ENGINE_GDS := build/flow/results/ihp-sg13g2/digit_engine/base/6_final.gds
+ENGINE_FLOW := flow/run.sh flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+
+flow:
+	$(PYTHON) benches/flow.py
+
+$(ENGINE_GDS): rtl/digit_encoder.sv rtl/digit_engine.sv $(ENGINE_FLOW)
+	bash flow/run.sh
+
+doc/engine_layout.png: $(ENGINE_GDS) flow/layout_png.py
+	klayout -zz -r flow/layout_png.py -rd gds=$< -rd png=$@
 
 # every check of the specification
 signoff: layout
