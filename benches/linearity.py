@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import linearity, runs, spice  # noqa: E402
 
 REFERENCE_PS = 1200.0
-LOW_CODE, HIGH_CODE = 16, 48
+LOW_CODE, HIGH_CODE = 24, 56
 MOST_NS = 60.0
 STEP_PS = 0.05
 RINGS = 1000

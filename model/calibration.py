@@ -1,10 +1,12 @@
 """Model calibration from ring block runs."""
 
-from model import measure, runs, shrink, spice
+import numpy as np
 
-FIT_CODES = (0, 16, 32, 48, 63)
+from model import engine, measure, runs, shrink, spice
+
+FIT_CODES = (16, 32, 48, 63)
 REFERENCE_PS = 1200.0
-RING_STOP_NS = 56.0
+RING_STOP_NS = 60.0
 TARGET_PS = 4.0
 
 
@@ -19,15 +21,39 @@ def ring_model(code, log, folder, vdd):
 def calibrate(header, netlist, folder, vdd):
     """Fit shrink against trim and pick the code for the target step; return
     the fit, the code and the ring models of the fit codes."""
-    logs = spice.run_all([ring_job(code, header, netlist, folder) for code in FIT_CODES])
+    logs = spice.run_all([ring_job(code, header, netlist, folder) for code in FIT_CODES], workers=len(FIT_CODES))
     models = {code: ring_model(code, log, folder, vdd) for code, log in zip(FIT_CODES, logs)}
     shrinks = [model.window_shrink_ps() for model in models.values()]
     for code, value in zip(FIT_CODES, shrinks):
         print(f"trim {code}: window shrink {value:.3f} ps", flush=True)
     fit = shrink.fit_trim(FIT_CODES, shrinks)
-    chosen = fit.code_for(TARGET_PS)
-    print(f"fit: scale {fit.scale:.3f} ps, knee {fit.knee:.1f} units, floor {fit.floor:.3f} ps; code {chosen}", flush=True)
+    print(f"fit: scale {fit.scale:.3f} ps, knee {fit.knee:.1f} units, floor {fit.floor:.3f} ps; "
+          f"nearest code {fit.code_for(TARGET_PS)}", flush=True)
+
+    # engine search round the model
+    codes_400, codes_800 = model_codes(fit, models)
+    chosen, failed = engine.search(codes_400, codes_800, [False] * len(codes_800), folder / "engine")
+    if failed:
+        raise measure.MeasureError(f"the engine's search failed, ending at trim {chosen}")
+    print(f"engine search: trim {chosen}, model difference {codes_800[chosen] - codes_400[chosen]:.1f} codes",
+          flush=True)
     return fit, chosen, models
+
+
+def model_codes(fit, models):
+    """Model codes of the 400 ps and 800 ps references at every trim code.
+
+    The offset width W0 holds across trim, so a code (W - W0) / S scales
+    with the fitted shrink from the nearest block-run code."""
+    fitted = np.array(sorted(models))
+    codes_400, codes_800 = [], []
+    for code in range(64):
+        nearest = int(fitted[np.argmin(np.abs(fitted - code))])
+        # a shrink at or below zero never lets a pulse die, which reads as overflow
+        scale = fit.shrink_ps(nearest) / max(float(fit.shrink_ps(code)), 1e-3)
+        codes_400.append(models[nearest].code(400.0) * scale)
+        codes_800.append(models[nearest].code(800.0) * scale)
+    return codes_400, codes_800
 
 
 def conversion_job(code, width_ps, read_ns, header, netlist, folder):
@@ -46,7 +72,8 @@ def conversion_result(width_ps, log, folder, vdd, read_ns):
 
 def conversions(code, widths_ps, read_ns, header, netlist, folder, vdd):
     """Converter runs at one trim code, one input width each."""
-    logs = spice.run_all([conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps])
+    logs = spice.run_all([conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps],
+                         workers=len(widths_ps))
     return [conversion_result(width, log, folder, vdd, read_ns) for width, log in zip(widths_ps, logs)]
 
 
@@ -56,7 +83,7 @@ def model_and_conversions(code, models, widths_ps, read_ns, header, netlist, fol
     jobs = [conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps]
     if code not in models:
         jobs.append(ring_job(code, header, netlist, folder))
-    logs = spice.run_all(jobs)
+    logs = spice.run_all(jobs, workers=len(jobs))
     results = [conversion_result(width, log, folder, vdd, read_ns) for width, log in zip(widths_ps, logs)]
     model = models[code] if code in models else ring_model(code, logs[-1], folder, vdd)
     return model, results
