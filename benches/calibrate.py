@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import calibration, measure, runs, spice  # noqa: E402
 
-WIDTHS_PS = (400.0, 800.0, 1000.0, 1200.0)
+WIDTHS_PS = (400.0, 600.0, 800.0, 1000.0, 1200.0)
 READ_NS = 46.0
 
 
@@ -19,9 +19,12 @@ def main():
     # model calibration
     fit, code, models = calibration.calibrate(header, netlist, folder, vdd)
 
-    # converter at the chosen code
-    results = calibration.conversions(code, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
+    # converter and model at the chosen code
+    model, results = calibration.model_and_conversions(code, models, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
     by_width = dict(zip(WIDTHS_PS, results))
+    predicted = [model.code(width) for width in WIDTHS_PS]
+    for width, model_code, result in zip(WIDTHS_PS, predicted, results):
+        print(f"{width:.0f} ps: model {model_code:.1f}, transistors {result['code']}", flush=True)
 
     # step, offset and conversion time
     short, long = by_width[400.0]["code"], by_width[800.0]["code"]
@@ -40,6 +43,7 @@ def main():
     print(f"conversion_ns = {(longest['settled_s'] - start) * 1e9:.3f}")
     print(f"overflow = {longest['ovf']}")
     print(f"energy_pj = {energy * 1e12:.3f}")
+    print(f"code_error_lsb = {measure.largest_error(predicted, [result['code'] for result in results]):.3f}")
 
 
 if __name__ == "__main__":

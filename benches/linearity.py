@@ -47,6 +47,11 @@ def main():
     dnl, inl = linearity.peaks(edges)
     print(f"codes {found[0]} to {found[-1]} over {inputs[0]:.0f} to {inputs[-1]:.0f} ps", flush=True)
 
+    # keep the transitions for the datasheet plots
+    first = int(found[0]) + 1
+    lines = ["code,transition_ps"] + [f"{first + index},{edge:.3f}" for index, edge in enumerate(edges)]
+    (folder / "transitions.csv").write_text("\n".join(lines) + "\n")
+
     # spread, parity and yield
     (even, odd), parity = linearity.spread(ring)
     print(f"element spread {even:.3f} ps even, {odd:.3f} ps odd; drawing {RINGS} rings", flush=True)

@@ -1,9 +1,10 @@
 * Sampler and counter testbench
 
-* supply
+* supplies, the sampler's own for its energy
 vdd vdd 0 {vdd}
+vsampler vdd_sampler 0 {vdd}
 
-* tap and clear drives
+* tap, ladder and clear drives
 .include sampler_taps.inc
 
 * blocks, wired as in the core
@@ -13,8 +14,15 @@ xsampler
 + clr
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
-+ vdd 0 sampler
++ vdd_sampler 0 sampler
 xcounter q31 q15 clr cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 counter
+
+* Width ladder, one latch of each type outside the sampler. Each output
+* carries the sampler's wire estimate and the reset inputs of two latches.
+xladder_rise ladder_tap_rise ladder_clr 0 0 ladder_q_rise vdd 0 latch_rise
+xladder_fall ladder_tap_fall ladder_clr 0 0 ladder_q_fall vdd 0 latch_fall
+cladder_q_rise ladder_q_rise 0 4f
+cladder_q_fall ladder_q_fall 0 4f
 
 * encoder input, estimate
 ccnt0 cnt0 0 5f
@@ -25,7 +33,8 @@ chalf half 0 5f
 covf ovf 0 5f
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
-.save v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(half) v(ovf) v(tap31) v(vdd)
+.save v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(half) v(ovf) v(tap31) v(vdd) i(vsampler)
+.save v(ladder_tap_rise) v(ladder_tap_fall) v(ladder_q_rise) v(ladder_q_fall)
 
 .control
 .include sampler_cases.inc
@@ -34,6 +43,8 @@ let mid = v(vdd)[0] / 2
 let errors = 0
 let points = length(time)
 let later = time[1,points-1]
+let before = time[0,points-2]
+let step = later - before
 echo "sampler: transient done, checking"
 
 * find rising crossings of q31 and tap31
@@ -132,5 +143,78 @@ while clear < length(clear_check)
 end
 
 echo "r1_errors = $&errors"
+
+* Time above a threshold between points, from linear interpolation. A sum
+* over a window gives a pulse's width at that threshold.
+let kind = 0
+while kind < 2
+  if kind eq 0
+    let level = v(ladder_tap_rise)
+  else
+    let level = v(vdd) - v(ladder_tap_fall)
+  end
+  let dwell_mid = step * 0
+  let dwell_low = step * 0
+  let dwell_high = step * 0
+  let share = 0
+  while share < 3
+    let threshold = mid * (share eq 0) + 0.1 * v(vdd)[0] * (share eq 1) + 0.9 * v(vdd)[0] * (share eq 2)
+    let first = level[0,points-2]
+    let second = level[1,points-1]
+    let both = (first gt threshold) * (second gt threshold)
+    let cross = (first gt threshold) + (second gt threshold) - 2 * both
+    let top = first * (first ge second) + second * (second gt first)
+    let dwell = step * (both + cross * (top - threshold) / (abs(second - first) + 1 - cross))
+    let dwell_mid = dwell_mid + dwell * (share eq 0)
+    let dwell_low = dwell_low + dwell * (share eq 1)
+    let dwell_high = dwell_high + dwell * (share eq 2)
+    let share = share + 1
+  end
+
+  * find the narrowest width of the unbroken run of catches
+  let trials = length(ladder_start)
+  let trial = trials - 1
+  let narrowest = 0
+  let running = 1
+  while trial ge 0
+    let window = (before gt ladder_start[trial] - 0.2e-9) * (later lt ladder_start[trial] + 0.8e-9)
+    let width = mean(dwell_mid * window) * length(window) * 1e12
+    let index = floor(mean(time le ladder_check[trial]) * points - 0.5)
+    if kind eq 0
+      let caught = v(ladder_q_rise)[index] gt mid
+    else
+      let caught = v(ladder_q_fall)[index] gt mid
+    end
+    if caught and running
+      let narrowest = width
+    else
+      let running = 0
+    end
+    echo "sampler: ladder kind $&kind, $&width ps, caught $&caught"
+    if trial eq trials - 1
+      let edge = (mean(dwell_low * window) - mean(dwell_high * window)) * length(window) * 1e12 / 2
+    end
+    let trial = trial - 1
+  end
+  if narrowest eq 0
+    echo "ERROR: the widest ladder pulse was missed"
+  else
+    if kind eq 0
+      echo "min_width_rise_ps = $&narrowest"
+      echo "ladder_edge_ps = $&edge"
+    else
+      echo "min_width_fall_ps = $&narrowest"
+    end
+  end
+  let kind = kind + 1
+end
+
+* Energy of the sampler for the 1.2 ns input, from its leading edge to the
+* end of the clear that follows
+let power = -i(vsampler) * v(vdd)
+let power_step = (power[0,points-2] + power[1,points-1]) / 2
+let window = (before ge case_start[2]) * (later le clear_check[4])
+let energy = mean(power_step * step * window) * length(window) * 1e12
+echo "energy_1200_pj = $&energy"
 .endc
 .end

@@ -1,52 +1,41 @@
 * Falling-edge set latch
 
-* TSPC latch with its data tied high, clocked from the inverted tap so that
-* it evaluates through NMOS like the rising-edge latch. The kit's MOS
-* wrapper computes junction areas from w, so as, ad, ps and pd are left out.
 .subckt latch_fall tapin clr q2 q3 q vdd vss
 
-* Buffer the tap. The evaluate stack loads only the edge that sets the
-* latch, which made every element shrink 3 ps more in the ring. The
-* balanced buffer loads both tap edges alike.
-xbp1 tapb tapin vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xbn1 tapb tapin vss vss sg13_lv_nmos w=0.2u l=0.13u
-xbp2 tap tapb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xbn2 tap tapb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* Tap inverter into the clock, the only load on the tap. Its gate area is that
+* of the former balanced buffer, and its wide PMOS switches early in a falling
+* edge and late in a rising one, which widens a narrow pulse.
+xbp1 clk tapin vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbn1 clk tapin vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* tap inverter
-xp0 clk tap vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xn0 clk tap vss vss sg13_lv_nmos w=0.15u l=0.13u
+* precharge, or hold while set
+xp1 n1 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xp5 n1 qn vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* Precharge, held off by every reset. The gap between passes leaves
-* hundreds of picoseconds, so minimum devices do.
-xp1 y clk n1 vdd sg13_lv_pmos w=0.15u l=0.13u
-xp2 n1 clr n2 vdd sg13_lv_pmos w=0.15u l=0.13u
-xp3 n2 q2 n3 vdd sg13_lv_pmos w=0.15u l=0.13u
-xp4 n3 q3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+* reset cut, first reset next to y
+xp2 n2 clr n1 vdd sg13_lv_pmos w=0.15u l=0.13u
+xp4 n3 q3 n2 vdd sg13_lv_pmos w=0.15u l=0.13u
+xp3 y q2 n3 vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* Discharge the precharged node on reset. It stays low while the tap is low
-* after the reset ends, so the latch waits for the next falling edge.
+* reset discharge
 xn1 y clr vss vss sg13_lv_nmos w=0.15u l=0.13u
 xn2 y q2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xn3 y q3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* hold the precharged node high once set
-xp5 y qn vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+* Leakage sink, so that a cleared latch whose tap rests low stays clear
+xn9 y vss vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* evaluate, clock device next to the output
+* evaluate, wide at the foot for the slower clock
 xp6 qn y vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xn4 qn clk n4 vss sg13_lv_nmos w=0.35u l=0.13u
-xn5 n4 y vss vss sg13_lv_nmos w=0.35u l=0.13u
+xn4 qn clk n4 vss sg13_lv_nmos w=0.3u l=0.13u
+xn5 n4 y vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * output
-xp7 q qn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp7 q qn vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xn6 q qn vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* Keep qn, from a local inverter so that the output load does not slow it.
-* The low side returns through the evaluate device on y, so a reset turns it
-* off and the precharge device lifts qn without a fight.
-xp8 qk qn vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xn7 qk qn vss vss sg13_lv_nmos w=0.15u l=0.13u
-xp9 qn qk vdd vdd sg13_lv_pmos w=0.15u l=0.3u
-xn8 qn qk n4 vss sg13_lv_nmos w=0.15u l=0.3u
+* keeper, high side off while clocked
+xp9 n5 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xp8 qn q n5 vdd sg13_lv_pmos w=0.15u l=0.13u
+xn7 qn q n4 vss sg13_lv_nmos w=0.15u l=0.13u
 .ends latch_fall

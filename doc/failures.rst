@@ -354,3 +354,27 @@ convert deck at slow then gave codes 35 and 135 at trim 32 with the drawn
 ring (a step of 4.00 ps and an offset of 260 ps). The shunt drains a floating
 node of 2 fF by 25 mV in 50 ns, so hold over microseconds must be judged
 with that in mind.
+
+Calibration ring run at trim 0 that never ended
+-----------------------------------------------
+
+With the base leg at 4 units, trim 0 carries a ninth of the excess current of
+trim 32 and shrinks a pulse by about 0.5 ps an element. In the CI run on
+744c04e the calibrate bench's 56 ns ring run at trim 0 ended with the
+reference still circulating, so no row of that bench got a value. The trim
+fit now uses codes 16, 32, 48 and 63, whose reference dies within 45 ns at
+slow, and the ring run lasts 60 ns. The trim ratios stay with the ring bench,
+which measures laps rather than a pulse's whole life.
+
+Converter energy after the element revision
+-------------------------------------------
+
+The revised element's wider switches raised the energy of a 1 ns conversion
+at typical from 10.71 pJ to 14.9 pJ (calibrate bench on the drawn ring, trim
+36, development run). Separate supplies in the same deck gave 7.8 pJ for the
+ring, 5.3 pJ for the sampler, 0.5 pJ for the counter and 1.3 pJ for the bias
+and trim DAC. The ring's share is close to one tap's capacitance switched
+once per element passed, so it follows the switches that the mismatch
+budget needs. The sampler takes four times its budget of 1.2 pJ, because
+every latch sets and clears once a lap and its tap buffer draws crowbar
+current from the slow starved edges.

@@ -147,7 +147,8 @@ def ring_trajectory(code, width_ps, folder, log, vdd):
         code_value, valid = elements_passed(q, laps)
     if not valid:
         raise measure.MeasureError(f"trim {code}: invalid pattern {''.join(map(str, q))} after {laps} laps")
-    return shrink.Trajectory(code, width_ps, elements, widths, code_value)
+    delay = float(np.median(np.diff(starts31))) / TAPS * 1e12
+    return shrink.Trajectory(code, width_ps, elements, widths, code_value, delay)
 
 
 def elements_passed(q, laps):

@@ -12,8 +12,10 @@ after the injection) shrinks it by
 
 where g(w) is the mean pair shrink of a lap at width w and d is the offset of
 the pair's place in the ring (the coupling tile and its neighbours shrink
-more than the rest). The first lap adds e(j) to every pair, because the bias
-lines settle to a slightly different level once a pulse circulates. The code of an input W is the number of elements the
+more than the rest). The first lap adds e(j) to pair j while j < W / (2 td),
+where td is the element delay: the rising start_n at the end of the input
+kicks the bias lines, and only the elements whose leading edge passed before
+that kick carry the term. The code of an input W is the number of elements the
 pulse passes until it is w_cut wide, plus the elements that the reference
 passes after that point. Below w_cut (1.5 times the narrowest width recorded)
 the pulse fades as a runt, which every pulse does alike. g, d and the injection
@@ -51,6 +53,7 @@ class Trajectory:
     elements: np.ndarray
     widths_ps: np.ndarray
     passes: int
+    element_delay_ps: float = 0.0
 
     def __post_init__(self):
         elements = np.asarray(self.elements, float)
@@ -128,7 +131,8 @@ class RingModel:
         # which no smooth g(w) follows. Every pulse spends the same number of
         # elements there, taken from the reference.
         start = self.trajectory.widths_ps[0]
-        self.tail_elements = self.trajectory.passes + 0.5 - self._elements(start, self.cut_ps)
+        first = self._first_pairs(self.trajectory.input_ps)
+        self.tail_elements = self.trajectory.passes + 0.5 - self._elements(start, self.cut_ps, first)
         if self.tail_elements < 0:
             raise ModelError("the reference passes fewer elements than its recorded widths show")
 
@@ -136,14 +140,25 @@ class RingModel:
         """g(w): mean pair shrink of a steady lap at width w, flat outside the record."""
         return np.interp(width_ps, self.g_widths_ps, self.g_shrinks_ps)
 
-    def _elements(self, width_ps, stop_ps):
+    def _first_pairs(self, input_ps):
+        """Pairs that carry the first-lap term for an input of input_ps.
+
+        The rising start_n at the end of the input kicks the bias lines, and
+        the term belongs to the elements whose leading edge passed before
+        that, about input / (2 td) pairs. Without a delay, the whole lap."""
+        delay = self.trajectory.element_delay_ps
+        if delay <= 0:
+            return self.PAIRS_PER_LAP
+        return min(self.PAIRS_PER_LAP, int(input_ps / (2 * delay)))
+
+    def _elements(self, width_ps, stop_ps, first_pairs):
         """Elements passed by a pulse of width_ps leaving tap 31 until it is
         stop_ps wide, as a real number."""
         pairs = 0
         while True:
             place = pairs % self.PAIRS_PER_LAP
             shrink = self.mean_shrink_ps(width_ps) + self.offsets_ps[place]
-            if pairs < self.PAIRS_PER_LAP:
+            if pairs < first_pairs:
                 shrink += self.first_lap_ps[place]
             if pairs > MOST_PAIRS:
                 raise ModelError(f"the pulse does not narrow to {stop_ps:.0f} ps within {MOST_PAIRS} pairs")
@@ -157,7 +172,9 @@ class RingModel:
         widths = np.atleast_1d(np.asarray(input_ps, float)) - self.trajectory.injection_shrink_ps
         if np.any(widths <= self.cut_ps):
             raise ModelError(f"inputs {input_ps} reach the cut-off width of {self.cut_ps:.0f} ps at injection")
-        codes = np.array([self._elements(width, self.cut_ps) for width in widths]) + self.tail_elements
+        inputs = np.atleast_1d(np.asarray(input_ps, float))
+        codes = np.array([self._elements(width, self.cut_ps, self._first_pairs(value))
+                          for width, value in zip(widths, inputs)]) + self.tail_elements
         return codes if np.ndim(input_ps) else float(codes[0])
 
     def window_shrink_ps(self, short_ps=400.0, long_ps=800.0):

@@ -125,3 +125,22 @@ def test_trim_fit_needs_rising_shrink():
         shrink.fit_trim([0, 32, 63], [5.0, 4.0, 3.0])
     with pytest.raises(shrink.ModelError):
         shrink.fit_trim([0, 32], [2.0, 4.0])
+
+
+def test_first_lap_term_stops_where_the_input_ends():
+    # pairs 0 to 15 of the first lap shrink 1 ps less than a steady lap
+    trajectory = ring(pair_ps=8.0, offsets=np.zeros(PAIRS))
+    widths = np.array(trajectory.widths_ps)
+    widths[1:PAIRS + 1] += np.arange(1, PAIRS + 1) * 1.0
+    widths[PAIRS + 1:] += PAIRS * 1.0
+    with_delay = shrink.Trajectory(32, 1200.0, trajectory.elements, widths, trajectory.passes, 50.0)
+    model = shrink.RingModel(with_delay)
+    assert model.first_lap_ps[:PAIRS] == pytest.approx(-np.ones(PAIRS), abs=0.05)
+    assert model._first_pairs(400.0) == 4
+    assert model._first_pairs(2000.0) == PAIRS
+    # A 400 ps input carries the term for 4 pairs instead of 16, 12 ps or
+    # 3 elements less; the 1200 ps reference for 12 instead of 16, which
+    # moves the tail by 1 element.
+    without = shrink.RingModel(shrink.Trajectory(32, 1200.0, trajectory.elements, widths, trajectory.passes))
+    assert without._first_pairs(400.0) == PAIRS
+    assert model.code(400.0) == pytest.approx(without.code(400.0) - 2.0, abs=0.05)
