@@ -42,8 +42,12 @@ build/layout/ring.gds: layout/ring.tcl
 	mkdir -p build/layout
 	rm -f $@ && magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring.tcl </dev/null > build/layout/ring.log && test -s $@
 
-doc/ring_layout.png: build/layout/ring.gds layout/ring_png.py
-	klayout -zz -r layout/ring_png.py -rd gds=$< -rd png=$@
+# wells, diffusion, poly and metals of the ring; metals and power grid of the engine
+RING_LAYERS := 31/0,1/0,5/0,8/0,10/0,30/0,50/0,67/0
+ENGINE_LAYERS := 10/0,30/0,50/0,67/0,126/0,134/0
+
+doc/ring_layout.png: build/layout/ring.gds layout/gds_png.py
+	klayout -zz -r layout/gds_png.py -rd gds=$< -rd png=$@ -rd layers=$(RING_LAYERS) -rd width=2000
 
 # engine through the stock flow, timed at slow and fast
 ENGINE_GDS := build/flow/results/ihp-sg13g2/digit_engine/base/6_final.gds
@@ -55,8 +59,8 @@ flow:
 $(ENGINE_GDS): rtl/digit_encoder.sv rtl/digit_engine.sv $(ENGINE_FLOW)
 	bash flow/run.sh
 
-doc/engine_layout.png: $(ENGINE_GDS) flow/layout_png.py
-	klayout -zz -r flow/layout_png.py -rd gds=$< -rd png=$@
+doc/engine_layout.png: $(ENGINE_GDS) layout/gds_png.py
+	klayout -zz -r layout/gds_png.py -rd gds=$< -rd png=$@ -rd layers=$(ENGINE_LAYERS) -rd width=560
 
 # every check of the specification
 signoff: layout

@@ -5,11 +5,14 @@ The plan was reviewed twice by reading it against the specification. The
 first review found R1 to R11, the second S1 to S3. Faults found while the
 first cut was built are listed as B1 to B4. The measurements of the first cut
 were reviewed once more before the ring element was revised, which gave C1
-to C8; their figures name the study runs and benches that made them. The last column says which test
-or run covers each case, or which part will once it is built. Every figure in
-the table is simulated on the schematic. Unless a row names another run (the
-bias bench, the crossing runs or an earlier sizing), it comes from the local
-run of ``.ci/run`` on commit b8ee5ea.
+to C8; their figures name the study runs and benches that made them. C9 to
+C11 were found while the revised element, drawn ring and latches were
+simulated in development runs of the calibrate and sampler benches, with
+the extracted ring. The last column says which test or run covers each
+case, or which part will once it is built. Rows R1 to C8 are simulated on
+the schematic and, unless a row names another run (the bias bench, the
+crossing runs or an earlier sizing), come from the local run of ``.ci/run``
+on commit b8ee5ea.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +210,11 @@ run of ``.ci/run`` on commit b8ee5ea.
        own death width, so a latch threshold rather than the ring decided
        the code there.
      - high
-     - Revised latches (sampler bench with a narrower dying pulse).
+     - Revised latches: the tap inverter is the only tap load, the clock
+       inverters are skewed to widen a narrow pulse, and no reset fights a
+       keeper. The sampler bench's width ladder gives 74 ps (rising) and
+       84 ps (falling) at slow, 52 and 58 ps at typical, 34 and 47 ps at
+       fast, and its dying pulse now narrows to 84 ps.
      - Sampler bench at every corner, sampler_reset.
    * - C6
      - The element delay was 104 ps at slow because the switches set the
@@ -232,6 +239,40 @@ run of ``.ci/run`` on commit b8ee5ea.
        tap rests at the active level, and the hold at the fast corner was
        never simulated.
      - medium
-     - See the sampler's latch_hold item.
-     - A conversion followed by 5 us with clr low at fast and at fast, hot
-       and low supply.
+     - A leakage sink on the precharged node of every latch. In a
+       development deck at fast, a set latch held its output for 5 us and a
+       latch cleared with its tap held active stayed clear for 5 us.
+     - Not a bench yet (latch_hold in the open items).
+   * - C9
+     - At slow the lap counter missed counts above 4 in the converter, so
+       1.0 and 1.2 ns inputs read 121 and 107 instead of 186 and 238. Latch
+       31 was cleared by latches 1 and 2 before its output had risen past
+       0.85 V, and the counter's first stage was left half toggled. The
+       sampler bench did not show it, because its counter clock was lighter.
+     - high
+     - The latch output PMOS is 0.45 um instead of 0.3 um, so the lap clock
+       swings fully within the two elements before the clear. The model
+       agreement is now judged at slow and fast too, which reads every code
+       up to 1.2 ns at every corner.
+     - Calibrate bench at every corner (model_agreement_corners).
+   * - C10
+     - The revised element raised the energy of a 1 ns conversion at typical
+       to 14.9 pJ against 12 pJ. The sampler took 5.3 pJ against its budget
+       of 1.2 pJ, because every latch sets and clears once a lap.
+     - high
+     - The latch revision removed the keeper fight and the buffer stages and
+       brought the total to 13.75 pJ. The rest follows from the switch area
+       that the mismatch spread needs and from the latch outputs' wire. Open.
+     - Calibrate bench at typical (energy).
+   * - C11
+     - The model overstated short inputs' codes by 2.6 LSB at typical
+       (model_agreement). The rising start_n at the end of an input kicks
+       the bias lines through element 31, and elements that the pulse's
+       leading edge passed before that kick shrink it about 0.5 ps less.
+       The model applied the 1.2 ns reference's first-lap term to every
+       input.
+     - medium
+     - The first-lap term now applies to the first W / (2 td) pairs of an
+       input W. In development runs the largest difference fell to 1.6,
+       1.4 and 0.7 LSB at typical, slow and fast.
+     - Calibrate and agreement benches, test_shrink.

@@ -378,3 +378,26 @@ once per element passed, so it follows the switches that the mismatch
 budget needs. The sampler takes four times its budget of 1.2 pJ, because
 every latch sets and clears once a lap and its tap buffer draws crowbar
 current from the slow starved edges.
+
+Lap counter at slow
+-------------------
+
+At slow the converter read 121 and 107 for 1.0 and 1.2 ns inputs instead of
+about 186 and 238, with a count of 4. The output of latch 31 rose so slowly
+into the counter's clock input that latches 1 and 2 cleared it at 0.85 V,
+and the counter's first stage was left half toggled. The calibrate bench
+did not see it, because its step comes from the 400 ps and 800 ps inputs.
+The latch output PMOS is now 0.45 um instead of 0.3 um, and the model
+agreement is judged at slow and fast, which checks every code up to 1.2 ns.
+
+Model codes of short inputs
+---------------------------
+
+With the revised latches the model placed a 400 ps input 2.6 codes above
+the converter at typical, and the agreement row failed. The rising start_n
+at the end of an input kicks the bias lines through element 31, so the
+elements whose leading edge had passed before it shrink the pulse about
+1 ps a pair less. The model took that first-lap term from the 1.2 ns
+reference, which carries it for 7 pairs, and applied it to every input. It
+now applies it to the first W / (2 td) pairs of an input W, with td taken
+from the same block run, and the largest difference fell to 1.6 LSB.

@@ -1,5 +1,6 @@
 """Datasheet plots"""
 
+import csv
 import re
 import sys
 from pathlib import Path
@@ -13,57 +14,131 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import runs  # noqa: E402
+from model import linearity, runs  # noqa: E402
 
-VDD = 1.2
+CORNERS = {"typical": 1.2, "slow": 1.08, "fast": 1.32}
+REFERENCE_PS = 1200.0
 
 
-def trajectory_plot(calibrate, path):
-    """Pulse width against elements passed, at the fitted trim codes."""
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for folder in sorted(calibrate.glob("ring*"), key=lambda item: int(item.name[4:])):
-        code = int(folder.name[4:])
-        log = (folder / f"{folder.name}.log").read_text()
-        trajectory = runs.ring_trajectory(code, 1200.0, folder, log, VDD)
-        axes.plot(trajectory.elements, trajectory.widths_ps, label=f"trim {code}")
-    axes.set_xlabel("elements passed")
-    axes.set_ylabel("pulse width at odd taps (ps)")
-    axes.set_title("Reference pulse of 1.2 ns, typical, schematic")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+def save(figure, path):
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
     print(f"wrote {path}")
 
 
-def agreement_plot(agreement, path):
-    """Model codes against transistor codes from the agreement bench log."""
-    text = (agreement / "command.log").read_text()
-    pairs = re.findall(r"(\d+) ps: model ([\d.]+), transistors (\d+)", text)
-    if not pairs:
-        raise SystemExit(f"no codes in {agreement / 'command.log'}")
-    widths, model, circuit = (np.array([float(pair[index]) for pair in pairs]) for index in range(3))
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=110, sharex=True,
-                                          gridspec_kw={"height_ratios": [2, 1]})
-    upper.plot(widths, circuit, "o", label="transistors")
-    upper.plot(widths, model, "-", label="model")
-    upper.set_ylabel("code")
-    upper.set_title("Converter at the calibrated trim, typical, schematic")
+def transitions(folder):
+    with open(folder / "transitions.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"no transitions in {folder}")
+    return np.array([int(row["code"]) for row in rows]), np.array([float(row["transition_ps"]) for row in rows])
+
+
+def linearity_plot(spec, path):
+    """DNL and INL of every judged ring over 0.3 to 1.2 ns."""
+    folders = sorted((spec / "linearity").glob("*_sample_*"))
+    if not folders:
+        raise SystemExit(f"no linearity runs in {spec / 'linearity'}")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=110, sharex=True)
+    colours = {"typical": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
+
+    # draw each ring's DNL and INL against input width
+    for folder in folders:
+        corner = folder.name.split("_sample_")[0]
+        codes, edges = transitions(folder)
+        keep = (edges >= linearity.RANGE_PS[0]) & (edges <= linearity.RANGE_PS[1])
+        dnl, inl = linearity.linearity(edges)
+        label = corner if folder.name.endswith("_1") else None
+        upper.plot(edges[keep][:-1], dnl, color=colours.get(corner, "gray"), lw=0.7, alpha=0.8, label=label)
+        lower.plot(edges[keep], inl, color=colours.get(corner, "gray"), lw=0.8, alpha=0.8, label=label)
+
+    upper.axhline(0.8, color="gray", ls="--", lw=0.8)
+    upper.axhline(-0.8, color="gray", ls="--", lw=0.8)
+    upper.set_ylabel("DNL (LSB)")
+    upper.set_title("Calibrated transfer of the judged rings (model with block-run shrinks)", fontsize=9)
     upper.legend(fontsize=8)
     upper.grid(alpha=0.3)
-    lower.bar(widths, model - circuit, width=40)
-    lower.axhline(2, color="gray", linestyle="--")
-    lower.axhline(-2, color="gray", linestyle="--")
+    lower.axhline(2.5, color="gray", ls="--", lw=0.8)
+    lower.axhline(-2.5, color="gray", ls="--", lw=0.8)
     lower.set_xlabel("input width (ps)")
-    lower.set_ylabel("model - circuit")
+    lower.set_ylabel("INL (LSB)")
     lower.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    print(f"wrote {path}")
+    save(figure, path)
+
+
+def trim_plot(spec, path):
+    """Window shrink against trim code at the three corners."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner in CORNERS:
+        log = spec / "calibrate" / corner / "command.log"
+        found = re.findall(r"trim (\d+): window shrink ([\d.]+) ps", log.read_text())
+        if not found:
+            raise SystemExit(f"no trim shrinks in {log}")
+        codes, shrinks = zip(*((int(code), float(value)) for code, value in found))
+        chosen = re.search(r"engine search: trim (\d+)", log.read_text())
+        axes.plot(codes, shrinks, "o-", label=f"{corner}, engine chose {chosen[1]}" if chosen else corner)
+    axes.axhline(4.0, color="gray", ls="--", lw=0.8)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("element shrink, 400 to 800 ps (ps)")
+    axes.set_title("Shrink against trim code, drawn ring", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def width_plot(spec, path):
+    """Mean element shrink of the reference pulse against its width."""
+    folder = spec / "calibrate" / "typical"
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for run in sorted(folder.glob("ring*"), key=lambda item: int(item.name[4:])):
+        code = int(run.name[4:])
+        log = (run / f"{run.name}.log").read_text()
+        trajectory = runs.ring_trajectory(code, REFERENCE_PS, run, log, CORNERS["typical"])
+
+        # average the element shrink over each lap of 16 pairs
+        elements, widths = trajectory.elements, trajectory.widths_ps
+        step = np.diff(elements) == 2
+        shrinks = (-np.diff(widths) / 2)[step]
+        middles = ((widths[:-1] + widths[1:]) / 2)[step]
+        laps = shrinks.size // 16
+        if laps < 1:
+            continue
+        mean_shrink = shrinks[:16 * laps].reshape(laps, 16).mean(axis=1)
+        mean_width = middles[:16 * laps].reshape(laps, 16).mean(axis=1)
+        axes.plot(mean_width, mean_shrink, "o-", ms=3, label=f"trim {code}")
+    axes.set_xlabel("pulse width (ps)")
+    axes.set_ylabel("element shrink, lap mean (ps)")
+    axes.set_title("Shrink against pulse width, typical, drawn ring", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def agreement_plot(spec, path):
+    """Model codes against transistor codes at the three corners."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner in CORNERS:
+        log = spec / "calibrate" / corner / "command.log"
+        pairs = re.findall(r"(\d+) ps: model ([\d.]+), transistors (\d+)", log.read_text())
+        if not pairs:
+            raise SystemExit(f"no codes in {log}")
+        widths, model, circuit = (np.array([float(pair[index]) for pair in pairs]) for index in range(3))
+        axes.plot(widths, model - circuit, "o-", label=corner)
+    axes.axhline(2, color="gray", ls="--", lw=0.8)
+    axes.axhline(-2, color="gray", ls="--", lw=0.8)
+    axes.set_xlabel("input width (ps)")
+    axes.set_ylabel("model code - transistor code")
+    axes.set_title("Model against the converter at the calibrated trim", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
 
 
 if __name__ == "__main__":
     # the spec folder of a sign-off run, e.g. build/signoff/digit/spec
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/digit/spec"
-    trajectory_plot(spec / "calibrate/typical", ROOT / "doc/trajectory.png")
-    agreement_plot(spec / "agreement/typical", ROOT / "doc/agreement.png")
+    linearity_plot(spec, ROOT / "doc/linearity.png")
+    trim_plot(spec, ROOT / "doc/trim.png")
+    width_plot(spec, ROOT / "doc/width.png")
+    agreement_plot(spec, ROOT / "doc/agreement.png")
