@@ -12,6 +12,8 @@ from model import readout  # noqa: E402
 def main():
     log = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if "Transient op finished" in log:
+        sys.exit("the operating point fell back to a transient one")
 
     # encode both conversions
     short = readout.code_from_log(log, "a", vdd)

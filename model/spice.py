@@ -76,6 +76,8 @@ def run(text, folder, name, minutes=30):
     bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
+    if "Transient op finished" in log:
+        raise SimulationError(f"{name}: the operating point fell back to a transient one")
     return log
 
 

@@ -32,7 +32,7 @@ module digit_engine (
     // rise of pulse_req or meas_ready. The code comes from latches sampled
     // CONVERT_CYCLES after that latest arrival, and a latch that moves in the
     // GUARD_CYCLES after the sample marks the pulse late.
-    localparam int SETTLE_CYCLES  = 64;
+    localparam int SETTLE_CYCLES  = 160;
     localparam int ARRIVAL_CYCLES = 2;
     localparam int CONVERT_CYCLES = 5;
     localparam int SYNC_CYCLES    = 2;
@@ -66,7 +66,7 @@ module digit_engine (
 
     state_t      state;
     phase_t      phase;
-    logic [6:0]  wait_count;
+    logic [7:0]  wait_count;
     logic        measuring;
 
     logic [37:0] sampled;
@@ -137,7 +137,7 @@ module digit_engine (
         if (!rst_n) begin
             state          <= SETTLE;
             phase          <= SEARCH;
-            wait_count     <= 7'(SETTLE_CYCLES - 1);
+            wait_count     <= 8'(SETTLE_CYCLES - 1);
             measuring      <= 1'b0;
             held           <= '0;
             disturbed      <= 1'b0;
@@ -170,7 +170,7 @@ module digit_engine (
                 SETTLE: begin
                     clr <= 1'b0;
                     if (wait_count != 0) begin
-                        wait_count <= wait_count - 7'd1;
+                        wait_count <= wait_count - 8'd1;
                     end else if (phase == FINAL) begin
                         clr   <= 1'b1;
                         state <= RELEASE;
@@ -191,18 +191,18 @@ module digit_engine (
                 QUIET: begin
                     pulse_req  <= !measuring;
                     meas_ready <= measuring;
-                    wait_count <= 7'(ARRIVAL_CYCLES - 1);
+                    wait_count <= 8'(ARRIVAL_CYCLES - 1);
                     state      <= ARM;
                 end
 
                 // hold the request until the latest arrival
                 ARM: begin
                     if (wait_count != 0) begin
-                        wait_count <= wait_count - 7'd1;
+                        wait_count <= wait_count - 8'd1;
                     end else begin
                         pulse_req  <= 1'b0;
                         meas_ready <= 1'b0;
-                        wait_count <= 7'(CONVERT_CYCLES + SYNC_CYCLES - 1);
+                        wait_count <= 8'(CONVERT_CYCLES + SYNC_CYCLES - 1);
                         state      <= CONVERT;
                     end
                 end
@@ -210,13 +210,13 @@ module digit_engine (
                 // take the code once the conversion has settled
                 CONVERT: begin
                     if (wait_count != 0) begin
-                        wait_count <= wait_count - 7'd1;
+                        wait_count <= wait_count - 8'd1;
                     end else begin
                         held        <= synced;
                         taken_code  <= fresh_code;
                         taken_valid <= fresh_valid;
                         disturbed   <= 1'b0;
-                        wait_count  <= 7'(GUARD_CYCLES - 1);
+                        wait_count  <= 8'(GUARD_CYCLES - 1);
                         state       <= GUARD;
                     end
                 end
@@ -225,7 +225,7 @@ module digit_engine (
                 GUARD: begin
                     disturbed <= late_now;
                     if (wait_count != 0) begin
-                        wait_count <= wait_count - 7'd1;
+                        wait_count <= wait_count - 8'd1;
                     end else if (measuring) begin
                         code       <= late_now || !taken_valid ? 9'd0 : taken_code;
                         code_valid <= !late_now && taken_valid;
@@ -279,7 +279,7 @@ module digit_engine (
                         end else begin
                             mask       <= mask >> 1;
                             trim       <= (above ? trim : result) | (mask >> 1);
-                            wait_count <= 7'(SETTLE_CYCLES - 1);
+                            wait_count <= 8'(SETTLE_CYCLES - 1);
                             state      <= SETTLE;
                         end
                     end
@@ -291,7 +291,7 @@ module digit_engine (
                 // and cal_fail set, when trim 63 still reads above 100 or trim 0
                 // already reads below it.
                 CHOOSE: begin
-                    wait_count <= 7'(SETTLE_CYCLES - 1);
+                    wait_count <= 8'(SETTLE_CYCLES - 1);
                     if (phase == SEARCH && !kept_any) begin
                         phase <= FLOOR;
                         trim  <= '0;
@@ -316,14 +316,14 @@ module digit_engine (
                 // clear the converter after use
                 RELEASE: begin
                     clr        <= 1'b0;
-                    wait_count <= 7'(SYNC_CYCLES - 1);
+                    wait_count <= 8'(SYNC_CYCLES - 1);
                     state      <= DRAIN;
                 end
 
                 // let the cleared latches through the synchroniser
                 DRAIN: begin
                     if (wait_count != 0) begin
-                        wait_count <= wait_count - 7'd1;
+                        wait_count <= wait_count - 8'd1;
                     end else begin
                         phase    <= SERVE;
                         cal_done <= 1'b1;

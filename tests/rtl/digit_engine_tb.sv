@@ -17,12 +17,12 @@ module digit_engine_tb;
     localparam real CLEAR_NS      = 0.3;
 
     // engine contract
-    localparam int  SETTLE_CYCLES   = 64;
+    localparam int  SETTLE_CYCLES   = 160;
     localparam int  ARRIVAL_CYCLES  = 2;
     localparam int  CONVERT_CYCLES  = 5;
     localparam real LATEST_NS       = 10.0 * ARRIVAL_CYCLES;
     localparam real SAMPLE_NS       = LATEST_NS + 10.0 * CONVERT_CYCLES;
-    localparam int  MOST_CAL_CYCLES = 1200;
+    localparam int  MOST_CAL_CYCLES = 2000;
     localparam int  MOST_MEAS_CYCLES = 40;
     localparam int  HOLD_CYCLES     = 8;
     localparam int  FIRST_TRIM      = 32;

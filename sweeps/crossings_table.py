@@ -1,0 +1,46 @@
+"""Crossings table"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("fast_cold", "slow_hot", "fast_hot_low", "sf", "fs")
+FIGURES = {
+    "ring": ("loop_delay_ns", "trim_low_ratio", "trim_high_ratio", "td_ps"),
+    "convert": ("code_400", "code_800", "step_mid_ps"),
+    "startup": ("idle_toggles", "wrong_taps"),
+    "sampler": ("r1_errors", "min_width_rise_ps", "min_width_fall_ps"),
+    "bias": ("static_ua", "settle_ns"),
+}
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def figures(folder):
+    """Figures printed by one run, from its deck log and its post log."""
+    found, fell_back = {}, False
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.is_file():
+            text = path.read_text()
+            fell_back |= "Transient op finished" in text
+            found.update(FIGURE.findall(text))
+    return found, fell_back
+
+
+def main(build):
+    print("| bench | figure | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for bench, names in FIGURES.items():
+        runs = {corner: figures(build / f"x_{bench}_{corner}" / "spec" / bench / corner) for corner in CORNERS}
+        for name in names:
+            cells = []
+            for corner in CORNERS:
+                found, fell_back = runs[corner]
+                value = found.get(name)
+                cells.append("no run" if value is None else f"{float(value):.4g}" + (" (transient op)" if fell_back else ""))
+            print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build")
