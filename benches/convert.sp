@@ -46,6 +46,9 @@ cload_ovf ovf 0 2f
 * metastable point to wander into at some corners.
 .nodeset v(xcore.tap0)={vdd} v(xcore.tap1)=0 v(xcore.tap2)={vdd} v(xcore.tap3)=0 v(xcore.tap4)={vdd} v(xcore.tap5)=0 v(xcore.tap6)={vdd} v(xcore.tap7)=0 v(xcore.tap8)={vdd} v(xcore.tap9)=0 v(xcore.tap10)={vdd} v(xcore.tap11)=0 v(xcore.tap12)={vdd} v(xcore.tap13)=0 v(xcore.tap14)={vdd} v(xcore.tap15)=0 v(xcore.tap16)={vdd} v(xcore.tap17)=0 v(xcore.tap18)={vdd} v(xcore.tap19)=0 v(xcore.tap20)={vdd} v(xcore.tap21)=0 v(xcore.tap22)={vdd} v(xcore.tap23)=0 v(xcore.tap24)={vdd} v(xcore.tap25)=0 v(xcore.tap26)={vdd} v(xcore.tap27)=0 v(xcore.tap28)={vdd} v(xcore.tap29)=0 v(xcore.tap30)={vdd} v(xcore.tap31)=0
 .nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0 v(q17)=0 v(q18)=0 v(q19)=0 v(q20)=0 v(q21)=0 v(q22)=0 v(q23)=0 v(q24)=0 v(q25)=0 v(q26)=0 v(q27)=0 v(q28)=0 v(q29)=0 v(q30)=0 v(q31)=0
+.nodeset v(cnt0)=0 v(cnt1)=0 v(cnt2)=0 v(cnt3)=0 v(half)=0 v(ovf)=0
+.nodeset v(xcore.xcounter.xs0.qn)={vdd} v(xcore.xcounter.xs1.qn)={vdd} v(xcore.xcounter.xs2.qn)={vdd}
++ v(xcore.xcounter.xs3.qn)={vdd} v(xcore.xcounter.xhalf.qn)={vdd} v(xcore.xcounter.xovf.qn)={vdd}
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -401,3 +401,12 @@ elements whose leading edge had passed before it shrink the pulse about
 reference, which carries it for 7 pairs, and applied it to every input. It
 now applies it to the first W / (2 td) pairs of an input W, with td taken
 from the same block run, and the largest difference fell to 1.6 LSB.
+
+Trim settling shorter than the bias lines
+-----------------------------------------
+
+The engine first waited 64 cycles (640 ns) after each trim step. The bias
+bench, with the revised stacked generators, gives 1.29 us for a full-scale
+step of the excess current to settle within 1% at typical, slow and fast,
+and 1.21 and 1.34 us at the fast-cold and slow-hot crossings. The engine now
+waits 160 cycles (1.6 us), so a calibration takes 12 to 15 us.

@@ -58,6 +58,13 @@ def operating_point_hints(prefix):
     return f".nodeset {taps}\n.nodeset {latches}"
 
 
+def counter_hints():
+    """Counter stages at zero, as a clear leaves them."""
+    outputs = " ".join(f"v({name})=0" for name in ("cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"))
+    stages = " ".join(f"v(xcore.xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
+    return f".nodeset {outputs}\n.nodeset {stages}"
+
+
 def ring_deck(code, width_ps, stop_ns, header, netlist):
     """Ring with bias, trim DAC and sampler as load."""
     body = "\n".join([
@@ -86,6 +93,7 @@ def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True):
         trim_sources(code),
         f"xcore ibias start_n clr {TRIM_NODES} {Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
         operating_point_hints("xcore."),
+        counter_hints(),
         ".control",
         "save i(vdd) " + " ".join(f"v({bit})" for bit in bits),
         f"tran 10p {read_ns + 10.5 if clear_after else read_ns}n 0 50p",

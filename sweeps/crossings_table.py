@@ -28,17 +28,27 @@ def figures(folder):
     return found, fell_back
 
 
+def latest(build, bench, corner):
+    """Run folder of a bench at a crossing, the newest of its --out folders."""
+    folders = [path / "spec" / bench / corner for path in build.glob(f"*_{bench}_{corner}")]
+    folders = [folder for folder in folders if (folder / "run.log").is_file()]
+    return max(folders, key=lambda folder: (folder / "run.log").stat().st_mtime) if folders else build / "none"
+
+
 def main(build):
     print("| bench | figure | " + " | ".join(CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
     for bench, names in FIGURES.items():
-        runs = {corner: figures(build / f"x_{bench}_{corner}" / "spec" / bench / corner) for corner in CORNERS}
+        runs = {corner: figures(latest(build, bench, corner)) for corner in CORNERS}
         for name in names:
             cells = []
             for corner in CORNERS:
                 found, fell_back = runs[corner]
                 value = found.get(name)
-                cells.append("no run" if value is None else f"{float(value):.4g}" + (" (transient op)" if fell_back else ""))
+                if value is None:
+                    cells.append("no DC operating point" if fell_back else "no run")
+                else:
+                    cells.append(f"{float(value):.4g}" + (" (transient op)" if fell_back else ""))
             print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
 
 
