@@ -50,11 +50,10 @@ xb ibias_b start_b clr_b trim0 trim1 trim2 trim3 trim4 trim5
 .nodeset v(b_cnt0)=0 v(b_cnt1)=0 v(b_cnt2)=0 v(b_cnt3)=0 v(b_half)=0 v(b_ovf)=0
 .nodeset v(xb.xcounter.xs0.qn)={vdd} v(xb.xcounter.xs1.qn)={vdd} v(xb.xcounter.xs2.qn)={vdd} v(xb.xcounter.xs3.qn)={vdd} v(xb.xcounter.xhalf.qn)={vdd} v(xb.xcounter.xovf.qn)={vdd}
 
-* A locked ring leaves the precharged node of every clear latch floating low,
-* as TSPC does, and at the cold corner the operating point is then singular.
-* A 1 Tohm shunt on every node gives it a solution. It pulls those nodes
-* towards the level they hold and draws at most 1.2 pA from a driven node.
-.options rshunt=1e12
+* Shunt every node with 3 Gohm. With the global 1 Gohm the DC operating
+* point fell back to a transient one at typical, and with 10 Gohm or more it
+* did so at fast, where 1 Tohm stopped the run.
+.options rshunt=3e9
 
 .control
 save v(vdd) v(xa.tap0) v(xa.tap1) v(xa.tap2) v(xa.tap3) v(xa.tap4) v(xa.tap5) v(xa.tap6) v(xa.tap7) v(xa.tap8) v(xa.tap9) v(xa.tap10) v(xa.tap11) v(xa.tap12) v(xa.tap13) v(xa.tap14) v(xa.tap15) v(xa.tap16) v(xa.tap17) v(xa.tap18) v(xa.tap19) v(xa.tap20) v(xa.tap21) v(xa.tap22) v(xa.tap23) v(xa.tap24) v(xa.tap25) v(xa.tap26) v(xa.tap27) v(xa.tap28) v(xa.tap29) v(xa.tap30) v(xa.tap31)
