@@ -69,6 +69,11 @@ uncalibrated step at trim 32 stays within the trim's reach. The bias lines
 settle within 1.34 us after a full-scale trim step, which the engine's wait
 of 1.6 us covers.
 
+The start-up runs at the crossings used the global 1 Gohm shunt. With the
+deck's former 1 Tohm shunt the start-up deck fell back to a transient
+operating point at sf and fs, and it now shunts with 3 Gohm, which was not
+run at the crossings.
+
 The whole converter's deck found no DC operating point at fast_hot_low:
 gmin and source stepping failed, and the convert bench now fails there
 rather than print codes from a transient operating point. In a development

@@ -6,7 +6,7 @@ first review found R1 to R11, the second S1 to S3. Faults found while the
 first cut was built are listed as B1 to B4. The measurements of the first cut
 were reviewed once more before the ring element was revised, which gave C1
 to C8; their figures name the study runs and benches that made them. C9 to
-C11 were found while the revised element, drawn ring and latches were
+C12 were found while the revised element, drawn ring and latches were
 simulated in development runs of the calibrate and sampler benches, with
 the extracted ring. The last column says which test or run covers each
 case, or which part will once it is built. Rows R1 to C8 are simulated on
@@ -30,9 +30,7 @@ on commit b8ee5ea.
      - Every reset acts on the precharged node. A released latch waits for
        its next active edge. Outputs carry static keepers.
      - Sampler bench (0.3, 0.4 and 1.2 ns, back-to-back clears) at three
-       corners in CI. Met at typical and fast. At slow the counts are right
-       but each run ends early because the latches need wider pulses than the
-       bench's 120 ps (listed as pending).
+       corners in CI, with the revised latches (C5).
    * - R2
      - The ring took an inverted clear that nothing drove, so the clear PMOS
        conducted during conversions.
@@ -60,12 +58,14 @@ on commit b8ee5ea.
      - The mismatch budget did not close with small switches.
      - high
      - Not fixed yet. The switches are at minimum L for speed and drive.
-     - Mismatch runs of the ring block, part of the linearity bench (not built).
+     - Linearity bench, three mismatch samples at each corner (C1).
    * - R6
      - The linearity figure had no definition.
      - medium
-     - Each judged run feeds its own measured shrinks into the model.
-     - Linearity bench (not built).
+     - Each judged run feeds its own measured shrinks into the model. INL is
+       taken against the least-squares line of the calibrated transitions.
+     - Linearity bench, and test_linearity (one element at 1.8 times the
+       nominal shrink).
    * - R7
      - Energy had no window and no crowbar term.
      - medium
@@ -87,7 +87,8 @@ on commit b8ee5ea.
        about as the square root of the excess current, so the ratios are
        still 0.58 and 1.22 at typical, 0.58 and 1.24 at slow and 0.58 and
        1.22 at fast.
-     - Ring bench, trim_low_ratio and trim_high_ratio (pending).
+     - Ring bench, trim_low_ratio and trim_high_ratio at every corner. With
+       the revised element and a base leg of 4 units (C4) both are met.
    * - R10
      - A start-up bench with a 4 ns input never locks the ring.
      - medium
@@ -99,15 +100,16 @@ on commit b8ee5ea.
      - Noise on the excess lines scales every shrink at once.
      - medium
      - 2 pF of MOS decoupling on each excess line.
-     - Jitter bench (not built). Settling is 616 ns at typical against the
-       plan's 500 ns.
+     - Jitter bench, an estimate from .noise with the element and bias line
+       parts printed apart. Settling of the lines is covered by C12.
    * - S1
      - The engine owns clr but has no request or ready handshake for
        measurements after calibration, and no latest arrival for a pulse.
      - high
-     - Not built yet. The engine will take a measurement request, assert a
-       ready output once clr has fallen, and define the latest pulse arrival.
-     - Engine bench with repeated measurements after cal_done (not built).
+     - The engine takes meas_req, raises meas_ready one cycle after clr
+       falls, accepts a pulse within 2 cycles of it, and flags a late pulse.
+     - Engine bench with repeated measurements, late pulses and reset in
+       the middle of a search.
    * - S2
      - A trip-point shift at sf or fs moves even and odd shrinks apart, and
        nothing trims it.
@@ -276,3 +278,11 @@ on commit b8ee5ea.
        input W. In development runs the largest difference fell to 1.6,
        1.4 and 0.7 LSB at typical, slow and fast.
      - Calibrate and agreement benches, test_shrink.
+   * - C12
+     - The engine waited 640 ns after a trim step, but the stacked bias
+       generators settle within 1% only 1.29 us after a full-scale step at
+       typical, slow and fast, and 1.34 us at slow and hot.
+     - medium
+     - The engine waits 160 cycles (1.6 us). Calibration takes 12 to 15 us.
+     - Bias bench in development runs and at the crossings; the engine
+       bench checks the wait after every trim step.

@@ -410,3 +410,12 @@ bench, with the revised stacked generators, gives 1.29 us for a full-scale
 step of the excess current to settle within 1% at typical, slow and fast,
 and 1.21 and 1.34 us at the fast-cold and slow-hot crossings. The engine now
 waits 160 cycles (1.6 us), so a calibration takes 12 to 15 us.
+
+Start-up deck without a DC operating point
+------------------------------------------
+
+Once a run whose operating point fell back to a transient one was made to
+fail, the start-up deck failed at typical with the global 1 Gohm shunt, and
+with its former 1 Tohm shunt it stopped at fast with a time step too small.
+Shunts of 10 and 100 Gohm failed at fast. The deck now shunts every node
+with 3 Gohm, which gave a DC operating point at typical, slow and fast.
