@@ -40,7 +40,7 @@ layout: build/layout/ring.gds
 
 build/layout/ring.gds: layout/ring.tcl
 	mkdir -p build/layout
-	rm -f $@ && magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring.tcl </dev/null > build/layout/ring.log && test -s $@
+	rm -f $@ && magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring.tcl </dev/null > build/layout/ring.log 2>&1 && test -s $@
 
 # wells, diffusion, poly and metals of the ring; metals and power grid of the engine
 RING_LAYERS := 31/0,1/0,5/0,8/0,10/0,30/0,50/0,67/0
