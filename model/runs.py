@@ -59,10 +59,13 @@ def operating_point_hints(prefix):
 
 
 def counter_hints():
-    """Counter stages at zero, as a clear leaves them."""
+    """Counter stages at zero and latches cleared, as a clear leaves them.
+    Without the latch hints the converter's operating point failed at fast
+    with the revised latches."""
     outputs = " ".join(f"v({name})=0" for name in ("cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"))
     stages = " ".join(f"v(xcore.xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
-    return f".nodeset {outputs}\n.nodeset {stages}"
+    latches = " ".join(f"v(xcore.xsampler.xl{k}.y)=0 v(xcore.xsampler.xl{k}.qn)={{vdd}}" for k in range(TAPS))
+    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}"
 
 
 def ring_deck(code, width_ps, stop_ns, header, netlist):
