@@ -4,9 +4,9 @@ DIGIT datasheet
 DIGIT measures the width of a low pulse on ``start_n`` between 0.3 and
 1.2 ns and returns it as a 9-bit code. After calibration one code step is
 4.0 ps. The macro runs from 1.2 V in IHP SG13G2 and is built from sg13_lv
-transistors only. The ring and its coupling tile are drawn and simulated
-from the extracted layout with its capacitance. The bias, trim DAC,
-sampler and counter are simulated on the schematic.
+transistors only. It is delivered with ``digit_engine``, a SystemVerilog
+block that calibrates the macro at start-up and then takes measurements on
+request.
 
 How it converts
 ---------------
@@ -16,16 +16,17 @@ The pulse enters a loop of 32 inverting elements at element 31 (output tap
 29 have their second input tied high, element 30 takes the inverted clear
 and element 31 takes ``start_n``, so every tap sees the same load. Each
 element delays the edge that starts the pulse a little more than the edge
-that ends it, so the pulse is a few picoseconds narrower after every
-element. It circulates until it is too narrow to pass an element, which
-takes up to about ten laps for a 1.2 ns input.
+that ends it, so the pulse is about 4 ps narrower after every element. It
+circulates until it is too narrow to pass an element, which takes up to
+nine laps for a 1.2 ns input.
 
 One set-latch sits on every tap. Odd taps carry high pulses and use
 rising-edge latches, even taps carry low pulses and use falling-edge
 latches. Latch k is cleared by ``clr`` and by latches k+2 and k+3, so after
-the pulse has died one run of one to three latches remains, ending at the last
-tap the pulse reached (p). The counter counts the rises of latch 31, once at
-injection and once a lap, and a half-lap bit toggles on latch 15. The code is
+the pulse has died one run of one to three latches remains, ending at the
+last tap the pulse reached (p). The counter counts the rises of latch 31,
+once at injection and once a lap, and a half-lap bit toggles on latch 15.
+The code is
 
     code = 32 (count - 1) + ((p + 1) mod 32)
 
@@ -35,103 +36,289 @@ runt at tap 31 was counted, and the encoder corrects the count by one lap.
 The shrink per element follows the ratio of a trimmed excess current to the
 edge current of the elements. Both come from the 20 uA bench current. The
 6-bit trim adds 0 to 63 units of about 0.1 uA to a base of 4 units, and
-each element carries about 7 times the DAC current. A larger
-code gives a larger shrink and so a smaller code for a given input.
+each element carries about 7 times the DAC current. A larger code gives a
+larger shrink and so a smaller code for a given input.
+
+Ports
+-----
+
+Macro
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - port
+     - direction
+     - function
+   * - ``ibias``
+     - in
+     - bench current, 20 uA into the macro
+   * - ``start_n``
+     - in
+     - input pulse, active low, 0.3 to 1.2 ns
+   * - ``clr``
+     - in
+     - clears the ring, the latches and the counter while high
+   * - ``trim[5:0]``
+     - in
+     - trim code of the excess current
+   * - ``q[31:0]``
+     - out
+     - sample latches, one per tap
+   * - ``cnt[3:0]``, ``half``, ``ovf``
+     - out
+     - lap count, half-lap bit and sticky overflow
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+
+Engine
+~~~~~~
+
+``digit_engine`` runs from a 100 MHz ``clk``. Its reset ``rst_n`` is
+active low and asynchronous, and it holds ``clr`` high while asserted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 66
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ``q``, ``cnt``, ``half``, ``ovf``
+     - in
+     - 38
+     - macro outputs, through a two-flop synchroniser
+   * - ``clr``, ``trim``
+     - out
+     - 1, 6
+     - macro clear and trim code (32 in reset)
+   * - ``pulse_req``
+     - out
+     - 1
+     - a reference pulse is wanted, high for the 2-cycle arrival window
+   * - ``pulse_sel``
+     - out
+     - 1
+     - 0 asks for the 400 ps reference, 1 for the 800 ps reference
+   * - ``meas_req``
+     - in
+     - 1
+     - measurement request, taken when idle after ``cal_done``
+   * - ``meas_ready``
+     - out
+     - 1
+     - the measured pulse may arrive now, high for the 2-cycle window
+   * - ``meas_done``
+     - out
+     - 1
+     - one-cycle strobe: ``code``, ``code_valid`` and ``late`` belong to the
+       request
+   * - ``code``, ``code_valid``
+     - out
+     - 9, 1
+     - measured code, 0 unless valid
+   * - ``late``
+     - out
+     - 1
+     - the latches moved after the code was taken, or a stray pulse came
+       while idle
+   * - ``cal_done``, ``cal_fail``
+     - out
+     - 1, 1
+     - calibration has ended, and whether it missed its target
 
 Using the macro
 ---------------
 
-1. Supply 20 uA into ``ibias`` and wait for the bias lines to settle (about
-   0.5 us after power-up or a trim change).
-2. Assert ``clr`` for at least 10 ns. It clears the ring, the latches and the
-   counter, and it recovers a ring that an over-range input has locked.
-3. Release ``clr``, then apply the pulse on ``start_n``. ``clr`` and a low
-   ``start_n`` must not overlap.
-4. Read the code once the conversion has settled. A 1.2 ns input settles in
-   the time given under Results. The outputs are held by static keepers.
+1. Power the macro and supply 20 uA into ``ibias``. Hold ``rst_n`` low for
+   at least 1 us, so that the bias lines settle.
+2. Release ``rst_n``. The engine calibrates on its own. It asks for
+   reference pulses through ``pulse_req`` and ``pulse_sel``, and each
+   reference pulse must reach ``start_n`` within 20 ns (2 cycles) of the
+   rising ``pulse_req``. Calibration ends with ``cal_done`` after 12 to
+   15 us. ``cal_fail`` means that no trim code brings the 400 ps and
+   800 ps references within reach of 100 codes, or that a reference pulse
+   came late.
+3. To take a measurement, raise ``meas_req`` while the engine is idle. It
+   clears the macro and raises ``meas_ready`` one cycle after ``clr`` falls.
+   Your pulse must reach ``start_n`` while ``meas_ready`` is high. After
+   16 cycles ``meas_done`` pulses with the code. A new request can follow
+   every 20 cycles (200 ns).
+4. Read ``code`` only with ``code_valid``. A pulse that arrives late, an
+   overflow, an invalid latch pattern or a missing pulse leaves
+   ``code_valid`` low, and ``late`` tells you that the latches moved after
+   the code was taken.
 
-``valid`` from the encoder is low for any pattern that is not one run of one
-to three latches, and when the counter has overflowed.
+Between a trim step and the next conversion, the engine waits 160 cycles
+(1.6 us) for the bias lines to settle, which they do within 1.34 us after a
+full-scale step at every corner and crossing (bias bench, schematic). ``clr`` and a low ``start_n`` must never
+overlap.
 
 Calibration
 -----------
 
-The trim code is chosen so that a 400 ps and an 800 ps input lie 100 codes
-apart. In this first cut the code is picked by the Python model from block runs of
-the ring at trim codes 0, 16, 32, 48 and 63 at the same corner. The
-calibration engine in SystemVerilog, which will run the same search on the
-chip, is not built yet.
+The engine runs a successive-approximation search over ``trim`` from the
+MSB. Each trial converts the 400 ps and the 800 ps reference and keeps the
+bit when the codes lie more than 100 apart, since a higher trim code shrinks
+the pulse faster. An overflow or an invalid code counts as more than 100.
+The final code is whichever of the last kept trial and the next code up
+lies nearer 100. In simulation the calibrate bench builds the model of the
+ring from block runs at trim codes 16, 32, 48 and 63 at its corner, and the
+engine searches that model in Icarus. The converter is then simulated at
+the code that the engine chose.
 
 Results
 -------
 
-The figures below are the README's results table.
+Figures from the local run of ``.ci/run`` on commit 571344d in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+A dash means the row was not measured at that corner; the list of open items says why.
 
 .. code-block:: text
 
-   Figures from the local run of `.ci/run` on commit b8ee5ea in a fresh clone (all three corners), simulated on the schematic (no layout exists yet).
-   A dash means the row was not measured at that corner; `signoff/pending` says why. The table was written by `doc/results_table.py` from that run's `values.csv`.
-
-   | row | limit | unit | typical | slow | fast |
-   |---|---|---|---|---|---|
-   | function_typical | at least 2.67 and at most 8 | ps | 4.21 | - | - |
-   | function | at least 2.67 and at most 8 | ps | 4.21 | 6.061 | 3.39 |
-   | uncalibrated_typical (stretch) | printed only | ps | 4.21 | - | - |
-   | uncalibrated_slow (stretch) | printed only | ps | - | 6.061 | - |
-   | uncalibrated_fast (stretch) | printed only | ps | - | - | 3.39 |
-   | loop_delay | at least 1.5 | ns | 2.208 | 3.343 | 1.675 |
-   | trim_low | at most 0.5 |  | 0.583 | 0.5774 | 0.5772 |
-   | trim_high | at least 1.5 |  | 1.222 | 1.239 | 1.219 |
-   | stability | at most 0 |  | 0 | 0 | 0 |
-   | startup | at most 0 |  | 0 | 0 | 0 |
-   | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 |
-   | offset | at most 300 | ps | 196 | 265.4 | 174.3 |
-   | conversion_time | at most 40 | ns | 18.4 | 26.55 | 15.16 |
-   | no_overflow | at most 0 |  | 0 | 0 | 0 |
-   | energy | at most 12 | pJ | 10.71 | - | - |
-   | dnl | at most 0.8 | LSB | - | - | - |
-   | inl | at most 2.5 | LSB | - | - | - |
-   | dnl_stretch (stretch) | at most 0.5 | LSB | - | - | - |
-   | jitter (stretch) | at most 1 | LSB | - | - | - |
-   | model_agreement | at most 2 | LSB | 1.801 | - | - |
-   | engine_bench | at most 0 |  | - | - | - |
-   | engine_reset | at most 0 |  | - | - | - |
-   | flow_route | at most 0 |  | - | - | - |
-   | slack_slow | at least 0 | ns | - | - | - |
-   | slack_fast | at least 0 | ns | - | - | - |
-   | sampler_reset | at most 0 |  | 0 | 3 | 0 |
+   | row | limit | unit | typical | slow | fast | simulated |
+   |---|---|---|---|---|---|---|
+   | function_typical | at least 2.67 and at most 8 | ps | 3.448 | - | - | transistors, extracted ring |
+   | function | at least 2.67 and at most 8 | ps | 3.448 | 3.96 | 3.809 | transistors, extracted ring |
+   | uncalibrated_typical (stretch) | printed only | ps | 3.448 | - | - | transistors, extracted ring |
+   | uncalibrated_slow (stretch) | printed only | ps | - | 3.96 | - | transistors, extracted ring |
+   | uncalibrated_fast (stretch) | printed only | ps | - | - | 3.809 | transistors, extracted ring |
+   | loop_delay | at least 1.5 | ns | 2.333 | 3.051 | 2.052 | transistors, extracted ring |
+   | trim_low | at most 0.5 |  | 0.09887 | 0.1424 | 0.105 | transistors, extracted ring |
+   | trim_high | at least 1.5 |  | 1.677 | 1.597 | 1.673 | transistors, extracted ring |
+   | stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
+   | startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
+   | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 | transistors, extracted ring |
+   | offset | at most 300 | ps | 188 | 261.4 | 166.3 | transistors, extracted ring |
+   | conversion_time | at most 40 | ns | 18.8 | 23.74 | 17 | transistors, extracted ring |
+   | no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
+   | energy | at most 12 | pJ | 13.52 | - | - | transistors, extracted ring |
+   | dnl | at most 0.8 | LSB | 0.4563 | 1.531 | 0.8003 | model, block runs of the extracted ring |
+   | inl | at most 2.5 | LSB | 1.697 | 5.516 | 1.885 | model, block runs of the extracted ring |
+   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.4563 | 1.531 | 0.8003 | model, block runs of the extracted ring |
+   | jitter (stretch) | at most 1 | LSB | 0.8373 | 0.7301 | 0.6604 | estimate, schematic |
+   | model_agreement | at most 2 | LSB | 0.5 | - | - | model against transistors |
+   | engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
+   | engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
+   | flow_route | at most 0 |  | 0 | - | - | routed logic |
+   | slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
+   | slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
+   | sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
+   | model_agreement_corners | at most 2 | LSB | - | 1.437 | 1.391 | model against transistors |
 
 Plots
 -----
 
-Both plots come from the calibrate and agreement runs of the local run of
-``.ci/run`` on commit b8ee5ea, at typical, on the schematic, and were drawn by
-``doc/plots.py``.
+The plots below come from the same run (commit 571344d) and were drawn by
+``doc/plots.py`` from its sign-off folder. The engine picture comes from
+that run's flow, and the ring picture from ``make doc/ring_layout.png``.
 
-.. image:: trajectory.png
+.. image:: linearity.png
 
-The width of a 1.2 ns reference pulse against the elements it has passed, at
-the trim codes of the fit. A higher code shrinks the pulse faster. The pulse
-narrows faster as it becomes narrow, and it dies near 100 ps.
+DNL and INL of the three judged rings at each corner, each from the model
+with the per-element shrinks of one mismatch sample of the drawn ring.
+
+.. image:: trim.png
+
+Element shrink between the 400 ps and 800 ps inputs against trim code, from
+the block runs of the calibrate bench.
+
+.. image:: width.png
+
+Lap-mean element shrink of the 1.2 ns reference against its width, at
+typical. The shrink is flat within 2% above 400 ps and rises in the last
+lap, where the pulse nears the narrowest width that passes.
 
 .. image:: agreement.png
 
-Codes of the converter at the calibrated trim code against the model. The
-largest difference is 1.8 codes, at 600 ps.
+Model code minus the converter's code at the calibrated trim.
+
+.. image:: ring_layout.png
+
+The drawn ring: two folded rows of 16 tiles with dummies at both ends, so
+that every connection, the fold and the return to element 0 included,
+joins neighbouring tiles.
+
+.. image:: engine_layout.png
+
+``digit_engine`` after the PDK's stock flow (about 1,600 cells on a die of
+260 by 260 um).
+
+Jitter
+------
+
+Single-shot jitter for a 1 ns input is an estimate from ``.noise``, since
+ngspice has no periodic noise analysis. The element part treats each edge as
+the noise charge collected during its delay, over the about 250 elements
+that a 1 ns input passes. The bias part integrates the noise of the four
+bias lines from 1 MHz over the conversion, weighted by each line's measured
+effect on the shrink. Both are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shrink (ps)
+     - edge jitter (fs rms)
+     - element part (LSB rms)
+     - bias line part (LSB rms)
+     - total (LSB rms)
+   * - typical
+     - 3.94
+     - 139
+     - 0.79
+     - 0.26
+     - 0.84
+   * - slow
+     - 4.46
+     - 148
+     - 0.70
+     - 0.20
+     - 0.73
+   * - fast
+     - 4.83
+     - 149
+     - 0.63
+     - 0.21
+     - 0.66
+
+The stretch limit is 1 LSB rms, met at every corner by this estimate. The
+element part assumes the roughly 250 elements that a 1 ns input passes at
+typical, which overstates it by about a tenth, since the injection and the
+dying pulse take part of the width.
 
 Limitations
 -----------
 
-The figures below are schematic figures from the same run as the results:
-its ring bench, and the model fitted in its agreement bench.
+The rows below are not met, or parts of the design are not finished. Each
+figure names the run it comes from.
 
-* The shrink grows about as the square root of the excess current, so the trim
-  spans shrink ratios of about 0.58 and 1.22 instead of 0.5 and 1.5.
-* The element shrink rises as the pulse narrows, because a starved edge
-  settles slowly near the rail. The model follows it, but the transfer is
-  not a straight line below about 400 ps.
-* Elements 30 and 31 shrink a pulse about 3 ps more a lap than an average
-  pair and elements 0 and 1 about 4 ps less, which is a DNL error. The extra
-  shrink of elements 30 and 31 grows as the pulse narrows, to 15 ps on the
-  lap in which it narrows from 390 to 190 ps.
-* Linearity, jitter, the calibration engine and the layout are not built.
+* Energy is 13.52 pJ (CI run above) for a 1 ns conversion at typical against 12 pJ. A
+  development run with the supplies split gave 7.8 pJ in the ring, about
+  4 pJ in the sampler, 0.5 pJ in the counter and 1.3 pJ in the bias and trim
+  DAC. Every latch sets and clears once a lap, and the ring's share follows
+  the switch area that the mismatch spread needs.
+* Peak DNL at slow reaches 1.53 LSB and peak INL 5.52 LSB (CI run above,
+  model with block-run shrinks) against 0.8 and 2.5 LSB. At slow the shrink rises as the pulse narrows towards the
+  narrowest width that passes (130 to 140 ps), so the transfer bends below
+  0.4 ns, and the element spread from mismatch (1.2 to 1.7 ps) exceeds its
+  budget of 1.0 ps. One fast sample reaches a peak DNL of 0.80 LSB, at the
+  limit.
+* The element delay at trim 32 is 79, 101 and 73 ps at typical, slow and
+  fast against the plan's 47 to 65 ps. The input switches limit the slow
+  edge.
+* The rising ``start_n`` at the end of an input kicks the bias lines, so
+  the elements that the leading edge had passed before it shrink the pulse
+  about 0.5 ps less. The model carries this, the circuit does not remove it.
+* Even and odd elements are not trimmed apart. A parity split from an
+  edge-current ratio at sf or fs stays in the DNL.
+* The whole converter's deck finds no DC operating point at ff, 1.08 V,
+  105 C, a crossing outside the sign-off corners (see the crossings
+  record).
+* Latch hold at fast was simulated only in a development deck of one latch
+  of each type (5 us with ``clr`` low), not in a bench.
+* A fine sweep of the whole converter in 1 ps steps, which would check the
+  model's bins directly, is not built.

@@ -68,15 +68,22 @@ def counter_hints():
     return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}"
 
 
-def ring_deck(code, width_ps, stop_ns, header, netlist):
-    """Ring with bias, trim DAC and sampler as load."""
-    body = "\n".join([
+def ring_block(code, width_ps):
+    """Stimulus, trim inputs, bias, trim DAC, ring and its sampler load."""
+    return "\n".join([
         stimulus(width_ps),
         trim_sources(code),
         "xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias",
         f"xdac vref {TRIM_NODES} ix vdd 0 trim_dac",
         f"xring start_n clr vbp vbn vbpx vbnx {TAP_NODES} vdd 0 ring",
         f"xsampler {TAP_NODES} clr {Q_NODES} vdd 0 sampler",
+    ])
+
+
+def ring_deck(code, width_ps, stop_ns, header, netlist):
+    """Ring with bias, trim DAC and sampler as load."""
+    body = "\n".join([
+        ring_block(code, width_ps),
         operating_point_hints(""),
         ".control",
         "save " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " " + " ".join(f"v(q{k})" for k in range(TAPS)),
@@ -218,12 +225,7 @@ def tap_deck(code, width_ps, most_ns, header, netlist, vdd):
     replicas = [f"trip_{kind}{index}" for kind in ("even", "odd") for index in range(REPLICAS)]
     activity = " + ".join(f"abs(v(tap{k}) - {vdd})" if k % 2 == 0 else f"abs(v(tap{k}))" for k in range(TAPS))
     body = "\n".join([
-        stimulus(width_ps),
-        trim_sources(code),
-        "xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias",
-        f"xdac vref {TRIM_NODES} ix vdd 0 trim_dac",
-        f"xring start_n clr vbp vbn vbpx vbnx {TAP_NODES} vdd 0 ring",
-        f"xsampler {TAP_NODES} clr {Q_NODES} vdd 0 sampler",
+        ring_block(code, width_ps),
         replica_lines(),
         operating_point_hints(""),
         ".control",

@@ -3,9 +3,11 @@
 DIGIT is a picosecond time-interval converter macro for IHP SG13G2 at 1.2 V,
 built from sg13_lv transistors. It converts the width of a low pulse on
 `start_n` (0.3 to 1.2 ns) into a 9-bit code with a calibrated step of 4.0 ps.
-The pulse runs round a ring of 31 current-starved inverters and one starved
-NAND. Every element makes it narrower by the difference of its two edge
-delays, and the pulse dies where it has become too narrow to pass. Sample
+The pulse runs round a ring of 32 identical current-starved two-input gates.
+Element 31 takes `start_n` on its second input and so acts as the coupling
+NAND, and element 30 takes the clear. Every element makes the pulse narrower
+by the difference of its two edge delays, and the pulse dies where it has
+become too narrow to pass. Sample
 latches mark the tap where it died and a lap counter counts its laps. The
 code is the lap count times 32 plus the last tap reached.
 
@@ -13,8 +15,9 @@ Both edges of every element are starved from bias lines mirrored from one
 20 uA bench current. A trimmed excess current speeds the edge that ends the
 pulse (the pull-up of even elements and the pull-down of odd ones), so the
 shrink per element follows a current ratio. A 6-bit DAC sets that excess,
-and calibration picks the code for which 400 ps and 800 ps inputs lie 100
-codes apart.
+and the calibration engine `digit_engine` picks the code for which 400 ps
+and 800 ps inputs lie 100 codes apart. `doc/datasheet.rst` tells you how to
+use the macro and the engine.
 
 ```
                ibias 20 uA        trim[5:0]
@@ -30,51 +33,65 @@ codes apart.
                                   |
                               [sampler] --- q[31:0] ------------+
                                   | q31, q15                    v
-                              [counter] -- cnt[3:0] half ovf -> digit_encoder -> code[8:0], valid
+                              [counter] -- cnt[3:0] half ovf -> digit_engine -> code[8:0], code_valid
+                                                                 (digit_encoder, trim search, clr)
 ```
 
 ## Results
 
-Figures from the local run of `.ci/run` on commit b8ee5ea in a fresh clone (all three corners), simulated on the schematic (no layout exists yet).
-A dash means the row was not measured at that corner; `signoff/pending` says why. The table was written by `doc/results_table.py` from that run's `values.csv`.
+Figures from the local run of `.ci/run` on commit 571344d in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+A dash means the row was not measured at that corner; `signoff/pending` says why.
 
-| row | limit | unit | typical | slow | fast |
-|---|---|---|---|---|---|
-| function_typical | at least 2.67 and at most 8 | ps | 4.21 | - | - |
-| function | at least 2.67 and at most 8 | ps | 4.21 | 6.061 | 3.39 |
-| uncalibrated_typical (stretch) | printed only | ps | 4.21 | - | - |
-| uncalibrated_slow (stretch) | printed only | ps | - | 6.061 | - |
-| uncalibrated_fast (stretch) | printed only | ps | - | - | 3.39 |
-| loop_delay | at least 1.5 | ns | 2.208 | 3.343 | 1.675 |
-| trim_low | at most 0.5 |  | 0.583 | 0.5774 | 0.5772 |
-| trim_high | at least 1.5 |  | 1.222 | 1.239 | 1.219 |
-| stability | at most 0 |  | 0 | 0 | 0 |
-| startup | at most 0 |  | 0 | 0 | 0 |
-| lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 |
-| offset | at most 300 | ps | 196 | 265.4 | 174.3 |
-| conversion_time | at most 40 | ns | 18.4 | 26.55 | 15.16 |
-| no_overflow | at most 0 |  | 0 | 0 | 0 |
-| energy | at most 12 | pJ | 10.71 | - | - |
-| dnl | at most 0.8 | LSB | - | - | - |
-| inl | at most 2.5 | LSB | - | - | - |
-| dnl_stretch (stretch) | at most 0.5 | LSB | - | - | - |
-| jitter (stretch) | at most 1 | LSB | - | - | - |
-| model_agreement | at most 2 | LSB | 1.801 | - | - |
-| engine_bench | at most 0 |  | - | - | - |
-| engine_reset | at most 0 |  | - | - | - |
-| flow_route | at most 0 |  | - | - | - |
-| slack_slow | at least 0 | ns | - | - | - |
-| slack_fast | at least 0 | ns | - | - | - |
-| sampler_reset | at most 0 |  | 0 | 3 | 0 |
+| row | limit | unit | typical | slow | fast | simulated |
+|---|---|---|---|---|---|---|
+| function_typical | at least 2.67 and at most 8 | ps | 3.448 | - | - | transistors, extracted ring |
+| function | at least 2.67 and at most 8 | ps | 3.448 | 3.96 | 3.809 | transistors, extracted ring |
+| uncalibrated_typical (stretch) | printed only | ps | 3.448 | - | - | transistors, extracted ring |
+| uncalibrated_slow (stretch) | printed only | ps | - | 3.96 | - | transistors, extracted ring |
+| uncalibrated_fast (stretch) | printed only | ps | - | - | 3.809 | transistors, extracted ring |
+| loop_delay | at least 1.5 | ns | 2.333 | 3.051 | 2.052 | transistors, extracted ring |
+| trim_low | at most 0.5 |  | 0.09887 | 0.1424 | 0.105 | transistors, extracted ring |
+| trim_high | at least 1.5 |  | 1.677 | 1.597 | 1.673 | transistors, extracted ring |
+| stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
+| startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
+| lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 | transistors, extracted ring |
+| offset | at most 300 | ps | 188 | 261.4 | 166.3 | transistors, extracted ring |
+| conversion_time | at most 40 | ns | 18.8 | 23.74 | 17 | transistors, extracted ring |
+| no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
+| energy | at most 12 | pJ | 13.52 | - | - | transistors, extracted ring |
+| dnl | at most 0.8 | LSB | 0.4563 | 1.531 | 0.8003 | model, block runs of the extracted ring |
+| inl | at most 2.5 | LSB | 1.697 | 5.516 | 1.885 | model, block runs of the extracted ring |
+| dnl_stretch (stretch) | at most 0.5 | LSB | 0.4563 | 1.531 | 0.8003 | model, block runs of the extracted ring |
+| jitter (stretch) | at most 1 | LSB | 0.8373 | 0.7301 | 0.6604 | estimate, schematic |
+| model_agreement | at most 2 | LSB | 0.5 | - | - | model against transistors |
+| engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
+| engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
+| flow_route | at most 0 |  | 0 | - | - | routed logic |
+| slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
+| slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
+| sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
+| model_agreement_corners | at most 2 | LSB | - | 1.437 | 1.391 | model against transistors |
+
+The stretch rows gate nothing. The open rows (energy, dnl, inl) are listed with their causes in `signoff/pending` and in the datasheet's limitations.
+
+That run of `.ci/run` took 42 minutes (2527 s) on 8 cores, with `signoff/digit.toml`'s benches
+taking 29 minutes and its four planted faults 11 minutes. This is above the
+aim of 30 minutes. Most of the time goes to the linearity bench (two ring
+block runs for each of nine mismatch samples) and to the calibrate and
+agreement benches, which simulate the whole converter at five input widths.
 
 ## Sign-off
 
 The project is judged by `signoff`, a tool that this project needs and does
 not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A
 run that ends in `SIGNOFF OPEN` has failures that are all on the list of open
-items in `signoff/pending`, which every CI run prints. The configuration is
-`signoff/digit.toml`. It includes `signoff/digit.limits.toml`, the locked
-copy of the specification's rows, which is never edited here.
+items in `signoff/pending`, which every CI run prints. There are two
+configurations. `signoff/ring.toml` checks the drawn ring alone (DRC, LVS,
+extraction and its loop delay, with limits of the project's own).
+`signoff/digit.toml` holds every row of the specification and simulates the
+ring from its extracted layout. It includes `signoff/digit.limits.toml`, the
+locked copy of the specification's rows, which is never edited here. CI
+(`.ci/run`) runs the tests and both configurations.
 
 ## Using it
 
@@ -87,17 +104,22 @@ Run the tests of the encoder and the model:
 
     make test
 
-`make convert CORNER=slow` runs the other corners. `make signoff` runs every
-check at every corner. `make lap-sweep` runs the lap boundary sweep, which is
-too long for CI, and `python3 doc/plots.py build/signoff/digit/spec` redraws
-the plots in `doc/` from the calibrate and agreement runs of the last
-`make signoff`. `python3 doc/results_table.py` writes the table above from a
-run's `values.csv`.
+`make convert CORNER=slow` runs the other corners. `make signoff` draws the
+ring and runs every check at every corner. `make layout` draws the ring into
+`build/layout/ring.gds` with Magic, and `make flow` runs the engine through
+the PDK's stock OpenROAD flow and times it. `make crossing BENCH=ring
+CORNER=fast_cold` runs one bench at a crossing of the supply and temperature
+ranges (`sweeps/crossings.toml`), and `python3 sweeps/crossings_table.py`
+collects those runs. `make lap-sweep` runs the lap boundary sweep, which is
+too long for CI. `python3 doc/plots.py build/signoff/digit/spec` redraws the
+plots in `doc/` from the last `make signoff`, and `python3
+doc/results_table.py` writes the table above from a run's `values.csv`.
 
-The Python packages are numpy, scipy and pytest (`requirements.txt`), and
-matplotlib for the plots. The simulator is ngspice with the PDK's models from
-`$PDK_ROOT/ihp-sg13g2`, the logic runs in Icarus Verilog and Yosys checks that
-it synthesises.
+The Python packages are numpy, scipy, pytest and matplotlib
+(`requirements.txt`). The simulator is ngspice with the PDK's models from
+`$PDK_ROOT/ihp-sg13g2`. The logic runs in Icarus Verilog, Yosys checks that
+it synthesises, and the OpenROAD flow scripts in `$FLOW_HOME` place and route
+it. Magic, netgen and KLayout draw and check the ring.
 
 ## Ports of digit_core
 
@@ -121,9 +143,11 @@ code is formed by `rtl/digit_encoder.sv` from `q`, `cnt`, `half` and `ovf`.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, `digit_core.spice` is the top level |
-| `benches/` | ngspice decks and the command benches of the model |
+| `benches/` | ngspice decks, the command benches of the model, the engine bench and the flow bench |
 | `model/` | the pulse-shrinking model, its measurements and the encoder runner |
-| `rtl/` | `digit_encoder.sv` |
+| `rtl/` | `digit_encoder.sv` and `digit_engine.sv` |
+| `layout/` | the Magic script of the ring and the layout picture script |
+| `flow/` | the engine's flow configuration, constraints and timing scripts |
 | `tests/` | pytest tests, the encoder testbench and the planted faults |
 | `signoff/` | the sign-off configuration, the locked rows and the open items |
 | `sweeps/` | configurations of the sweeps that run outside CI |
