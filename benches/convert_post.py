@@ -6,13 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import readout  # noqa: E402
+from model import readout, spice  # noqa: E402
 
 
 def main():
     log = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if "Transient op finished" in log:
+    if spice.fell_back(log):
         sys.exit("the operating point fell back to a transient one")
 
     # encode both conversions

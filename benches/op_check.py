@@ -4,9 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-# ngspice falls back to a transient operating point when the DC one fails,
-# which can leave latches metastable, so such a run gives no figures
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import spice  # noqa: E402
+
 log = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
-if "Transient op finished" in log:
+if spice.fell_back(log):
     sys.exit("the operating point fell back to a transient one")
 print("operating point found by DC analysis")

@@ -27,6 +27,27 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
+def finish(figure, axes, path, xlabel, ylabel, title):
+    """Label, grid and save a single-axes plot."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def corner_findings(spec, pattern, what):
+    """Every match of pattern in each corner's calibrate log."""
+    for corner in CORNERS:
+        log = spec / "calibrate" / corner / "command.log"
+        text = log.read_text()
+        found = re.findall(pattern, text)
+        if not found:
+            raise SystemExit(f"no {what} in {log}")
+        yield corner, text, found
+
+
 def transitions(folder):
     with open(folder / "transitions.csv") as handle:
         rows = list(csv.DictReader(handle))
@@ -70,21 +91,13 @@ def linearity_plot(spec, path):
 def trim_plot(spec, path):
     """Window shrink against trim code at the three corners."""
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for corner in CORNERS:
-        log = spec / "calibrate" / corner / "command.log"
-        found = re.findall(r"trim (\d+): window shrink ([\d.]+) ps", log.read_text())
-        if not found:
-            raise SystemExit(f"no trim shrinks in {log}")
+    for corner, text, found in corner_findings(spec, r"trim (\d+): window shrink ([\d.]+) ps", "trim shrinks"):
         codes, shrinks = zip(*((int(code), float(value)) for code, value in found))
-        chosen = re.search(r"engine search: trim (\d+)", log.read_text())
+        chosen = re.search(r"engine search: trim (\d+)", text)
         axes.plot(codes, shrinks, "o-", label=f"{corner}, engine chose {chosen[1]}" if chosen else corner)
     axes.axhline(4.0, color="gray", ls="--", lw=0.8)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("element shrink, 400 to 800 ps (ps)")
-    axes.set_title("Shrink against trim code, drawn ring", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, path)
+    finish(figure, axes, path, "trim code", "element shrink, 400 to 800 ps (ps)",
+           "Shrink against trim code, drawn ring")
 
 
 def width_plot(spec, path):
@@ -107,32 +120,21 @@ def width_plot(spec, path):
         mean_shrink = shrinks[:16 * laps].reshape(laps, 16).mean(axis=1)
         mean_width = middles[:16 * laps].reshape(laps, 16).mean(axis=1)
         axes.plot(mean_width, mean_shrink, "o-", ms=3, label=f"trim {code}")
-    axes.set_xlabel("pulse width (ps)")
-    axes.set_ylabel("element shrink, lap mean (ps)")
-    axes.set_title("Shrink against pulse width, typical, drawn ring", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, path)
+    finish(figure, axes, path, "pulse width (ps)", "element shrink, lap mean (ps)",
+           "Shrink against pulse width, typical, drawn ring")
 
 
 def agreement_plot(spec, path):
     """Model codes against transistor codes at the three corners."""
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for corner in CORNERS:
-        log = spec / "calibrate" / corner / "command.log"
-        pairs = re.findall(r"(\d+) ps: model ([\d.]+), transistors (\d+)", log.read_text())
-        if not pairs:
-            raise SystemExit(f"no codes in {log}")
+    pattern = r"(\d+) ps: model ([\d.]+), transistors (\d+)"
+    for corner, _, pairs in corner_findings(spec, pattern, "codes"):
         widths, model, circuit = (np.array([float(pair[index]) for pair in pairs]) for index in range(3))
         axes.plot(widths, model - circuit, "o-", label=corner)
     axes.axhline(2, color="gray", ls="--", lw=0.8)
     axes.axhline(-2, color="gray", ls="--", lw=0.8)
-    axes.set_xlabel("input width (ps)")
-    axes.set_ylabel("model code - transistor code")
-    axes.set_title("Model against the converter at the calibrated trim", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, path)
+    finish(figure, axes, path, "input width (ps)", "model code - transistor code",
+           "Model against the converter at the calibrated trim")
 
 
 if __name__ == "__main__":

@@ -70,13 +70,6 @@ def conversion_result(width_ps, log, folder, vdd, read_ns):
     return result
 
 
-def conversions(code, widths_ps, read_ns, header, netlist, folder, vdd):
-    """Converter runs at one trim code, one input width each."""
-    logs = spice.run_all([conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps],
-                         workers=len(widths_ps))
-    return [conversion_result(width, log, folder, vdd, read_ns) for width, log in zip(widths_ps, logs)]
-
-
 def model_and_conversions(code, models, widths_ps, read_ns, header, netlist, folder, vdd):
     """The ring model at the code, with its block run beside the converter
     runs when the fit did not make one, and the converter results."""

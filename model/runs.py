@@ -58,7 +58,7 @@ def operating_point_hints(prefix):
     return f".nodeset {taps}\n.nodeset {latches}"
 
 
-def counter_hints():
+def cleared_hints():
     """Counter stages at zero and latches cleared, as a clear leaves them.
     Without the latch hints the converter's operating point failed at fast
     with the revised latches."""
@@ -103,7 +103,7 @@ def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True):
         trim_sources(code),
         f"xcore ibias start_n clr {TRIM_NODES} {Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
         operating_point_hints("xcore."),
-        counter_hints(),
+        cleared_hints(),
         ".control",
         "save i(vdd) " + " ".join(f"v({bit})" for bit in bits),
         f"tran 10p {read_ns + 10.5 if clear_after else read_ns}n 0 50p",
@@ -280,7 +280,7 @@ def tap_widths(folder, log, vdd):
     Odd taps carry high pulses into even elements, even taps low pulses into
     odd elements. Position 0 is tap 31 at injection, and position n >= 1 is
     tap (n - 1) mod 32, driven by element (n - 1) mod 32."""
-    if "Transient op finished" in log:
+    if spice.fell_back(log):
         raise measure.MeasureError("the operating point fell back to a transient one")
     trips = trip_points(log, vdd)
     time, signals = measure.read_wrdata(folder / "taps.txt", TAPS)

@@ -169,10 +169,10 @@ class RingModel:
 
     def code(self, input_ps):
         """Model code of an input pulse."""
-        widths = np.atleast_1d(np.asarray(input_ps, float)) - self.trajectory.injection_shrink_ps
+        inputs = np.atleast_1d(np.asarray(input_ps, float))
+        widths = inputs - self.trajectory.injection_shrink_ps
         if np.any(widths <= self.cut_ps):
             raise ModelError(f"inputs {input_ps} reach the cut-off width of {self.cut_ps:.0f} ps at injection")
-        inputs = np.atleast_1d(np.asarray(input_ps, float))
         codes = np.array([self._elements(width, self.cut_ps, self._first_pairs(value))
                           for width, value in zip(widths, inputs)]) + self.tail_elements
         return codes if np.ndim(input_ps) else float(codes[0])

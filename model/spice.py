@@ -18,6 +18,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+def fell_back(log):
+    """True when ngspice fell back to a transient operating point, which can
+    leave latches metastable, so that run must give no figures."""
+    return "Transient op finished" in log
+
+
 def signoff_files():
     """Header and netlist that signoff gave this command, and its run folder."""
     try:
@@ -76,7 +82,7 @@ def run(text, folder, name, minutes=30):
     bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
-    if "Transient op finished" in log:
+    if fell_back(log):
         raise SimulationError(f"{name}: the operating point fell back to a transient one")
     return log
 

@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import spice  # noqa: E402
+
 CORNERS = ("fast_cold", "slow_hot", "fast_hot_low", "sf", "fs")
 FIGURES = {
     "ring": ("loop_delay_ns", "trim_low_ratio", "trim_high_ratio", "td_ps"),
@@ -23,7 +27,7 @@ def figures(folder):
         path = folder / name
         if path.is_file():
             text = path.read_text()
-            fell_back |= "Transient op finished" in text
+            fell_back |= spice.fell_back(text)
             found.update(FIGURE.findall(text))
     return found, fell_back
 
