@@ -255,7 +255,8 @@ ngspice has no periodic noise analysis. The element part treats each edge as
 the noise charge collected during its delay, over the about 250 elements
 that a 1 ns input passes. The bias part integrates the noise of the four
 bias lines from 1 MHz over the conversion, weighted by each line's measured
-effect on the shrink. Both are schematic figures.
+effect on the shrink. Both are schematic figures from the jitter bench in the
+run of 571344d named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +300,8 @@ figure names the run it comes from.
 * Energy is 13.52 pJ (CI run above) for a 1 ns conversion at typical against 12 pJ. A
   development run with the supplies split gave 7.8 pJ in the ring, about
   4 pJ in the sampler, 0.5 pJ in the counter and 1.3 pJ in the bias and trim
-  DAC. Every latch sets and clears once a lap, and the ring's share follows
+  DAC (calibrate deck at typical with the extracted ring). Every latch sets
+  and clears once a lap, and the ring's share follows
   the switch area that the mismatch spread needs.
 * Peak DNL at slow reaches 1.53 LSB and peak INL 5.52 LSB (CI run above,
   model with block-run shrinks) against 0.8 and 2.5 LSB. At slow the shrink rises as the pulse narrows towards the
@@ -308,11 +310,13 @@ figure names the run it comes from.
   budget of 1.0 ps. One fast sample reaches a peak DNL of 0.80 LSB, at the
   limit.
 * The element delay at trim 32 is 79, 101 and 73 ps at typical, slow and
-  fast against the plan's 47 to 65 ps. The input switches limit the slow
+  fast (ring bench on the schematic ring, development runs) against the
+  plan's 47 to 65 ps. The input switches limit the slow
   edge.
 * The rising ``start_n`` at the end of an input kicks the bias lines, so
   the elements that the leading edge had passed before it shrink the pulse
-  about 0.5 ps less. The model carries this, the circuit does not remove it.
+  about 0.5 ps less (ring block runs at typical with the extracted ring,
+  development runs). The model carries this, the circuit does not remove it.
 * Even and odd elements are not trimmed apart. A parity split from an
   edge-current ratio at sf or fs stays in the DNL.
 * The whole converter's deck finds no DC operating point at ff, 1.08 V,

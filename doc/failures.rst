@@ -383,7 +383,8 @@ Lap counter at slow
 -------------------
 
 At slow the converter read 121 and 107 for 1.0 and 1.2 ns inputs instead of
-about 186 and 238, with a count of 4. The output of latch 31 rose so slowly
+about 186 and 238, with a count of 4 (development run of the agreement bench
+with the drawn ring). The output of latch 31 rose so slowly
 into the counter's clock input that latches 1 and 2 cleared it at 0.85 V,
 and the counter's first stage was left half toggled. The calibrate bench
 did not see it, because its step comes from the 400 ps and 800 ps inputs.
@@ -394,19 +395,21 @@ Model codes of short inputs
 ---------------------------
 
 With the revised latches the model placed a 400 ps input 2.6 codes above
-the converter at typical, and the agreement row failed. The rising start_n
+the converter at typical (development run of the calibrate bench with the
+drawn ring), and the agreement row failed. The rising start_n
 at the end of an input kicks the bias lines through element 31, so the
 elements whose leading edge had passed before it shrink the pulse about
 1 ps a pair less. The model took that first-lap term from the 1.2 ns
 reference, which carries it for 7 pairs, and applied it to every input. It
 now applies it to the first W / (2 td) pairs of an input W, with td taken
-from the same block run, and the largest difference fell to 1.6 LSB.
+from the same block run. Refitted to the same runs, the largest difference
+fell to 1.6 LSB, and it was 0.5 LSB at typical in the CI run of 571344d.
 
 Trim settling shorter than the bias lines
 -----------------------------------------
 
 The engine first waited 64 cycles (640 ns) after each trim step. The bias
-bench, with the revised stacked generators, gives 1.29 us for a full-scale
+bench on the schematic, with the revised stacked generators, gives 1.29 us for a full-scale
 step of the excess current to settle within 1% at typical, slow and fast,
 and 1.21 and 1.34 us at the fast-cold and slow-hot crossings. The engine now
 waits 160 cycles (1.6 us), so a calibration takes 12 to 15 us.
