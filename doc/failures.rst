@@ -422,3 +422,17 @@ fail, the start-up deck failed at typical with the global 1 Gohm shunt, and
 with its former 1 Tohm shunt it stopped at fast with a time step too small.
 Shunts of 10 and 100 Gohm failed at fast. The deck now shunts every node
 with 3 Gohm, which gave a DC operating point at typical, slow and fast.
+
+Converter decks without a DC operating point at fast
+----------------------------------------------------
+
+In the CI run of 6a07580 every converter deck of the calibrate bench at
+fast fell back to a transient operating point with the revised latches, and
+the bench failed. Shunts of 1, 3 and 10 Gohm did not help. Hints that every
+latch is cleared (precharged node low, its complement high), as the clear
+at power-up leaves them, gave a DC solution at typical, slow and fast, and
+the bench passed in the CI run of 571344d. The convert deck needs no such
+hints, and with them its operating point fell back at fast, so it keeps
+only the tap and counter hints. At ff, 1.08 V, 105 C the convert deck still
+finds no DC operating point with either set of hints. That crossing stays
+open.
