@@ -3,11 +3,11 @@
 # Set device sizes: total width and length in um, fingers
 set starve_p_w 16.0; set starve_p_l 0.2;  set starve_p_nf 4
 set excess_p_w 4.0;  set excess_p_l 0.2;  set excess_p_nf 1
-set switch_p_w 4.0;  set switch_p_l 0.13; set switch_p_nf 1
+set switch_p_w 3.0;  set switch_p_l 0.13; set switch_p_nf 1
 set side_p_w 3.0;    set side_p_l 0.13;   set side_p_nf 1
 set starve_n_w 6.0;  set starve_n_l 0.2;  set starve_n_nf 2
 set excess_n_w 2.0;  set excess_n_l 0.2;  set excess_n_nf 1
-set switch_n_w 3.0;  set switch_n_l 0.13; set switch_n_nf 1
+set switch_n_w 2.0;  set switch_n_l 0.13; set switch_n_nf 1
 set foot_n_w 6.0;    set foot_n_l 0.13;   set foot_n_nf 2
 set clear_p_w 1.0;   set clear_p_l 0.13;  set clear_p_nf 1
 set clear_n_w 0.5;   set clear_n_l 0.13;  set clear_n_nf 1
@@ -267,7 +267,8 @@ proc element {mode} {
     # columns, which would couple each tap to np and nn.
     set drain [lindex [columns side_p] 0]
     set stub_end [expr {$dummy ? $y_vss - 0.45 : $y_vss}]
-    rect m1 $x_drain [expr {$y_pb + 0.1}] $drain [expr {$y_pb + 0.3}]
+    set y_link [expr {max($y_pb, [bottom switch_p]) + 0.1}]
+    rect m1 $x_drain $y_link $drain [expr {$y_link + 0.2}]
     via 1 $x_drain [expr {$y_pt - 0.2}]
     via 1 $x_drain [expr {$y_nb + 0.2}]
     rect m2 [expr {$x_drain - 0.1}] [expr {$y_pt - 0.3}] [expr {$x_drain + 0.1}] [expr {$y_nb + 0.3}]
