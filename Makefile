@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep crossing clean
+.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep hold crossing clean
 
 all: test
 
@@ -74,6 +74,11 @@ clean:
 lap-sweep:
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/lap_sweep.toml lap_sweep --corner $(CORNER) | tee build/lap_sweep_$(CORNER).txt
+
+# hold after a conversion at a locked corner, outside CI; record the result in doc/crossings.rst
+hold:
+	mkdir -p build
+	$(SIGNOFF) sim sweeps/hold.toml hold --corner $(CORNER) | tee build/hold_$(CORNER).txt
 
 # one bench at a crossing outside the locked corners (sf, fs, slow_hot, fast_hot_low)
 crossing:

@@ -50,6 +50,12 @@ cload_ovf ovf 0 2f
 .nodeset v(xcore.xcounter.xs0.qn)={vdd} v(xcore.xcounter.xs1.qn)={vdd} v(xcore.xcounter.xs2.qn)={vdd}
 + v(xcore.xcounter.xs3.qn)={vdd} v(xcore.xcounter.xhalf.qn)={vdd} v(xcore.xcounter.xovf.qn)={vdd}
 
+* Start the bias lines near their levels, between the corners' extremes. From
+* zero every node, gmin and source stepping failed at ff, 1.08 V, 105 C,
+* although the transient fallback reached the same solution within 0.1 mV.
+.nodeset v(ibias)=0.33 v(xcore.vbn)=0.64 v(xcore.vbnx)=0.51 v(xcore.vref)=0.26
+.nodeset v(xcore.vbp)={vdd-0.72} v(xcore.vbpx)={vdd-0.56} v(xcore.ix)={vdd-0.56}
+
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)

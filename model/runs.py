@@ -59,13 +59,16 @@ def operating_point_hints(prefix):
 
 
 def cleared_hints():
-    """Counter stages at zero and latches cleared, as a clear leaves them.
-    Without the latch hints the converter's operating point failed at fast
-    with the revised latches."""
+    """Counter stages at zero and latches cleared, as a clear leaves them, and
+    the bias lines near their levels. Without the latch hints the converter's
+    operating point failed at fast with the revised latches, and without the
+    bias hints gmin and source stepping failed at ff, 1.08 V, 105 C."""
     outputs = " ".join(f"v({name})=0" for name in ("cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"))
     stages = " ".join(f"v(xcore.xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
     latches = " ".join(f"v(xcore.xsampler.xl{k}.y)=0 v(xcore.xsampler.xl{k}.qn)={{vdd}}" for k in range(TAPS))
-    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}"
+    bias = ("v(ibias)=0.33 v(xcore.vbn)=0.64 v(xcore.vbnx)=0.51 v(xcore.vref)=0.26 "
+            "v(xcore.vbp)={vdd-0.72} v(xcore.vbpx)={vdd-0.56} v(xcore.ix)={vdd-0.56}")
+    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n.nodeset {bias}"
 
 
 def ring_block(code, width_ps):
