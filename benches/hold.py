@@ -24,17 +24,57 @@ MAX_STEP_NS = 1.0
 
 # Shunt every node with 1 Tohm rather than the global 1 Gohm, which alone
 # would drain a floating 2 fF node by about 0.5 V/us and decide the result.
+# With 1 Tohm the operating point at fast converged only from bias lines
+# within a millivolt of their levels, so a first run finds them with a
+# 10 Gohm shunt and the hold run starts from them.
 RSHUNT = "1e12"
+FIRST_RSHUNT = "1e10"
+BIAS_LINES = ["ibias", "xcore.vbp", "xcore.vbn", "xcore.vbpx", "xcore.vbnx", "xcore.vref", "xcore.ix"]
 
 
-def hold_deck(header, netlist):
-    stop_ns = SETTLED_NS + HOLD_NS
-    body = "\n".join([
+def core_lines(bias_levels=None):
+    hints = runs.cleared_hints().splitlines()
+    if bias_levels:
+        hints = [line for line in hints if "v(ibias)" not in line]
+        hints.append(".nodeset " + " ".join(f"v({line})={level:.6g}" for line, level in bias_levels.items()))
+    return "\n".join([
         runs.stimulus(WIDTH_PS),
         runs.trim_sources(TRIM_CODE),
         f"xcore ibias start_n clr {runs.TRIM_NODES} {runs.Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
         runs.operating_point_hints("xcore."),
-        runs.cleared_hints(),
+        *hints,
+    ])
+
+
+def bias_deck(header, netlist):
+    names = [line.replace("xcore.", "") for line in BIAS_LINES]
+    body = "\n".join([
+        core_lines(),
+        f".options rshunt={FIRST_RSHUNT}",
+        ".control",
+        "op",
+        *(f"let {name}_op = v({line})" for name, line in zip(names, BIAS_LINES)),
+        *(f"print {name}_op" for name in names),
+        ".endc",
+    ])
+    return spice.deck("bias lines before a hold run", body, header, netlist, with_core=True)
+
+
+def bias_levels(log):
+    values = spice.figures(log)
+    levels = {}
+    for line in BIAS_LINES:
+        name = line.replace("xcore.", "") + "_op"
+        if name not in values:
+            raise measure.MeasureError(f"the first run gave no {name}")
+        levels[line] = values[name]
+    return levels
+
+
+def hold_deck(header, netlist, levels):
+    stop_ns = SETTLED_NS + HOLD_NS
+    body = "\n".join([
+        core_lines(levels),
         f".options rshunt={RSHUNT}",
         ".control",
         "save " + " ".join(f"v({name})" for name in OUTPUTS),
@@ -49,9 +89,13 @@ def main():
     header, netlist, folder = spice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    # find the bias lines
+    levels = bias_levels(spice.run(bias_deck(header, netlist), folder / "bias", "bias", minutes=10))
+    print("bias lines " + " ".join(f"{line} {level:.4f}" for line, level in levels.items()), flush=True)
+
     # convert and hold
     print(f"converting {WIDTH_PS:.0f} ps at trim {TRIM_CODE}, then holding {HOLD_NS:.0f} ns with clr low", flush=True)
-    spice.run(hold_deck(header, netlist), folder / "hold", "hold", minutes=120)
+    spice.run(hold_deck(header, netlist, levels), folder / "hold", "hold", minutes=120)
     time, signals = measure.read_wrdata(folder / "hold" / "bits.txt", len(OUTPUTS))
     signals = np.array(signals)
 
