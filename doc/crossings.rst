@@ -51,9 +51,9 @@ transistors.
     | ring | trim_low_ratio | 0.01766 | 0.1428 | 0.0962 | 0.09214 | 0.05048 |
     | ring | trim_high_ratio | 1.77 | 1.561 | 1.682 | 1.681 | 1.699 |
     | ring | td_ps | 61.68 | 95.34 | 72.78 | 70.59 | 75.65 |
-    | convert | code_400 | 80 | 30 | no DC operating point | 64 | 56 |
-    | convert | code_800 | 209 | 125 | no DC operating point | 184 | 169 |
-    | convert | step_mid_ps | 3.101 | 4.21 | no DC operating point | 3.333 | 3.54 |
+    | convert | code_400 | 80 | 30 | 58 | 64 | 56 |
+    | convert | code_800 | 209 | 125 | 174 | 184 | 169 |
+    | convert | step_mid_ps | 3.101 | 4.21 | 3.448 | 3.333 | 3.54 |
     | startup | idle_toggles | 0 | 0 | 0 | 0 | 0 |
     | startup | wrong_taps | 0 | 0 | 0 | 0 | 0 |
     | sampler | r1_errors | 0 | 0 | 0 | 0 | 0 |
@@ -74,9 +74,185 @@ deck's former 1 Tohm shunt the start-up deck fell back to a transient
 operating point at sf and fs, and it now shunts with 3 Gohm, which was not
 run at the crossings.
 
-The whole converter's deck found no DC operating point at fast_hot_low:
-gmin and source stepping failed, and the convert bench now fails there
-rather than print codes from a transient operating point. In a development
-run a shunt of 100 Mohm on every node let gmin stepping finish, but that
-shunt would drain a floating 2 fF node by 5 mV a nanosecond at the cold
-corners, so it was not adopted. This case stays open.
+The convert figures at fast_hot_low come from the run of 2b559da described
+below, and the other columns from the earlier runs.
+
+Convert operating point at fast_hot_low
+---------------------------------------
+
+At ff, 1.08 V, 105 C the whole converter's deck found no DC operating point.
+Dynamic gmin stepping, true gmin stepping and source stepping all failed,
+and ngspice fell back to a transient operating point. That fallback reached
+the same solution as the DC analysis within 0.1 mV, so the state was not
+wrong, but the solver's path from zero to it was. The bias network is the
+cause. From zero on every node the stacked generators leave the ring's
+starving devices off, and the singular-matrix warnings during gmin stepping
+name the ring's inner nodes (``xe23_np``) and the noise nodes of ring and
+latch devices as a result.
+
+The convert deck (``benches/convert.sp``) and the hint helper
+``cleared_hints`` in ``model/runs.py``, which every deck of
+``runs.core_deck`` uses, now set node hints on the bench current's node and
+the six bias lines. The values lie between the levels of the slow and the
+fast corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - hint
+     - range over the corners run
+   * - ``ibias``
+     - 0.33 V
+     - 0.28 to 0.38 V
+   * - ``vbn``
+     - 0.64 V
+     - 0.55 to 0.72 V
+   * - ``vbnx``
+     - 0.51 V
+     - 0.42 to 0.60 V
+   * - ``vref``
+     - 0.26 V
+     - 0.18 to 0.34 V
+   * - ``vbp``
+     - vdd - 0.72 V
+     - vdd - 0.65 to vdd - 0.79 V
+   * - ``vbpx``, ``ix``
+     - vdd - 0.56 V
+     - vdd - 0.48 to vdd - 0.65 V
+
+The convert bench was then run at the three sign-off corners with
+``signoff sim signoff/digit.toml convert --corner NAME`` and at the two fast
+crossings with ``make crossing BENCH=convert CORNER=NAME``, on commit
+2b559da, with the ring from its extracted layout and the other blocks from
+their schematics. Every run found a DC operating point, and none fell back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - operating point
+     - code_400
+     - code_800
+     - step_mid_ps
+   * - typical
+     - true gmin stepping
+     - 60
+     - 176
+     - 3.448
+   * - slow
+     - direct Newton
+     - 35
+     - 136
+     - 3.960
+   * - fast
+     - direct Newton
+     - 62
+     - 167
+     - 3.810
+   * - fast_hot_low
+     - direct Newton
+     - 58
+     - 174
+     - 3.448
+   * - fast_cold
+     - direct Newton
+     - 80
+     - 209
+     - 3.101
+
+The codes at slow and fast_cold are those of the earlier runs without the
+bias hints. At fast the deck had found its operating point only with the
+tap and counter hints and fell back with the latch hints. It now finds it
+directly.
+
+Before the bias hints, these changes were tried in a copy of the deck at
+fast_hot_low, each stopped after its operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - none
+     - gmin and source stepping fail, transient fallback
+   * - ``itl1=500``, or ``noopiter``
+     - the same
+   * - cleared latches (``y`` low, ``qn`` high)
+     - the same
+   * - the 97 inner ring nodes at their solution
+     - true gmin stepping completes, 40 s
+   * - bias lines and generator stacks at their solution
+     - direct Newton, 5 s
+   * - ``ibias`` alone at 0.33 V, or ``vbp`` and ``vbn`` alone
+     - direct Newton, 5 s
+   * - the bias hints above, or hints at the slow corner's levels
+     - direct Newton, 4 s
+   * - the bias hints with a shunt of 1 Tohm or 1 Pohm
+     - direct Newton, 4 s
+   * - an ``op`` analysis instead of the transient's operating point
+     - source stepping completes without any hints
+
+The last row shows that ngspice's operating point for a transient fails
+where its ``op`` analysis succeeds on the same circuit, so a deck that
+passes ``op`` may still fall back in ``tran``.
+
+The global 1 Gohm shunt moves the bias lines. At fast_hot_low ``vbp`` lies
+13.7 mV and ``vbn`` 3.9 mV off the levels found with a 1 Tohm shunt.
+
+Hold after a conversion
+-----------------------
+
+After a conversion, every output (``q0`` to ``q31``, ``cnt0`` to ``cnt3``,
+``half`` and ``ovf``) must keep its level for 5 us while ``clr`` stays low.
+The hold bench (``benches/hold.py``) runs the whole converter on one 1 ns
+input at trim code 32 and then holds ``clr`` low for 5 us. It takes the
+levels at 46 ns, 40 ns after the input, and reports the outputs whose
+level at the end differs (``moved_outputs``) and the largest distance of
+any output from its rail over the hold (``worst_drift_v``). A run whose
+operating point falls back to a transient one fails.
+
+You run it at a crossing with ``make crossing BENCH=hold CORNER=NAME`` and
+at a sign-off corner with ``make hold CORNER=NAME``, which uses
+``sweeps/hold.toml`` with the locked corners.
+
+The deck shunts every node with 1 Tohm instead of the global 1 Gohm, which
+drains a floating 2 fF node by about 0.5 V/us and would decide the result.
+With 1 Tohm the operating point at fast converged only from bias lines
+within a millivolt of their levels, so the bench first finds them in an
+``op`` run with a 10 Gohm shunt and starts the hold run from them.
+
+ngspice takes one largest step for a whole transient, and the bench uses
+1 ns. While the ring runs, the truncation error holds the steps to
+picoseconds, and over the hold 1 ns is far shorter than the drift of a
+leaking node, so the 5 us cost about 5000 steps and the run about 8
+minutes. In development runs at typical, a 50 ps largest step and a 1 ns
+largest step gave the same code, 228, settled at the same 24.10 ns.
+
+Both runs were made on commit 9d5a0a9 with the ring from its extracted
+layout and the other blocks from their schematics. Both found a DC
+operating point by direct Newton iteration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - command
+     - code
+     - moved_outputs
+     - worst_drift_v
+   * - fast_hot_low
+     - ``make crossing BENCH=hold CORNER=fast_hot_low``
+     - 227
+     - 0
+     - 16 uV (``q31``)
+   * - fast
+     - ``make hold CORNER=fast``
+     - 204
+     - 0
+     - 15 uV (``q15``)
+
+The bench reads only the outputs. The precharged nodes inside the latches
+and counter stages were not recorded, and the hold was not run at typical,
+slow or the other crossings.
+

@@ -319,10 +319,9 @@ figure names the run it comes from.
   development runs). The model carries this, the circuit does not remove it.
 * Even and odd elements are not trimmed apart. A parity split from an
   edge-current ratio at sf or fs stays in the DNL.
-* The whole converter's deck finds no DC operating point at ff, 1.08 V,
-  105 C, a crossing outside the sign-off corners (see the crossings
-  record).
-* Latch hold at fast was simulated only in a development deck of one latch
-  of each type (5 us with ``clr`` low), not in a bench.
+* The outputs' hold for 5 us with ``clr`` low after a conversion was run
+  only at fast and fast_hot_low (hold bench, see the crossings record). A
+  cleared latch with its tap held active was simulated only in a
+  development deck of one latch of each type.
 * A fine sweep of the whole converter in 1 ps steps, which would check the
   model's bins directly, is not built.

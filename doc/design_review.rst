@@ -244,7 +244,8 @@ on commit b8ee5ea.
      - A leakage sink on the precharged node of every latch. In a
        development deck at fast, a set latch held its output for 5 us and a
        latch cleared with its tap held active stayed clear for 5 us.
-     - Not a bench yet (latch_hold in the open items).
+     - Hold bench at fast and fast_hot_low, outputs only (latch_hold in the
+       open items).
    * - C9
      - At slow the lap counter missed counts above 4 in the converter, so
        1.0 and 1.2 ns inputs read 121 and 107 instead of 186 and 238. Latch

@@ -433,6 +433,7 @@ latch is cleared (precharged node low, its complement high), as the clear
 at power-up leaves them, gave a DC solution at typical, slow and fast, and
 the bench passed in the CI run of 571344d. The convert deck needs no such
 hints, and with them its operating point fell back at fast, so it keeps
-only the tap and counter hints. At ff, 1.08 V, 105 C the convert deck still
-finds no DC operating point with either set of hints. That crossing stays
-open.
+only the tap and counter hints. At ff, 1.08 V, 105 C the convert deck found
+no DC operating point with either set of hints. Hints on the bench current's
+node and the bias lines solved it there, and the convert deck at fast then
+found its operating point without stepping (see the crossings record).
