@@ -74,8 +74,7 @@ deck's former 1 Tohm shunt the start-up deck fell back to a transient
 operating point at sf and fs, and it now shunts with 3 Gohm, which was not
 run at the crossings.
 
-The convert figures at fast_hot_low come from the run of 2b559da described
-below, and the other columns from the earlier runs.
+The convert figures at fast_hot_low come from the run described below, and the other columns from the earlier runs.
 
 Convert operating point at fast_hot_low
 ---------------------------------------
@@ -123,8 +122,8 @@ fast corners.
 
 The convert bench was then run at the three sign-off corners with
 ``signoff sim signoff/digit.toml convert --corner NAME`` and at the two fast
-crossings with ``make crossing BENCH=convert CORNER=NAME``, on commit
-2b559da, with the ring from its extracted layout and the other blocks from
+crossings with ``make crossing BENCH=convert CORNER=NAME``, on commits
+2b559da and 9d5a0a9, which hold the same convert deck, with the ring from its extracted layout and the other blocks from
 their schematics. Every run found a DC operating point, and none fell back.
 
 .. list-table::
