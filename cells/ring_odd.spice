@@ -22,7 +22,7 @@ xsp out in np vdd sg13_lv_pmos w=3u l=0.13u
 xsn out in nn vss sg13_lv_nmos w=2u l=0.13u
 
 * side input
-xss out side np vdd sg13_lv_pmos w=3u l=0.13u
+xss out side np vdd sg13_lv_pmos w=2u l=0.13u
 xsf foot side vss vss sg13_lv_nmos w=6u l=0.13u
 
 .ends ring_odd

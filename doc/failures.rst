@@ -366,6 +366,51 @@ fit now uses codes 16, 32, 48 and 63, whose reference dies within 45 ns at
 slow, and the ring run lasts 60 ns. The trim ratios stay with the ring bench,
 which measures laps rather than a pulse's whole life.
 
+Tap load that bent the transfer at slow
+---------------------------------------
+
+With 4 um and 3 um input switches the INL at slow was 3.9 to 5.5 LSB in the
+CI run of 571344d, and the transfer bent below 400 ps. Every tap carries its
+own switches' drains and the next element's switch gates, and at 1.08 V and
+-40 C a tap crept from 70 mV to 20 mV off the rail in 80 ps after each edge,
+so the trailing edge of a pulse under 400 ps started early. Development runs
+of a ring block on the schematic ring at slow (trim 24, one 800 ps pulse, no
+mismatch) gave the shrink at 320 to 370 ps over the shrink of a wide pulse:
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - shrink ratio
+     - energy a pass at typical
+   * - switches 4 um and 3 um, side pull-up 3 um
+     - 1.34
+     - 56.8 fJ
+   * - switches 6 um and 4.5 um
+     - 1.95
+     - not run
+   * - bias currents 1.25 times higher
+     - 1.21
+     - not run
+   * - foot device 12 um
+     - 1.27
+     - not run
+   * - switches 3 um and 2 um
+     - 1.14
+     - 47.4 fJ
+
+The 2.5 um and 1.5 um switches gave a peak DNL of 4.1 and 5.7 LSB at slow in
+the linearity bench on the schematic ring, so they were dropped. The switches
+are now 3 um and 2 um. In the linearity bench on the schematic ring at slow
+(samples 1 and 2) the peak INL is 2.19 and 2.38 LSB against 6.70 LSB for
+sample 1 with the wider switches, and at fast 1.04 and 1.51 LSB. The mismatch
+spread of the shrink rose from 1.68 to 1.79 ps in sample 1 at slow.
+
+The narrower switches shrink a pulse less at a given trim, so the calibrated
+trim at typical rose from 39 to 52 (calibrate bench, drawn ring, development
+run). Excess currents 1.25 times higher brought it back to 41, but put
+trim_high at slow at 1.47, under its 1.5, so the DAC was left as it was.
+
 Converter energy after the element revision
 -------------------------------------------
 

@@ -4,7 +4,7 @@
 set starve_p_w 16.0; set starve_p_l 0.2;  set starve_p_nf 4
 set excess_p_w 4.0;  set excess_p_l 0.2;  set excess_p_nf 1
 set switch_p_w 3.0;  set switch_p_l 0.13; set switch_p_nf 1
-set side_p_w 3.0;    set side_p_l 0.13;   set side_p_nf 1
+set side_p_w 2.0;    set side_p_l 0.13;   set side_p_nf 1
 set starve_n_w 6.0;  set starve_n_l 0.2;  set starve_n_nf 2
 set excess_n_w 2.0;  set excess_n_l 0.2;  set excess_n_nf 1
 set switch_n_w 2.0;  set switch_n_l 0.13; set switch_n_nf 1
