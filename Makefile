@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep hold crossing clean
+.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold crossing clean
 
 all: test
 
@@ -79,6 +79,11 @@ lap-sweep:
 hold:
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/hold.toml hold --corner $(CORNER) | tee build/hold_$(CORNER).txt
+
+# code bins of the converter against the linearity model at one corner, outside CI; record in doc/fine_sweep.rst
+fine-sweep: layout
+	mkdir -p build
+	$(SIGNOFF) sim sweeps/lap_sweep.toml fine_sweep --corner $(CORNER) | tee build/fine_sweep_$(CORNER).txt
 
 # one bench at a crossing outside the locked corners (sf, fs, slow_hot, fast_hot_low)
 crossing:
