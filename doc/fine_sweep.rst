@@ -1,0 +1,155 @@
+Fine transistor sweep
+=====================
+
+The fine sweep checks the per-element linearity model against the whole
+converter, code by code. It converts inputs in 1 ps steps across one lap at
+a fixed trim code and compares the bin of every code with the bin that the
+model predicts at the same trim code and corner. It is too long for CI, and
+you run it with ``make fine-sweep CORNER=typical``. The target runs the
+``fine_sweep`` bench of ``sweeps/lap_sweep.toml`` (``benches/fine_sweep.py``),
+so the converter is simulated with the extracted ring and the schematics of
+the bias, the trim DAC, the sampler and the counter. The printout goes to
+``build/fine_sweep_CORNER.txt``, and the bench writes ``fine_codes.csv`` and
+``bins.csv`` into its run folder.
+
+How the sweep works
+-------------------
+
+The bench holds the trim inputs at code 30 and converts each input once
+with ``runs.core_deck`` and a read at 18 ns. A coarse pass in 10 ps steps
+from 240 to 460 ps finds the last input below code 29 and the first input
+above code 62, and the fine pass covers the span between them in 1 ps
+steps. The transition of a code is the first input of the fine pass that
+reaches it, and the bin of a code is the distance to the next transition.
+Only codes with both transitions inside the fine pass get a bin. The LSB is
+the mean of these converter bins.
+
+The model comes from the same bench at the same corner. Two ring block runs
+with the 1.2 ns reference at trim codes 24 and 56 (``runs.tap_deck``, no
+mismatch) give two rings through ``linearity.ring_from_record``, and
+``linearity.between`` takes the straight line between them to trim 30. The
+model's codes are found on the same 1 ps grid of inputs, so both sides are
+read with the same resolution, and its exact transitions are listed beside
+them. The difference of a bin is the converter's bin minus the model's grid
+bin, in LSB. A bin disagrees when that difference exceeds 0.25 LSB.
+
+At about 3.5 ps per code a bin read on a 1 ps grid is uncertain by up to
+one step, which is about 0.29 LSB. A difference of one step therefore
+already counts as a disagreement, and only differences of two steps
+(0.58 LSB) lie clearly beyond the sweep's resolution.
+
+The bench runs three ngspice processes at a time. It fails, and prints no
+figure, when any deck's operating point fell back to a transient one, when
+ngspice reports an error, or when the coarse pass does not bracket codes 29
+to 62.
+
+Result at typical
+-----------------
+
+Run at typical on commit beee916, on the extracted ring through the lap
+sweep configuration, at trim code 30. The whole run took 69 minutes. Every
+figure below is from the transistor sweep (converter) or from the model
+built from the ring block runs of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - from
+   * - fine pass
+     - 131 inputs, 280 to 410 ps
+     - converter
+   * - invalid codes, steps other than 0 or +1
+     - 0, 0
+     - converter
+   * - codes with a bin
+     - 28 to 63
+     - converter
+   * - LSB (mean bin)
+     - 3.472 ps
+     - converter
+   * - mean bin of even codes
+     - 4.444 ps
+     - converter
+   * - mean bin of odd codes
+     - 2.500 ps
+     - converter
+   * - mean bin on the grid
+     - 3.500 ps
+     - model
+   * - mean bin of even and odd codes, exact
+     - 3.454 ps and 3.557 ps
+     - model
+   * - mean transition, converter minus model
+     - 2.46 ps
+     - both
+   * - worst bin difference
+     - 0.576 LSB
+     - both
+   * - bins that disagree by more than 0.25 LSB
+     - 29 of 36
+     - both
+
+The reference runs passed 360 elements at trim 24 and 193 at trim 56, and
+the narrowest widths were 85.2 ps and 88.4 ps.
+
+====  =========  =========  ==========  ==========  ========
+code  converter  model      model       difference  over
+      (ps)       grid (ps)  exact (ps)  (LSB)       0.25 LSB
+====  =========  =========  ==========  ==========  ========
+28    5          3          3.71        +0.58       yes
+29    2          4          3.83        -0.58       yes
+30    5          4          3.66        +0.29       yes
+31    3          3          3.79        +0.00       no
+32    4          4          3.60        +0.00       no
+33    2          4          3.73        -0.58       yes
+34    5          3          3.58        +0.58       yes
+35    2          4          3.68        -0.58       yes
+36    5          4          3.54        +0.29       yes
+37    2          3          3.66        -0.29       yes
+38    5          4          3.54        +0.29       yes
+39    2          4          3.67        -0.58       yes
+40    5          3          3.52        +0.58       yes
+41    3          4          3.62        -0.29       yes
+42    4          3          3.50        +0.29       yes
+43    3          4          3.62        -0.29       yes
+44    4          3          3.49        +0.29       yes
+45    3          4          3.56        -0.29       yes
+46    4          3          3.45        +0.29       yes
+47    3          4          3.52        -0.29       yes
+48    4          3          3.40        +0.29       yes
+49    2          4          3.49        -0.58       yes
+50    4          3          3.36        +0.29       yes
+51    3          3          3.45        +0.00       no
+52    4          4          3.35        +0.00       no
+53    2          3          3.46        -0.29       yes
+54    5          4          3.33        +0.29       yes
+55    2          3          3.42        -0.29       yes
+56    5          3          3.33        +0.58       yes
+57    2          4          3.41        -0.58       yes
+58    4          3          3.28        +0.29       yes
+59    3          3          3.39        +0.00       no
+60    4          4          3.29        +0.00       no
+61    3          3          3.37        +0.00       no
+62    4          3          3.27        +0.29       yes
+63    3          4          3.36        -0.29       yes
+====  =========  =========  ==========  ==========  ========
+
+The bins of codes 28, 29, 30, 33 to 50, 53 to 58, 62 and 63 disagree by
+more than 0.25 LSB. Codes 28, 29, 33, 34, 35, 39, 40, 49, 56 and 57 are off
+by two steps (0.58 LSB), and the rest by one step.
+
+The mean bins agree within 1% and the transitions lie 2.5 ps apart on
+average. The disagreement is a parity split. The converter's even codes are
+1.94 ps (0.56 LSB) wider than its odd codes, while the model's exact bins
+differ by 0.10 ps the other way. The model ends every pulse at one death
+width for both tap parities, so it cannot show such a split. Whether the
+split comes from the sampler's latches, which read high runts on odd taps
+and low runts on even taps, was not checked.
+
+What was not run
+----------------
+
+The sweep was run at typical and trim code 30 only. Other trim codes, the
+second lap and later laps, and mismatch samples were not run.

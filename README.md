@@ -110,11 +110,13 @@ ring and runs every check at every corner. `make layout` draws the ring into
 the PDK's stock OpenROAD flow and times it. `make crossing BENCH=ring
 CORNER=fast_cold` runs one bench at a crossing of the supply and temperature
 ranges (`sweeps/crossings.toml`), and `python3 sweeps/crossings_table.py`
-collects those runs. `make lap-sweep` runs the lap boundary sweep, and
-`make hold CORNER=fast` the hold of the outputs for 5 us after a conversion
-(also at a crossing with `make crossing BENCH=hold`). Both run outside
-CI. `python3 doc/plots.py build/signoff/digit/spec` redraws the
-plots in `doc/` from the last `make signoff`, and `python3
+collects those runs. `make lap-sweep` runs the lap boundary sweep,
+`make fine-sweep` compares the converter's code bins with the linearity
+model (`doc/fine_sweep.rst`), and `make hold CORNER=fast` holds the outputs
+for 5 us after a conversion (also at a crossing with `make crossing
+BENCH=hold`). All three run outside CI. `python3 doc/plots.py
+build/signoff/digit/spec` redraws the plots in `doc/` from the last `make
+signoff`, and `python3
 doc/results_table.py` writes the table above from a run's `values.csv`.
 
 The Python packages are numpy, scipy, pytest and matplotlib
