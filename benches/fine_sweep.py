@@ -12,7 +12,10 @@ from model import linearity, measure, runs, spice  # noqa: E402
 
 TRIM_CODE = 30
 FIRST_CODE, LAST_CODE = 29, 62
-COARSE_PS = np.arange(240.0, 470.0, 10.0)
+COARSE_STEP_PS = 10.0
+COARSE_PS = np.arange(240.0, 470.0, COARSE_STEP_PS)
+BATCH_STEPS = 12
+MOST_COARSE_BATCHES = 4
 STEP_PS = 1.0
 READ_NS = 18.0
 REFERENCE_PS = 1200.0
@@ -55,6 +58,22 @@ def reference_ring(logs, folder, vdd):
     return linearity.between(rings[0], rings[1], (TRIM_CODE - LOW_CODE) / (HIGH_CODE - LOW_CODE))
 
 
+def coarse_span(inputs, results, below_only=False):
+    """Last valid input below the first code and the first valid one past
+    the last code after it, or None while the pass does not reach them."""
+    codes = np.array([result["code"] for result in results])
+    valid = np.array([result["valid"] for result in results])
+    below = np.nonzero(valid & (codes < FIRST_CODE))[0]
+    if not below.size:
+        return None
+    if below_only:
+        return inputs[below[-1]], None
+    above = np.nonzero(valid & (codes > LAST_CODE) & (np.arange(codes.size) > below[-1]))[0]
+    if not above.size:
+        return None
+    return inputs[below[-1]], inputs[above[0]]
+
+
 def first_reaching(inputs, found, codes):
     """First input of a rising grid whose code is at least each of codes, or
     nan where the grid never reaches it. A code that falls back for one step
@@ -76,18 +95,30 @@ def main():
     coarse_jobs = conversion_jobs(COARSE_PS, header, netlist, folder, "coarse")
     logs = spice.run_all(reference_jobs(header, netlist, folder, vdd) + coarse_jobs, workers=WORKERS)
     ring = reference_ring(logs[:2], folder, vdd)
-    coarse = conversion_results(COARSE_PS, logs[2:], folder, vdd, "coarse")
+    coarse_inputs = COARSE_PS
+    coarse = conversion_results(coarse_inputs, logs[2:], folder, vdd, "coarse")
 
-    # span from below the first code to past the last
-    codes = np.array([result["code"] for result in coarse])
-    valid = np.array([result["valid"] for result in coarse])
-    below = np.nonzero(valid & (codes < FIRST_CODE))[0]
-    if not below.size:
-        raise RuntimeError(f"coarse codes {codes.tolist()} never fall below {FIRST_CODE}")
-    above = np.nonzero(valid & (codes > LAST_CODE) & (np.arange(codes.size) > below[-1]))[0]
-    if not above.size:
-        raise RuntimeError(f"coarse codes {codes.tolist()} never pass {LAST_CODE}")
-    inputs = np.arange(COARSE_PS[below[-1]], COARSE_PS[above[0]] + STEP_PS / 2, STEP_PS)
+    # extend the coarse pass until it brackets the codes
+    for batch in range(MOST_COARSE_BATCHES + 1):
+        span = coarse_span(coarse_inputs, coarse)
+        if span is not None:
+            break
+        if batch == MOST_COARSE_BATCHES:
+            codes = [result["code"] for result in coarse]
+            raise RuntimeError(f"coarse codes {codes} do not bracket codes {FIRST_CODE} to {LAST_CODE}")
+        if coarse_span(coarse_inputs, coarse, below_only=True) is None:
+            more = coarse_inputs[0] - COARSE_STEP_PS * np.arange(BATCH_STEPS, 0, -1)
+            more = more[more > 0]
+        else:
+            more = coarse_inputs[-1] + COARSE_STEP_PS * np.arange(1, BATCH_STEPS + 1)
+        print(f"coarse batch {batch + 1}: {more[0]:.0f} to {more[-1]:.0f} ps", flush=True)
+        tag = f"coarse{batch + 1}_"
+        logs = spice.run_all(conversion_jobs(more, header, netlist, folder, tag), workers=WORKERS)
+        more_results = conversion_results(more, logs, folder, vdd, tag)
+        order = np.argsort(np.concatenate([coarse_inputs, more]))
+        coarse_inputs = np.concatenate([coarse_inputs, more])[order]
+        coarse = [(coarse + more_results)[index] for index in order]
+    inputs = np.arange(span[0], span[1] + STEP_PS / 2, STEP_PS)
     print(f"fine pass over {inputs[0]:.0f} to {inputs[-1]:.0f} ps in {inputs.size} steps", flush=True)
 
     # fine pass

@@ -19,7 +19,8 @@ The bench holds the trim inputs at code 30 and converts each input once
 with ``runs.core_deck`` and a read at 18 ns. A coarse pass in 10 ps steps
 from 240 to 460 ps finds the last input below code 29 and the first input
 above code 62, and the fine pass covers the span between them in 1 ps
-steps. The transition of a code is the first input of the fine pass that
+steps. When the coarse pass does not reach both codes, it adds up to four
+batches of twelve 10 ps steps on the side that is short. The transition of a code is the first input of the fine pass that
 reaches it, and the bin of a code is the distance to the next transition.
 Only codes with both transitions inside the fine pass get a bin. The LSB is
 the mean of these converter bins.
@@ -41,13 +42,15 @@ already counts as a disagreement, and only differences of two steps
 The bench runs three ngspice processes at a time. It fails, and prints no
 figure, when any deck's operating point fell back to a transient one, when
 ngspice reports an error, or when the coarse pass does not bracket codes 29
-to 62.
+to 62 after its last batch.
 
 Result at typical
 -----------------
 
 Run at typical on commit beee916, on the extracted ring through the lap
-sweep configuration, at trim code 30. The whole run took 69 minutes. Every
+sweep configuration, at trim code 30. The whole run took 69 minutes. The coarse batches were
+added afterwards, and at typical the first coarse pass brackets the codes
+without them. Every
 figure below is from the transistor sweep (converter) or from the model
 built from the ring block runs of the same run.
 
