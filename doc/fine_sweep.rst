@@ -146,13 +146,112 @@ by two steps (0.58 LSB), and the rest by one step.
 The mean bins agree within 1% and the transitions lie 2.5 ps apart on
 average. The disagreement is a parity split. The converter's even codes are
 1.94 ps (0.56 LSB) wider than its odd codes, while the model's exact bins
-differ by 0.10 ps the other way. The model ends every pulse at one death
-width for both tap parities, so it cannot show such a split. Whether the
-split comes from the sampler's latches, which read high runts on odd taps
-and low runts on even taps, was not checked.
+differ by 0.10 ps the other way. At slow the model does show the split (see
+below), so the typical model loses it somewhere in the shrink curves of the
+last lap. Where it is lost was not looked into.
+
+Result at slow
+--------------
+
+Run at slow on commit c68a04f, on the extracted ring through the lap sweep
+configuration, at trim code 30. The coarse pass needed one batch, from 470
+to 580 ps, since code 62 lies near 500 ps at slow. The whole run took 48
+minutes, with fewer other simulations on the machine than during the
+typical run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - from
+   * - fine pass
+     - 141 inputs, 370 to 510 ps
+     - converter
+   * - invalid codes, steps other than 0 or +1
+     - 0, 0
+     - converter
+   * - codes with a bin
+     - 29 to 63
+     - converter
+   * - LSB (mean bin)
+     - 3.943 ps
+     - converter
+   * - mean bin of even codes
+     - 4.706 ps
+     - converter
+   * - mean bin of odd codes
+     - 3.222 ps
+     - converter
+   * - mean bin on the grid
+     - 3.943 ps
+     - model
+   * - mean bin of even and odd codes, exact
+     - 5.231 ps and 2.723 ps
+     - model
+   * - mean transition, converter minus model
+     - 4.50 ps
+     - both
+   * - worst bin difference
+     - 0.254 LSB
+     - both
+   * - bins that disagree by more than 0.25 LSB
+     - 12 of 35
+     - both
+
+The reference runs passed 283 elements at trim 24 and 164 at trim 56, and
+the narrowest widths were 106.5 ps and 120.7 ps.
+
+====  =========  =========  ==========  ==========  ========
+code  converter  model      model       difference  over
+      (ps)       grid (ps)  exact (ps)  (LSB)       0.25 LSB
+====  =========  =========  ==========  ==========  ========
+29    3          3          2.98        +0.00       no
+30    6          6          5.64        +0.00       no
+31    3          3          2.86        +0.00       no
+32    5          5          5.49        +0.00       no
+33    3          3          2.89        +0.00       no
+34    5          5          5.37        +0.00       no
+35    3          3          2.79        +0.00       no
+36    5          5          5.36        +0.00       no
+37    3          3          2.76        +0.00       no
+38    5          5          5.30        +0.00       no
+39    3          3          2.73        +0.00       no
+40    4          5          5.25        -0.25       yes
+41    4          3          2.73        +0.25       yes
+42    4          5          5.21        -0.25       yes
+43    3          3          2.69        +0.00       no
+44    5          5          5.16        +0.00       no
+45    3          3          2.69        +0.00       no
+46    5          5          5.16        +0.00       no
+47    4          3          2.66        +0.25       yes
+48    4          5          5.12        -0.25       yes
+49    3          3          2.65        +0.00       no
+50    5          5          5.10        +0.00       no
+51    3          2          2.66        +0.25       yes
+52    4          5          5.12        -0.25       yes
+53    4          3          2.65        +0.25       yes
+54    4          5          5.10        -0.25       yes
+55    3          3          2.65        +0.00       no
+56    5          5          5.11        +0.00       no
+57    3          3          2.67        +0.00       no
+58    5          5          5.13        +0.00       no
+59    3          2          2.66        +0.25       yes
+60    4          5          5.12        -0.25       yes
+61    3          3          2.65        +0.00       no
+62    5          5          5.18        +0.00       no
+63    4          3          2.67        +0.25       yes
+====  =========  =========  ==========  ==========  ========
+
+The bins of codes 40, 41, 42, 47, 48, 51, 52, 53, 54, 59, 60 and 63 disagree
+by more than 0.25 LSB. Each is off by one 1 ps step, which is 0.254 LSB at
+this LSB, so at slow no bin differs by more than the sweep's resolution.
+Both sides split even and odd codes, the model by 2.5 ps and the converter
+by 1.5 ps. Where the converter's bins are 4 ps in place of 5 ps and 3 ps,
+the model's split is larger than the converter's.
 
 What was not run
 ----------------
 
-The sweep was run at typical and trim code 30 only. Other trim codes, the
-second lap and later laps, and mismatch samples were not run.
+The sweep was run at typical and slow, at trim code 30 only. The fast
+corner, other trim codes, the later laps and mismatch samples were not run.
