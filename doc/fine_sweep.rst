@@ -6,24 +6,24 @@ converter, code by code. It converts inputs in 1 ps steps across one lap at
 a fixed trim code and compares the bin of every code with the bin that the
 model predicts at the same trim code and corner. It is too long for CI, and
 you run it with ``make fine-sweep CORNER=typical``. The target runs the
-``fine_sweep`` bench of ``sweeps/lap_sweep.toml`` (``benches/fine_sweep.py``),
-so the converter is simulated with the extracted ring and the schematics of
-the bias, the trim DAC, the sampler and the counter. The printout goes to
-``build/fine_sweep_CORNER.txt``, and the bench writes ``fine_codes.csv`` and
-``bins.csv`` into its run folder.
+``fine_sweep`` bench of ``sweeps/lap_sweep.toml``
+(``benches/fine_sweep.py``), so the converter is simulated with the
+extracted ring and the schematics of the bias, the trim DAC, the sampler and
+the counter. The printout goes to ``build/fine_sweep_CORNER.txt``, and the
+bench writes ``fine_codes.csv`` and ``bins.csv`` into its run folder.
 
 How the sweep works
 -------------------
 
-The bench holds the trim inputs at code 30 and converts each input once
-with ``runs.core_deck`` and a read at 18 ns. A coarse pass in 10 ps steps
-from 240 to 460 ps finds the last input below code 29 and the first input
-above code 62, and the fine pass covers the span between them in 1 ps
-steps. When the coarse pass does not reach both codes, it adds up to four
-batches of twelve 10 ps steps on the side that is short. The transition of a code is the first input of the fine pass that
-reaches it, and the bin of a code is the distance to the next transition.
-Only codes with both transitions inside the fine pass get a bin. The LSB is
-the mean of these converter bins.
+The bench holds the trim inputs at code 30 and converts each input once with
+``runs.core_deck`` and a read at 18 ns. A coarse pass in 10 ps steps from
+240 to 460 ps finds the last input below code 29 and the first input above
+code 62, and the fine pass covers the span between them in 1 ps steps. When
+the coarse pass does not reach both codes, it adds up to four batches of
+twelve 10 ps steps on the side that is short. The transition of a code is
+the first input of the fine pass that reaches it, and the bin of a code is
+the distance to the next transition. Only codes with both transitions inside
+the fine pass get a bin. The LSB is the mean of these converter bins.
 
 The model comes from the same bench at the same corner. Two ring block runs
 with the 1.2 ns reference at trim codes 24 and 56 (``runs.tap_deck``, no
@@ -48,11 +48,11 @@ Result at typical
 -----------------
 
 Run at typical on commit beee916, on the extracted ring through the lap
-sweep configuration, at trim code 30. The whole run took 69 minutes. The coarse batches were
-added afterwards, and at typical the first coarse pass brackets the codes
-without them. Every
-figure below is from the transistor sweep (converter) or from the model
-built from the ring block runs of the same run.
+sweep configuration, at trim code 30. The whole run took 69 minutes. The
+coarse batches were added afterwards, and at typical the first coarse pass
+brackets the codes without them. Every figure below is from the transistor
+sweep (converter) or from the model built from the ring block runs of the
+same run.
 
 .. list-table::
    :header-rows: 1
