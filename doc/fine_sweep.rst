@@ -47,8 +47,13 @@ to 62 after its last batch.
 Result at typical
 -----------------
 
-Run at typical on commit beee916, on the extracted ring through the lap
-sweep configuration, at trim code 30. The whole run took 69 minutes. The
+Both runs below were made with the ring of 89ab788, whose input switches
+were 4 um and 3 um wide and whose side pull-up was 3 um, with the bench as
+committed in d209e3d (typical) and 6c03295 (slow). The ring has been changed
+since, and the sweep has not been rerun on it.
+
+Run at typical on the extracted ring through the lap sweep configuration,
+at trim code 30. The whole run took 69 minutes. The
 coarse batches were added afterwards, and at typical the first coarse pass
 brackets the codes without them. Every figure below is from the transistor
 sweep (converter) or from the model built from the ring block runs of the
@@ -153,8 +158,8 @@ last lap. Where it is lost was not looked into.
 Result at slow
 --------------
 
-Run at slow on commit c68a04f, on the extracted ring through the lap sweep
-configuration, at trim code 30. The coarse pass needed one batch, from 470
+Run at slow on the extracted ring through the lap sweep configuration, at
+trim code 30. The coarse pass needed one batch, from 470
 to 580 ps, since code 62 lies near 500 ps at slow. The whole run took 48
 minutes, with fewer other simulations on the machine than during the
 typical run.
