@@ -21,7 +21,7 @@ READ_NS = 16.0
 def convert(widths, header, netlist, folder, vdd, tag):
     jobs = [(runs.core_deck(TRIM_CODE, width, READ_NS, header, netlist, clear_after=False),
              folder / f"{tag}{index}", f"{tag}{index}") for index, width in enumerate(widths)]
-    logs = spice.run_all(jobs, workers=4)
+    logs = spice.run_all(jobs, workers=3)
     results = []
     for index, (width, log) in enumerate(zip(widths, logs)):
         result = runs.core_result(folder / f"{tag}{index}", log, vdd, READ_NS)

@@ -3,8 +3,9 @@ Lap boundary sweep
 
 The sweep checks that the count and the last tap agree where a pulse dies
 near tap 31 (finding R3). It is too long for CI and runs with
-``make lap-sweep CORNER=typical``, which simulates the whole converter on the
-schematic through ``sweeps/lap_sweep.toml`` and ``benches/lap_sweep.py``. A
+``make lap-sweep CORNER=typical``, which simulates the whole converter with
+the extracted ring through ``sweeps/lap_sweep.toml`` and
+``benches/lap_sweep.py``. A
 coarse pass in 10 ps steps finds the input that crosses from code 31 to 32,
 and a fine pass covers 12 ps around it in 0.25 ps steps.
 
@@ -12,7 +13,10 @@ Result at typical
 -----------------
 
 Run on the schematic at typical, trim code 30 (the bench's fixed code, not
-the calibrated one), as committed with this record.
+the calibrated one), as committed with this record. That was the first
+element, before the ring was drawn and before its revision, and the sweep
+has not been rerun since. The fine sweep of ``doc/fine_sweep.rst`` covers
+the same boundary on a drawn ring.
 
 .. list-table::
    :header-rows: 1
