@@ -84,13 +84,16 @@ xur5 vref vref vss vss sg13_lv_nmos w=0.7u l=7u
 xur6 vref vref vss vss sg13_lv_nmos w=0.7u l=7u
 xur7 vref vref vss vss sg13_lv_nmos w=0.7u l=7u
 
-* Excess generators at the ring's excess-device L and current density, so
-* that the ratio to the ring holds across codes: 30 uA in the ring's 4u/0.2u
-* PMOS or 2u/0.2u NMOS for 4.2 uA of DAC current at 42 units.
+* Excess generators at the ring's excess-device L, so that the ratio to the
+* ring holds across codes: about 34 uA in the ring's 4u/0.2u PMOS and 30 uA
+* in its 2u/0.2u NMOS for 4.2 uA of DAC current at 42 units. The vbpx diode is
+* 0.49 um against 0.56 um for the copy into vbnx, which raises both excess
+* currents by a seventh, so that the narrow-switch ring reaches 4 ps near the
+* middle of the trim range.
 
 * vbpx generator, diode-connected through xtn and xtp
-xgxa ix vbpx vdd vdd sg13_lv_pmos w=0.28u l=0.2u
-xgxb ix vbpx vdd vdd sg13_lv_pmos w=0.28u l=0.2u
+xgxa ix vbpx vdd vdd sg13_lv_pmos w=0.245u l=0.2u
+xgxb ix vbpx vdd vdd sg13_lv_pmos w=0.245u l=0.2u
 
 * Close the vbpx diode through a pass gate rather than a wire, because ix
 * and vbpx are separate ports. It carries no DC current.

@@ -34,11 +34,13 @@ xin4 trim4n trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xip5 trim5n trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xin5 trim5n trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* Base leg, 4 units, always on. The element shrink grows more slowly than
+* Base leg, 2 units, always on. The element shrink grows more slowly than
 * the excess current near code 63, most at slow, where a base of 10 units
-* left code 63 at 1.47 times the shrink of code 32.
+* left code 63 at 1.47 times the shrink of code 32. Two units rather than
+* four leave room for the larger unit current of the excess generators.
 xsb ix vdd legb vss sg13_lv_nmos w=0.5u l=0.13u
-xb4 legb vref vss trim_dac_unit4
+xb1 legb vref vss vss sg13_lv_nmos w=0.7u l=7u
+xb2 legb vref vss vss sg13_lv_nmos w=0.7u l=7u
 
 * leg 0, 1 unit
 xs0 ix trim0 leg0 vss sg13_lv_nmos w=0.5u l=0.13u

@@ -197,7 +197,12 @@ on commit b8ee5ea.
      - high
      - Starving devices with a lower overdrive keep the edge starved nearer
        the rail. The study ring's shrink is flat within 2% from 480 to 800 ps
-       and 6.5% higher at 415 ps.
+       and 6.5% higher at 415 ps. At slow the wider switches of the revised
+       element still loaded the taps so that the INL was 3.9 to 5.5 LSB (CI
+       run of 571344d). The switches are now 3 um and 2 um and the side
+       pull-up 2 um, so a tap settles sooner, and the shrink at 320 to 370 ps
+       is 1.14 times that of a wide pulse at slow instead of 1.34 (ring block
+       on the schematic ring, development run).
      - Linearity bench, INL from the per-element shrink against width.
    * - C4
      - With a shrink close to the square root of the excess current, no base
@@ -222,10 +227,11 @@ on commit b8ee5ea.
      - The element delay was 104 ps at slow because the switches set the
        slow edge, which also scaled the mismatch spread there.
      - medium
-     - Not met. The revised element is at 77 ps at typical and 101 ps at
-       slow, against 47 to 65 ps. The switches still limit the edge at
-       1.08 V and -40 C, and larger ones cost energy and delay at the other
-       corners.
+     - Not met. With the narrower switches the element is at 86 ps at slow
+       and 53 ps at fast (ring bench, drawn ring, development run), against
+       47 to 65 ps. The switches still limit the edge at 1.08 V and -40 C,
+       and larger ones load the taps, which bends the transfer and costs
+       energy.
      - Ring bench, td_ps at every corner.
    * - C7
      - The lap at trim 63 was 1.525 ns at ff, 1.32 V, -40 C, and the whole

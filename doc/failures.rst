@@ -406,10 +406,15 @@ are now 3 um and 2 um. In the linearity bench on the schematic ring at slow
 sample 1 with the wider switches, and at fast 1.04 and 1.51 LSB. The mismatch
 spread of the shrink rose from 1.68 to 1.79 ps in sample 1 at slow.
 
-The narrower switches shrink a pulse less at a given trim, so the calibrated
-trim at typical rose from 39 to 52 (calibrate bench, drawn ring, development
-run). Excess currents 1.25 times higher brought it back to 41, but put
-trim_high at slow at 1.47, under its 1.5, so the DAC was left as it was.
+The narrower switches shrink a pulse less at a given trim. The calibrated
+trim at typical rose from 39 to 55, and the uncalibrated step at trim 32 fell
+to 2.65 ps at typical, under the 2.67 ps of the function row (CI run of
+b4ff51e). Excess currents 1.25 times higher brought the trim back to 41 but
+put trim_high at slow at 1.47. The excess generators now give a seventh
+more current for each DAC unit and the base leg has 2 units instead of 4, so
+that the ratio of codes 63 and 32 grows. The step at trim 32 is then 2.84 ps
+at typical, trim_high 1.53 at slow and the calibrated trim 50 (development
+runs with the drawn ring).
 
 Converter energy after the element revision
 -------------------------------------------
