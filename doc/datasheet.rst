@@ -256,7 +256,7 @@ the noise charge collected during its delay, over the about 250 elements
 that a 1 ns input passes. The bias part integrates the noise of the four
 bias lines from 1 MHz over the conversion, weighted by each line's measured
 effect on the shrink. Both are schematic figures from the jitter bench in the
-run of 571344d named under Results.
+run of 62843db named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -268,28 +268,30 @@ run of 571344d named under Results.
      - bias line part (LSB rms)
      - total (LSB rms)
    * - typical
-     - 3.94
-     - 139
-     - 0.79
-     - 0.26
-     - 0.84
+     - 3.24
+     - 126
+     - 0.96
+     - 0.30
+     - 1.01
    * - slow
-     - 4.46
-     - 148
-     - 0.70
+     - 3.89
+     - 141
+     - 0.82
      - 0.20
-     - 0.73
+     - 0.84
    * - fast
-     - 4.83
-     - 149
-     - 0.63
-     - 0.21
-     - 0.66
+     - 3.50
+     - 130
+     - 0.88
+     - 0.29
+     - 0.93
 
-The stretch limit is 1 LSB rms, met at every corner by this estimate. The
-element part assumes the roughly 250 elements that a 1 ns input passes at
-typical, which overstates it by about a tenth, since the injection and the
-dying pulse take part of the width.
+The stretch limit is 1 LSB rms. This estimate meets it at slow and fast and
+misses it by 1% at typical, where the narrower input switches let about 310
+elements take part in a 1 ns conversion. The element part assumes every
+element that the jitter bench counts for a 1 ns input, which overstates it
+by about a tenth, since the injection and the dying pulse take part of the
+width.
 
 Limitations
 -----------
@@ -297,22 +299,28 @@ Limitations
 The rows below are not met, or parts of the design are not finished. Each
 figure names the run it comes from.
 
-* Energy is 13.52 pJ (CI run above) for a 1 ns conversion at typical against 12 pJ. A
-  development run with the supplies split gave 7.8 pJ in the ring, about
-  4 pJ in the sampler, 0.5 pJ in the counter and 1.3 pJ in the bias and trim
-  DAC (calibrate deck at typical with the extracted ring). Every latch sets
-  and clears once a lap, and the ring's share follows
-  the switch area that the mismatch spread needs.
-* Peak DNL at slow reaches 1.53 LSB and peak INL 5.52 LSB (CI run above,
-  model with block-run shrinks) against 0.8 and 2.5 LSB. At slow the shrink rises as the pulse narrows towards the
-  narrowest width that passes (130 to 140 ps), so the transfer bends below
-  0.4 ns, and the element spread from mismatch (1.2 to 1.7 ps) exceeds its
-  budget of 1.0 ps. One fast sample reaches a peak DNL of 0.80 LSB, at the
-  limit.
-* The element delay at trim 32 is 79, 101 and 73 ps at typical, slow and
-  fast (ring bench on the schematic ring, development runs) against the
-  plan's 47 to 65 ps. The input switches limit the slow
-  edge.
+* Peak INL at slow is 3.07 to 4.16 LSB against 2.5 LSB (CI run above, model
+  with block-run shrinks). At slow a tap has not settled when the trailing
+  edge of a pulse under about 370 ps begins, so those pulses lose more per
+  element and the transfer bends below 0.4 ns. Three attempts are recorded
+  in the design failures: the revised element, narrower input switches, and
+  a wider foot device, which made it worse and was dropped.
+* Peak DNL at slow is 1.21 and 1.84 LSB in two of three samples against
+  0.8 LSB (CI run above). The model's bins there alternate between about 2
+  and 6 ps. The fine sweep at slow, on the ring before its switches were
+  narrowed, found a smaller even-odd split in the converter than in the
+  model, so part of this figure is the model's. With the trim DAC as it was
+  before the run above, the row was met at every corner (CI run of
+  b4ff51e), but the uncalibrated step at trim 32 was then under the
+  function row.
+* The calibrated trim is 50 at typical, 40 at slow and 48 at fast
+  (calibrate bench, CI run above), 13 codes below the top of the range at
+  typical. The linearity bench calibrates its samples with its own model
+  at 27 to 41 in the same run, and that gap to the calibrate bench is not
+  explained yet. At the slow and hot crossing trim_high is 1.49.
+* The element delay at trim 32 is 63, 86 and 53 ps at typical, slow and
+  fast (ring bench on the drawn ring, CI run above) against the plan's 47
+  to 65 ps. The input switches limit the slow edge.
 * The rising ``start_n`` at the end of an input kicks the bias lines, so
   the elements that the leading edge had passed before it shrink the pulse
   about 0.5 ps less (ring block runs at typical with the extracted ring,
@@ -320,8 +328,11 @@ figure names the run it comes from.
 * Even and odd elements are not trimmed apart. A parity split from an
   edge-current ratio at sf or fs stays in the DNL.
 * The outputs' hold for 5 us with ``clr`` low after a conversion was run
-  only at fast and fast_hot_low (hold bench, see the crossings record). A
-  cleared latch with its tap held active was simulated only in a
-  development deck of one latch of each type.
-* A fine sweep of the whole converter in 1 ps steps, which would check the
-  model's bins directly, is not built.
+  at fast on the ring with the narrower switches and at fast_hot_low on the
+  ring before them (hold bench, see the crossings record). A cleared latch
+  with its tap held active was simulated only in a development deck of one
+  latch of each type.
+* The fine sweep of the whole converter (``make fine-sweep``) ran on the
+  ring before its switches were narrowed. At typical the converter's even
+  and odd bins differ by 1.94 ps, which the model misses, so the model's
+  DNL at typical can read up to about 0.3 LSB low.

@@ -414,7 +414,17 @@ put trim_high at slow at 1.47. The excess generators now give a seventh
 more current for each DAC unit and the base leg has 2 units instead of 4, so
 that the ratio of codes 63 and 32 grows. The step at trim 32 is then 2.84 ps
 at typical, trim_high 1.53 at slow and the calibrated trim 50 (development
-runs with the drawn ring).
+runs with the drawn ring). In the CI run of 62843db this raised the peak INL
+at slow from 2.70 to 3.72 LSB to 3.07 to 4.16 LSB and the peak DNL there to
+1.84 LSB, so the function row and the linearity at slow now pull the trim
+DAC in opposite directions.
+
+A 12 um foot device, which had brought the shrink ratio at 320 to 370 ps
+from 1.35 to 1.27 in the ring block with the wider switches, was tried on
+top of the narrower switches. In the linearity bench at slow with the drawn
+ring it gave a peak INL of 5.05 and 4.61 LSB and a peak DNL of 0.98 and
+1.20 LSB for samples 1 and 2 (development run), against 2.76 and 2.70 LSB
+and 0.52 and 0.73 LSB without it, so it was dropped.
 
 Converter energy after the element revision
 -------------------------------------------
@@ -427,7 +437,10 @@ and trim DAC. The ring's share is close to one tap's capacitance switched
 once per element passed, so it follows the switches that the mismatch
 budget needs. The sampler takes four times its budget of 1.2 pJ, because
 every latch sets and clears once a lap and its tap buffer draws crowbar
-current from the slow starved edges.
+current from the slow starved edges. The latch revision took the conversion
+to 13.52 pJ (CI run of 571344d). The narrower input switches and side
+pull-up of the tap-load entry above took it to 11.99 pJ (CI run of b4ff51e)
+and, with the trim DAC's larger unit current, 11.86 pJ (CI run of 62843db).
 
 Lap counter at slow
 -------------------
