@@ -174,45 +174,45 @@ the code that the engine chose.
 Results
 -------
 
-Figures from the local run of ``.ci/run`` on commit 571344d in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of ``.ci/run`` on commit 62843db in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; the list of open items says why.
 
 .. code-block:: text
 
    | row | limit | unit | typical | slow | fast | simulated |
    |---|---|---|---|---|---|---|
-   | function_typical | at least 2.67 and at most 8 | ps | 3.448 | - | - | transistors, extracted ring |
-   | function | at least 2.67 and at most 8 | ps | 3.448 | 3.96 | 3.809 | transistors, extracted ring |
-   | uncalibrated_typical (stretch) | printed only | ps | 3.448 | - | - | transistors, extracted ring |
-   | uncalibrated_slow (stretch) | printed only | ps | - | 3.96 | - | transistors, extracted ring |
-   | uncalibrated_fast (stretch) | printed only | ps | - | - | 3.809 | transistors, extracted ring |
-   | loop_delay | at least 1.5 | ns | 2.333 | 3.051 | 2.052 | transistors, extracted ring |
-   | trim_low | at most 0.5 |  | 0.09887 | 0.1424 | 0.105 | transistors, extracted ring |
-   | trim_high | at least 1.5 |  | 1.677 | 1.597 | 1.673 | transistors, extracted ring |
+   | function_typical | at least 2.67 and at most 8 | ps | 2.837 | - | - | transistors, extracted ring |
+   | function | at least 2.67 and at most 8 | ps | 2.837 | 3.448 | 2.857 | transistors, extracted ring |
+   | uncalibrated_typical (stretch) | printed only | ps | 2.837 | - | - | transistors, extracted ring |
+   | uncalibrated_slow (stretch) | printed only | ps | - | 3.448 | - | transistors, extracted ring |
+   | uncalibrated_fast (stretch) | printed only | ps | - | - | 2.857 | transistors, extracted ring |
+   | loop_delay | at least 1.5 | ns | 2.02 | 2.762 | 1.697 | transistors, extracted ring |
+   | trim_low | at most 0.5 |  | 0.02574 | 0.1131 | 0.03025 | transistors, extracted ring |
+   | trim_high | at least 1.5 |  | 1.652 | 1.527 | 1.686 | transistors, extracted ring |
    | stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
    | startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
    | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 | transistors, extracted ring |
-   | offset | at most 300 | ps | 188 | 261.4 | 166.3 | transistors, extracted ring |
-   | conversion_time | at most 40 | ns | 18.8 | 23.74 | 17 | transistors, extracted ring |
+   | offset | at most 300 | ps | 168 | 257.4 | 134.7 | transistors, extracted ring |
+   | conversion_time | at most 40 | ns | 16.68 | 21.75 | 14.54 | transistors, extracted ring |
    | no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
-   | energy | at most 12 | pJ | 13.52 | - | - | transistors, extracted ring |
-   | dnl | at most 0.8 | LSB | 0.4563 | 1.531 | 0.8003 | model, block runs of the extracted ring |
-   | inl | at most 2.5 | LSB | 1.697 | 5.516 | 1.885 | model, block runs of the extracted ring |
-   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.4563 | 1.531 | 0.8003 | model, block runs of the extracted ring |
-   | jitter (stretch) | at most 1 | LSB | 0.8373 | 0.7301 | 0.6604 | estimate, schematic |
-   | model_agreement | at most 2 | LSB | 0.5 | - | - | model against transistors |
+   | energy | at most 12 | pJ | 11.86 | - | - | transistors, extracted ring |
+   | dnl | at most 0.8 | LSB | 0.5284 | 1.836 | 0.4364 | model, block runs of the extracted ring |
+   | inl | at most 2.5 | LSB | 1.251 | 4.156 | 1.502 | model, block runs of the extracted ring |
+   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.5284 | 1.836 | 0.4364 | model, block runs of the extracted ring |
+   | jitter (stretch) | at most 1 | LSB | 1.009 | 0.8444 | 0.9301 | estimate, schematic |
+   | model_agreement | at most 2 | LSB | 1.561 | - | - | model against transistors |
    | engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
    | engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
    | flow_route | at most 0 |  | 0 | - | - | routed logic |
    | slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
    | slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
    | sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
-   | model_agreement_corners | at most 2 | LSB | - | 1.437 | 1.391 | model against transistors |
+   | model_agreement_corners | at most 2 | LSB | - | 1.131 | 1.304 | model against transistors |
 
 Plots
 -----
 
-The plots below come from the same run (commit 571344d) and were drawn by
+The plots below come from the same run (commit 62843db) and were drawn by
 ``doc/plots.py`` from its sign-off folder. The engine picture comes from
 that run's flow, and the ring picture from ``make doc/ring_layout.png``.
 

@@ -39,46 +39,52 @@ use the macro and the engine.
 
 ## Results
 
-Figures from the local run of `.ci/run` on commit 571344d in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of `.ci/run` on commit 62843db in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; `signoff/pending` says why.
 
 | row | limit | unit | typical | slow | fast | simulated |
 |---|---|---|---|---|---|---|
-| function_typical | at least 2.67 and at most 8 | ps | 3.448 | - | - | transistors, extracted ring |
-| function | at least 2.67 and at most 8 | ps | 3.448 | 3.96 | 3.809 | transistors, extracted ring |
-| uncalibrated_typical (stretch) | printed only | ps | 3.448 | - | - | transistors, extracted ring |
-| uncalibrated_slow (stretch) | printed only | ps | - | 3.96 | - | transistors, extracted ring |
-| uncalibrated_fast (stretch) | printed only | ps | - | - | 3.809 | transistors, extracted ring |
-| loop_delay | at least 1.5 | ns | 2.333 | 3.051 | 2.052 | transistors, extracted ring |
-| trim_low | at most 0.5 |  | 0.09887 | 0.1424 | 0.105 | transistors, extracted ring |
-| trim_high | at least 1.5 |  | 1.677 | 1.597 | 1.673 | transistors, extracted ring |
+| function_typical | at least 2.67 and at most 8 | ps | 2.837 | - | - | transistors, extracted ring |
+| function | at least 2.67 and at most 8 | ps | 2.837 | 3.448 | 2.857 | transistors, extracted ring |
+| uncalibrated_typical (stretch) | printed only | ps | 2.837 | - | - | transistors, extracted ring |
+| uncalibrated_slow (stretch) | printed only | ps | - | 3.448 | - | transistors, extracted ring |
+| uncalibrated_fast (stretch) | printed only | ps | - | - | 2.857 | transistors, extracted ring |
+| loop_delay | at least 1.5 | ns | 2.02 | 2.762 | 1.697 | transistors, extracted ring |
+| trim_low | at most 0.5 |  | 0.02574 | 0.1131 | 0.03025 | transistors, extracted ring |
+| trim_high | at least 1.5 |  | 1.652 | 1.527 | 1.686 | transistors, extracted ring |
 | stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
 | startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
 | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 | transistors, extracted ring |
-| offset | at most 300 | ps | 188 | 261.4 | 166.3 | transistors, extracted ring |
-| conversion_time | at most 40 | ns | 18.8 | 23.74 | 17 | transistors, extracted ring |
+| offset | at most 300 | ps | 168 | 257.4 | 134.7 | transistors, extracted ring |
+| conversion_time | at most 40 | ns | 16.68 | 21.75 | 14.54 | transistors, extracted ring |
 | no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
-| energy | at most 12 | pJ | 13.52 | - | - | transistors, extracted ring |
-| dnl | at most 0.8 | LSB | 0.4563 | 1.531 | 0.8003 | model, block runs of the extracted ring |
-| inl | at most 2.5 | LSB | 1.697 | 5.516 | 1.885 | model, block runs of the extracted ring |
-| dnl_stretch (stretch) | at most 0.5 | LSB | 0.4563 | 1.531 | 0.8003 | model, block runs of the extracted ring |
-| jitter (stretch) | at most 1 | LSB | 0.8373 | 0.7301 | 0.6604 | estimate, schematic |
-| model_agreement | at most 2 | LSB | 0.5 | - | - | model against transistors |
+| energy | at most 12 | pJ | 11.86 | - | - | transistors, extracted ring |
+| dnl | at most 0.8 | LSB | 0.5284 | 1.836 | 0.4364 | model, block runs of the extracted ring |
+| inl | at most 2.5 | LSB | 1.251 | 4.156 | 1.502 | model, block runs of the extracted ring |
+| dnl_stretch (stretch) | at most 0.5 | LSB | 0.5284 | 1.836 | 0.4364 | model, block runs of the extracted ring |
+| jitter (stretch) | at most 1 | LSB | 1.009 | 0.8444 | 0.9301 | estimate, schematic |
+| model_agreement | at most 2 | LSB | 1.561 | - | - | model against transistors |
 | engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
 | engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
 | flow_route | at most 0 |  | 0 | - | - | routed logic |
 | slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
 | slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
 | sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
-| model_agreement_corners | at most 2 | LSB | - | 1.437 | 1.391 | model against transistors |
+| model_agreement_corners | at most 2 | LSB | - | 1.131 | 1.304 | model against transistors |
 
-The stretch rows gate nothing. The open rows (energy, dnl, inl) are listed with their causes in `signoff/pending` and in the datasheet's limitations.
+The stretch rows gate nothing. The open rows (dnl and inl at slow) are listed
+with their causes in `signoff/pending` and in the datasheet's limitations.
 
-That run of `.ci/run` took 42 minutes (2527 s) on 8 cores, with `signoff/digit.toml`'s benches
-taking 29 minutes and its four planted faults 11 minutes. This is above the
-aim of 30 minutes. Most of the time goes to the linearity bench (two ring
-block runs for each of nine mismatch samples) and to the calibrate and
-agreement benches, which simulate the whole converter at five input widths.
+CI has not been timed on an idle machine since the ring was changed. The
+run of b4ff51e took 59 minutes (3516 s) on 8 cores while two transistor
+sweeps shared the machine, and the runs of 62843db and later overlapped each
+other. The last run on an otherwise idle machine (571344d) took 42 minutes,
+with `signoff/digit.toml`'s benches taking 29 minutes and its four planted
+faults 11 minutes. All of these are above the aim of 30 minutes. Most of
+the time goes to the linearity bench (two ring block runs for each of nine
+mismatch samples, 6 to 16 minutes each in the run of b4ff51e) and to the
+calibrate and agreement benches, which simulate the whole converter at five
+input widths.
 
 ## Sign-off
 
