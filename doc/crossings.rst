@@ -255,3 +255,30 @@ The bench reads only the outputs. The precharged nodes inside the latches
 and counter stages were not recorded, and the hold was not run at typical,
 slow or the other crossings.
 
+Ring with the narrower switches
+-------------------------------
+
+After the input switches went to 3 um and 2 um and the side pull-up to
+2 um, the ring bench was rerun at every crossing and the convert bench at
+fast_cold and slow_hot, on the content of b4ff51e, before the trim DAC's
+unit current was raised (development runs, drawn ring).
+
+.. code-block:: text
+
+    | bench | figure | fast_cold | slow_hot | fast_hot_low | sf | fs |
+    |---|---|---|---|---|---|---|
+    | ring | loop_delay_ns | 1.634 | 2.776 | 2.023 | 1.964 | 2.085 |
+    | ring | trim_low_ratio | -0.0104 | 0.1906 | 0.0952 | 0.0953 | 0.0508 |
+    | ring | trim_high_ratio | 1.771 | 1.487 | 1.634 | 1.642 | 1.664 |
+    | ring | td_ps | 51.08 | 86.77 | 63.25 | 61.39 | 65.19 |
+    | convert | code_400 | 117 | 36 | - | - | - |
+    | convert | code_800 | 291 | 154 | - | - | - |
+    | convert | step_mid_ps | 2.299 | 3.390 | - | - | - |
+
+The lap at trim 63 is still shortest at fast_cold, 1.63 ns against the
+floor of 1.5 ns. Two figures miss a row of the locked corners at a crossing.
+At slow_hot trim_high is 1.487 (1.495 with the raised DAC current), and at
+fast_cold the uncalibrated step at trim 32 is 2.30 ps, under the function
+row's 2.67 ps. Both are on the list of open items. The sampler, start-up and
+bias benches were not rerun at the crossings with this ring.
+
