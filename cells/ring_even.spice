@@ -32,7 +32,8 @@ xsn out in nn vss sg13_lv_nmos w=2u l=0.13u
 * NMOS, wide so that its drop stays near 20 mV. The side pull-up sets how
 * much an injected pulse loses at element 31, and its drain loads every tap.
 * At 2 um it adds about 20 ps to the offset against 3 um and takes 0.6 pJ off
-* a conversion; at 1 um the offset rose by 75 ps.
+* a conversion. On the first revised element it took 95 ps off an injected
+* pulse at 1 um, 24 ps at 2 um and 3 ps at 3 um.
 xss out side np vdd sg13_lv_pmos w=2u l=0.13u
 xsf foot side vss vss sg13_lv_nmos w=6u l=0.13u
 
