@@ -31,11 +31,6 @@ def conversion_jobs(inputs, header, netlist, folder, tag):
              folder / f"{tag}{index}", f"{tag}{index}") for index, width in enumerate(inputs)]
 
 
-def reference_jobs(header, netlist, folder, vdd):
-    return [(runs.tap_deck(code, REFERENCE_PS, MOST_NS, header, netlist, vdd), folder / f"ring{code}", f"ring{code}")
-            for code in (LOW_CODE, HIGH_CODE)]
-
-
 def conversion_results(inputs, logs, folder, vdd, tag):
     results = []
     for index, (width, log) in enumerate(zip(inputs, logs)):
@@ -46,16 +41,6 @@ def conversion_results(inputs, logs, folder, vdd, tag):
               f"count {result['count']} half {result['half']} q {''.join(map(str, result['q']))}", flush=True)
         results.append(result)
     return results
-
-
-def reference_ring(logs, folder, vdd):
-    rings = []
-    for code, log in zip((LOW_CODE, HIGH_CODE), logs):
-        widths, trips = runs.tap_widths(folder / f"ring{code}", log, vdd)
-        rings.append(linearity.ring_from_record(linearity.Record(code, REFERENCE_PS, widths)))
-        print(f"trim {code}: {widths.size - 1} elements passed, narrowest width {widths[-1]:.1f} ps, "
-              f"trip points {trips['even']:.4f} V even and {trips['odd']:.4f} V odd", flush=True)
-    return linearity.between(rings[0], rings[1], (TRIM_CODE - LOW_CODE) / (HIGH_CODE - LOW_CODE))
 
 
 def coarse_span(inputs, results, below_only=False):
@@ -93,8 +78,11 @@ def main():
 
     # reference runs and coarse pass together
     coarse_jobs = conversion_jobs(COARSE_PS, header, netlist, folder, "coarse")
-    logs = spice.run_all(reference_jobs(header, netlist, folder, vdd) + coarse_jobs, workers=WORKERS)
-    ring = reference_ring(logs[:2], folder, vdd)
+    trims = (LOW_CODE, HIGH_CODE)
+    references = runs.reference_jobs(trims, REFERENCE_PS, MOST_NS, header, netlist, folder, vdd)
+    logs = spice.run_all(references + coarse_jobs, workers=WORKERS)
+    low, high = runs.reference_rings(trims, REFERENCE_PS, logs[:2], folder, vdd)
+    ring = linearity.between(low, high, (TRIM_CODE - LOW_CODE) / (HIGH_CODE - LOW_CODE))
     coarse_inputs = COARSE_PS
     coarse = conversion_results(coarse_inputs, logs[2:], folder, vdd, "coarse")
 

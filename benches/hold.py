@@ -37,13 +37,7 @@ def core_lines(bias_levels=None):
     if bias_levels:
         hints = [line for line in hints if "v(ibias)" not in line]
         hints.append(".nodeset " + " ".join(f"v({line})={level:.6g}" for line, level in bias_levels.items()))
-    return "\n".join([
-        runs.stimulus(WIDTH_PS),
-        runs.trim_sources(TRIM_CODE),
-        f"xcore ibias start_n clr {runs.TRIM_NODES} {runs.Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
-        runs.operating_point_hints("xcore."),
-        *hints,
-    ])
+    return runs.core_block(TRIM_CODE, WIDTH_PS, hints="\n".join(hints))
 
 
 def bias_deck(header, netlist):

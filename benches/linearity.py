@@ -26,15 +26,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # reference pulse at two trim codes
-    jobs = [(runs.tap_deck(code, REFERENCE_PS, MOST_NS, header, netlist, vdd), folder / f"ring{code}", f"ring{code}")
-            for code in (LOW_CODE, HIGH_CODE)]
-    logs = spice.run_all(jobs)
-    measured = []
-    for code, log in zip((LOW_CODE, HIGH_CODE), logs):
-        widths, trips = runs.tap_widths(folder / f"ring{code}", log, vdd)
-        measured.append(linearity.ring_from_record(linearity.Record(code, REFERENCE_PS, widths)))
-        print(f"trim {code}: {widths.size - 1} elements passed, narrowest width {widths[-1]:.1f} ps, "
-              f"trip points {trips['even']:.4f} V even and {trips['odd']:.4f} V odd", flush=True)
+    trims = (LOW_CODE, HIGH_CODE)
+    logs = spice.run_all(runs.reference_jobs(trims, REFERENCE_PS, MOST_NS, header, netlist, folder, vdd))
+    measured = runs.reference_rings(trims, REFERENCE_PS, logs, folder, vdd)
 
     # calibrated ring
     code, ring = linearity.calibrated(measured[0], LOW_CODE, measured[1], HIGH_CODE)

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from model import encoder, measure, shrink, spice
+from model import encoder, linearity, measure, shrink, spice
 
 TAPS = 32
 CLEAR_END_NS = 5.0
@@ -98,15 +98,23 @@ def ring_deck(code, width_ps, stop_ns, header, netlist):
     return spice.deck(f"ring block run at trim {code}", body, header, netlist)
 
 
+def core_block(code, width_ps, read_ns=None, hints=None):
+    """Stimulus, trim inputs and the whole converter with its operating-point
+    hints, by default those of a cleared converter."""
+    return "\n".join([
+        stimulus(width_ps, read_ns),
+        trim_sources(code),
+        f"xcore ibias start_n clr {TRIM_NODES} {Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
+        operating_point_hints("xcore."),
+        hints or cleared_hints(),
+    ])
+
+
 def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True):
     """Whole converter, one conversion, then a 10 ns clear unless told not to."""
     bits = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
     body = "\n".join([
-        stimulus(width_ps, read_ns if clear_after else None),
-        trim_sources(code),
-        f"xcore ibias start_n clr {TRIM_NODES} {Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
-        operating_point_hints("xcore."),
-        cleared_hints(),
+        core_block(code, width_ps, read_ns if clear_after else None),
         ".control",
         "save i(vdd) " + " ".join(f"v({bit})" for bit in bits),
         f"tran 10p {read_ns + 10.5 if clear_after else read_ns}n 0 50p",
@@ -312,3 +320,20 @@ def tap_widths(folder, log, vdd):
     while widths.size > 2 and widths[-1] < 0.6 * widths[-2]:
         widths = widths[:-1]
     return widths, trips
+
+
+def reference_jobs(codes, width_ps, most_ns, header, netlist, folder, vdd):
+    """Ring block runs of one reference pulse at each trim code, every tap recorded."""
+    return [(tap_deck(code, width_ps, most_ns, header, netlist, vdd), folder / f"ring{code}", f"ring{code}")
+            for code in codes]
+
+
+def reference_rings(codes, width_ps, logs, folder, vdd):
+    """Element model of each reference run, with a line of progress each."""
+    rings = []
+    for code, log in zip(codes, logs):
+        widths, trips = tap_widths(folder / f"ring{code}", log, vdd)
+        rings.append(linearity.ring_from_record(linearity.Record(code, width_ps, widths)))
+        print(f"trim {code}: {widths.size - 1} elements passed, narrowest width {widths[-1]:.1f} ps, "
+              f"trip points {trips['even']:.4f} V even and {trips['odd']:.4f} V odd", flush=True)
+    return rings

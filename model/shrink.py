@@ -3,7 +3,8 @@
 A pulse injected with width W leaves the coupling tile at W - s, where s is
 the injection shrink, and loses delta(w) at every element after that until it
 is too narrow to pass. The element shrink depends on the pulse width w and on
-the trim code through the excess current Ix = u * I_unit, u = 4 + code.
+the trim code through the excess current Ix = u * I_unit, u = 2 + code, since
+the trim DAC's base leg holds 2 units.
 
 A pulse always enters at tap 31, and element pair j (elements 2j and 2j+1
 after the injection) shrinks it by
@@ -29,7 +30,7 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 TAPS = 32
-BASE_UNITS = 4
+BASE_UNITS = 2
 WIDENING_PS = 5.0
 MOST_PAIRS = 4000
 CUT_FACTOR = 1.5
