@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold crossing clean
+.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold mismatch crossing clean
 
 all: test
 
@@ -84,6 +84,11 @@ hold:
 fine-sweep: layout
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/lap_sweep.toml fine_sweep --corner $(CORNER) | tee build/fine_sweep_$(CORNER).txt
+
+# spread of the element shrink split by device group, three mismatch samples, outside CI; record in doc/design_review.rst
+mismatch:
+	mkdir -p build
+	$(SIGNOFF) sim sweeps/mismatch.toml mismatch --corner $(CORNER) --samples 3 | tee build/mismatch_$(CORNER).txt
 
 # one bench at a crossing outside the locked corners (sf, fs, slow_hot, fast_hot_low)
 crossing:

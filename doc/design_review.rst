@@ -57,8 +57,11 @@ on commit b8ee5ea.
    * - R5
      - The mismatch budget did not close with small switches.
      - high
-     - Not fixed yet. The switches are at minimum L for speed and drive.
-     - Linearity bench, three mismatch samples at each corner (C1).
+     - Not fixed. The switches are at minimum L for speed and drive, and
+       at slow their threshold spread sets 1.5 to 1.8 ps of the 1.6 to
+       1.9 ps spread of the element shrink.
+     - Linearity bench, three mismatch samples at each corner (C1). The
+       mismatch bench (make mismatch) splits the spread by device group.
    * - R6
      - The linearity figure had no definition.
      - medium
@@ -178,8 +181,13 @@ on commit b8ee5ea.
        L = 0.2 um. Study rings of the revised element (stand-in bias, three
        seeds) give 1.34 ps at typical and 2.0 ps at slow, still above the
        plan's 0.8 and 1.0 ps. Longer switches limited the edge current and
-       made the spread larger, not smaller.
-     - Linearity bench, mismatch samples at three corners.
+       made the spread larger, not smaller. With the present 3 um and 2 um
+       switches the spread is 0.98 to 1.22 ps at typical and 1.58 to 1.87 ps
+       at slow, of which the switches set 0.88 to 1.14 ps and 1.53 to
+       1.83 ps. A 1.25 times larger element current left the spread at slow
+       unchanged. Not fixed, and the DNL at slow stays open.
+     - Linearity bench, mismatch samples at three corners. Mismatch bench
+       (make mismatch) at typical and slow, schematic ring.
    * - C2
      - Element 30 shrank 6 to 7 ps more than its parity and element 0 3 to 4
        ps less, so the coupling tile was balanced only as a sum, and the bins
