@@ -34,10 +34,11 @@ read with the same resolution, and its exact transitions are listed beside
 them. The difference of a bin is the converter's bin minus the model's grid
 bin, in LSB. A bin disagrees when that difference exceeds 0.25 LSB.
 
-At about 3.5 ps per code a bin read on a 1 ps grid is uncertain by up to
-one step, which is about 0.29 LSB. A difference of one step therefore
-already counts as a disagreement, and only differences of two steps
-(0.58 LSB) lie clearly beyond the sweep's resolution.
+A bin read on a 1 ps grid is uncertain by up to one step. That is
+0.35 LSB on the present ring, whose LSB at typical is about 2.9 ps, and
+0.29 LSB on the older ring at about 3.5 ps. A difference of one step
+therefore already counts as a disagreement, and only differences of two
+steps lie clearly beyond the sweep's resolution.
 
 The bench runs three ngspice processes at a time. It fails, and prints no
 figure, when any deck's operating point fell back to a transient one, when
@@ -47,10 +48,136 @@ to 62 after its last batch.
 Result at typical
 -----------------
 
-Both runs below were made with the ring of 89ab788, whose input switches
-were 4 um and 3 um wide and whose side pull-up was 3 um, with the bench as
-committed in d209e3d (typical) and 6c03295 (slow). The ring has been changed
-since, and the sweep has not been rerun on it.
+This run was made on commit c29c873 at typical, on the extracted ring
+through the lap sweep configuration, at trim code 30. Its ring has input
+switches 3 um and 2 um wide and a side pull-up 2 um wide. The excess
+currents are raised by a seventh per DAC unit, and the trim DAC's base leg
+has 2 units. The first coarse pass brackets the codes without a batch. The
+whole run took 44 minutes. Every figure below is from the transistor sweep
+(converter) or from the model built from the ring block runs of the same
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - from
+   * - fine pass
+     - 111 inputs, 250 to 360 ps
+     - converter
+   * - invalid codes, steps other than 0 or +1
+     - 0, 0
+     - converter
+   * - codes with a bin
+     - 27 to 63
+     - converter
+   * - LSB (mean bin)
+     - 2.865 ps
+     - converter
+   * - mean bin of even codes
+     - 3.722 ps
+     - converter
+   * - mean bin of odd codes
+     - 2.053 ps
+     - converter
+   * - mean bin on the grid
+     - 2.892 ps
+     - model
+   * - mean bin of even and odd codes on the grid
+     - 4.111 ps and 1.737 ps
+     - model
+   * - mean bin of even and odd codes, exact
+     - 4.015 ps and 1.835 ps
+     - model
+   * - mean transition, converter minus model
+     - 4.21 ps
+     - both
+   * - worst bin difference
+     - 0.698 LSB
+     - both
+   * - bins that disagree by more than 0.25 LSB
+     - 14 of 37
+     - both
+
+The reference runs passed 441 elements at trim 24 and 237 at trim 56, and
+the narrowest widths were 76.2 ps and 84.7 ps.
+
+====  =========  =========  ==========  ==========  ========
+code  converter  model      model       difference  over
+      (ps)       grid (ps)  exact (ps)  (LSB)       0.25 LSB
+====  =========  =========  ==========  ==========  ========
+27    2          2          2.02        +0.00       no
+28    4          4          4.32        +0.00       no
+29    2          2          1.95        +0.00       no
+30    4          4          4.30        +0.00       no
+31    3          2          1.96        +0.35       yes
+32    3          5          4.12        -0.70       yes
+33    2          1          1.87        +0.35       yes
+34    4          5          4.09        -0.35       yes
+35    2          1          1.87        +0.35       yes
+36    4          4          4.04        +0.00       no
+37    1          2          1.84        -0.35       yes
+38    4          4          4.02        +0.00       no
+39    2          2          1.84        +0.00       no
+40    4          4          4.01        +0.00       no
+41    2          2          1.83        +0.00       no
+42    4          4          4.00        +0.00       no
+43    2          2          1.83        +0.00       no
+44    4          4          4.00        +0.00       no
+45    2          2          1.83        +0.00       no
+46    3          4          3.97        -0.35       yes
+47    3          1          1.83        +0.70       yes
+48    3          4          4.00        -0.35       yes
+49    2          2          1.81        +0.00       no
+50    4          4          3.95        +0.00       no
+51    2          2          1.80        +0.00       no
+52    4          4          3.95        +0.00       no
+53    1          2          1.80        -0.35       yes
+54    4          4          3.94        +0.00       no
+55    2          1          1.80        +0.35       yes
+56    4          4          3.94        +0.00       no
+57    2          2          1.75        +0.00       no
+58    4          4          3.88        +0.00       no
+59    2          2          1.76        +0.00       no
+60    3          4          3.88        -0.35       yes
+61    3          1          1.73        +0.70       yes
+62    3          4          3.87        -0.35       yes
+63    2          2          1.74        +0.00       no
+====  =========  =========  ==========  ==========  ========
+
+The bins of codes 31 to 35, 37, 46 to 48, 53, 55 and 60 to 62 disagree by
+more than 0.25 LSB. Codes 32, 47 and 61 are off by two steps (0.70 LSB),
+and the rest by one step (0.35 LSB). Apart from code 37, each disagreeing
+bin has a neighbour that disagrees the other way, so these are single
+transitions that sit one or two steps away from the model's. Measured from
+the transition into code 27, no transition of the converter lies more than
+2 ps from the model's, and the bins of each even code and the odd code
+after it add up to the same width on both sides within 1 ps.
+
+Both sides split even and odd codes, and the even codes are the wider ones.
+The converter's split is 1.67 ps (0.58 LSB) and the model's exact split is
+2.18 ps, so the model overstates the split by about 0.5 ps (0.18 LSB).
+
+Against the older ring at typical (see the next section), the LSB at trim 30
+fell from 3.472 ps to 2.865 ps and the fine pass moved from 280 to 410 ps
+down to 250 to 360 ps. The converter's split changed little, from 1.94 ps
+(0.56 LSB) to 1.67 ps (0.58 LSB). The model, which showed no split on the
+older ring at typical, now shows one of the same sign as the converter's.
+The bins that disagree fell from 29 of 36 to 14 of 37. The worst difference
+is two steps in both runs, which is 0.576 LSB on the older ring and
+0.698 LSB on the present one because its LSB is smaller. The mean
+transition offset grew from 2.46 ps to 4.21 ps.
+
+Result at typical on the older ring
+-----------------------------------
+
+This run and the run at slow below were made with the ring of 89ab788,
+whose input switches were 4 um and 3 um wide and whose side pull-up was
+3 um, with the bench as committed in d209e3d (typical) and 6c03295 (slow).
+The excess currents were then a seventh lower per DAC unit, and the trim
+DAC's base leg had 4 units. On the present ring the sweep was rerun at
+typical only.
 
 Run at typical on the extracted ring through the lap sweep configuration,
 at trim code 30. The whole run took 69 minutes. The
@@ -155,8 +282,8 @@ differ by 0.10 ps the other way. At slow the model does show the split (see
 below), so the typical model loses it somewhere in the shrink curves of the
 last lap. Where it is lost was not looked into.
 
-Result at slow
---------------
+Result at slow on the older ring
+--------------------------------
 
 Run at slow on the extracted ring through the lap sweep configuration, at
 trim code 30. The coarse pass needed one batch, from 470
@@ -258,5 +385,7 @@ the model's split is larger than the converter's.
 What was not run
 ----------------
 
-The sweep was run at typical and slow, at trim code 30 only. The fast
-corner, other trim codes, the later laps and mismatch samples were not run.
+On the present ring the sweep was run at typical only, and on the older
+ring at typical and slow, in each case at trim code 30. The fast corner,
+other trim codes, the later laps and mismatch samples were not run, nor
+the slow corner on the present ring.
