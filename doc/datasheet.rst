@@ -306,11 +306,12 @@ figure names the run it comes from.
   in the design failures: the revised element, narrower input switches, and
   a wider foot device, which made it worse and was dropped.
 * Peak DNL at slow is 1.21 and 1.84 LSB in two of three samples against
-  0.8 LSB (CI run above). The model's bins there alternate between about 2
-  and 6 ps. The fine sweep at slow, on the ring before its switches were
-  narrowed, found a smaller even-odd split in the converter than in the
-  model, so part of this figure is the model's. With the trim DAC as it was
-  before the run above, the row was met at every corner (CI run of
+  0.8 LSB (CI run above). The element-to-element spread of the shrink at
+  slow is 1.6 to 1.9 ps, almost all from the input switches' thresholds
+  (mismatch bench, schematic ring), against about 1.0 ps that the row
+  needs, so three samples fall either side of the limit. A 1.25 times
+  larger bench current did not reduce the spread. With the trim DAC as it
+  was before the run above, the row was met at every corner (CI run of
   b4ff51e), but the uncalibrated step at trim 32 was then under the
   function row.
 * The calibrated trim is 50 at typical, 40 at slow and 48 at fast
@@ -332,7 +333,8 @@ figure names the run it comes from.
   ring before them (hold bench, see the crossings record). A cleared latch
   with its tap held active was simulated only in a development deck of one
   latch of each type.
-* The fine sweep of the whole converter (``make fine-sweep``) ran on the
-  ring before its switches were narrowed. At typical the converter's even
-  and odd bins differ by 1.94 ps, which the model misses, so the model's
-  DNL at typical can read up to about 0.3 LSB low.
+* The fine sweep of the whole converter (``make fine-sweep``) at typical,
+  trim 30, gives even and odd bins of 3.72 and 2.05 ps, a split of 0.58
+  LSB that no trim removes. The model gives 4.02 and 1.83 ps, so its DNL at
+  typical can read about 0.1 LSB high. Slow and fast were not swept on the
+  present ring.
