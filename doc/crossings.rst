@@ -282,3 +282,46 @@ fast_cold the uncalibrated step at trim 32 is 2.30 ps, under the function
 row's 2.67 ps. Both are on the list of open items. The sampler, start-up and
 bias benches were not rerun at the crossings with this ring.
 
+Present design
+--------------
+
+The convert, sampler, start-up and bias benches were run at every crossing
+and the ring bench at slow_hot, all on commit c29c873 with the narrower
+switches and the raised unit current of the trim DAC (development runs,
+drawn ring). The ring bench was not rerun at the other four crossings.
+``python3 sweeps/crossings_table.py`` collected the table from the runs.
+Every run found a DC operating point, and none fell back to a transient
+one. The start-up deck, with its 3 Gohm shunt, reached its operating point
+by source stepping at every crossing but fast_cold.
+
+.. code-block:: text
+
+    | bench | figure | fast_cold | slow_hot | fast_hot_low | sf | fs |
+    |---|---|---|---|---|---|---|
+    | ring | loop_delay_ns | - | 2.775 | - | - | - |
+    | ring | trim_low_ratio | - | 0.1217 | - | - | - |
+    | ring | trim_high_ratio | - | 1.495 | - | - | - |
+    | ring | td_ps | - | 86.76 | - | - | - |
+    | convert | code_400 | 111 | 34 | 76 | 83 | 70 |
+    | convert | code_800 | 276 | 144 | 220 | 228 | 207 |
+    | convert | step_mid_ps | 2.424 | 3.636 | 2.778 | 2.759 | 2.92 |
+    | startup | idle_toggles | 0 | 0 | 0 | 0 | 0 |
+    | startup | wrong_taps | 0 | 0 | 0 | 0 | 0 |
+    | sampler | r1_errors | 0 | 0 | 0 | 0 | 0 |
+    | sampler | min_width_rise_ps | 34.27 | 73.95 | 52.25 | 52.27 | 46.55 |
+    | sampler | min_width_fall_ps | 46.55 | 84.25 | 57.75 | 57.76 | 63.21 |
+    | bias | static_ua | 40.1 | 37 | 38.97 | 38.31 | 38.43 |
+    | bias | settle_ns | 1391 | 1412 | 1411 | 1404 | 1402 |
+
+Two figures miss a row of the locked corners. At fast_cold the uncalibrated
+step at trim 32 is 2.42 ps, under the function row's 2.67 ps. It was 2.30 ps
+before the DAC's unit current was raised. At slow_hot trim_high is 1.495,
+under the row's 1.5. Both stay on the list of open items.
+
+The step meets the function row at the other four crossings, with 2.76 to
+3.64 ps. At slow_hot the lap at trim 63 is 2.78 ns and trim_low is 0.12, so
+the loop_delay and trim_low rows are met there. The start-up bench reads no
+idle toggles and no wrong taps, and the sampler bench no failed checks, at
+any crossing, so the stability, startup and sampler_reset rows are met. The
+bias lines settle within 1.42 us after a full-scale trim step, inside the
+engine's wait.
