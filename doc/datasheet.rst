@@ -154,9 +154,9 @@ Using the macro
    the code was taken.
 
 Between a trim step and the next conversion, the engine waits 160 cycles
-(1.6 us) for the bias lines to settle, which they do within 1.34 us after a
-full-scale step at every corner and crossing (bias bench, schematic). ``clr`` and a low ``start_n`` must never
-overlap.
+(1.6 us) for the bias lines to settle, which they do within 1.41 us after a
+full-scale step at every crossing (bias bench, schematic, development runs
+on c29c873). ``clr`` and a low ``start_n`` must never overlap.
 
 Calibration
 -----------
@@ -318,7 +318,9 @@ figure names the run it comes from.
   (calibrate bench, CI run above), 13 codes below the top of the range at
   typical. The linearity bench calibrates its samples with its own model
   at 27 to 41 in the same run, and that gap to the calibrate bench is not
-  explained yet. At the slow and hot crossing trim_high is 1.49.
+  explained yet. At the slow and hot crossing trim_high is 1.495, and at
+  the fast and cold crossing the uncalibrated step at trim 32 is 2.42 ps,
+  under the function row's 2.67 ps (crossings record).
 * The element delay at trim 32 is 63, 86 and 53 ps at typical, slow and
   fast (ring bench on the drawn ring, CI run above) against the plan's 47
   to 65 ps. The input switches limit the slow edge.
