@@ -120,7 +120,9 @@ collects those runs. `make lap-sweep` runs the lap boundary sweep,
 `make fine-sweep` compares the converter's code bins with the linearity
 model (`doc/fine_sweep.rst`), and `make hold CORNER=fast` holds the outputs
 for 5 us after a conversion (also at a crossing with `make crossing
-BENCH=hold`). All three run outside CI. `python3 doc/plots.py
+BENCH=hold`). `make mismatch CORNER=slow` splits the element-to-element
+spread of the shrink by device group on three mismatch samples. All four
+run outside CI. `python3 doc/plots.py
 build/signoff/digit/spec` redraws the plots in `doc/` from the last `make
 signoff`, and `python3
 doc/results_table.py` writes the table above from a run's `values.csv`.
