@@ -288,7 +288,9 @@ Present design
 The convert, sampler, start-up and bias benches were run at every crossing
 and the ring bench at slow_hot, all on commit c29c873 with the narrower
 switches and the raised unit current of the trim DAC (development runs,
-drawn ring). The ring bench was not rerun at the other four crossings.
+drawn ring). The ring bench was then run at sf and fs on commit 7d74267,
+whose cells and layout are those of c29c873. It was not rerun at fast_cold
+and fast_hot_low.
 ``python3 sweeps/crossings_table.py`` collected the table from the runs.
 Every run found a DC operating point, and none fell back to a transient
 one. The start-up deck, with its 3 Gohm shunt, reached its operating point
@@ -298,10 +300,12 @@ by source stepping at every crossing but fast_cold.
 
     | bench | figure | fast_cold | slow_hot | fast_hot_low | sf | fs |
     |---|---|---|---|---|---|---|
-    | ring | loop_delay_ns | - | 2.775 | - | - | - |
-    | ring | trim_low_ratio | - | 0.1217 | - | - | - |
-    | ring | trim_high_ratio | - | 1.495 | - | - | - |
-    | ring | td_ps | - | 86.76 | - | - | - |
+    | ring | loop_delay_ns | - | 2.775 | - | 1.964 | 2.085 |
+    | ring | trim_low_ratio | - | 0.1217 | - | 0.0377 | 0.0052 |
+    | ring | trim_high_ratio | - | 1.495 | - | 1.652 | 1.669 |
+    | ring | td_ps | - | 86.76 | - | 61.39 | 65.18 |
+    | ring | shrink_even_ps | - | - | - | 4.261 | 7.333 |
+    | ring | shrink_odd_ps | - | - | - | 1.333 | -1.393 |
     | convert | code_400 | 111 | 34 | 76 | 83 | 70 |
     | convert | code_800 | 276 | 144 | 220 | 228 | 207 |
     | convert | step_mid_ps | 2.424 | 3.636 | 2.778 | 2.759 | 2.92 |
@@ -325,3 +329,11 @@ idle toggles and no wrong taps, and the sampler bench no failed checks, at
 any crossing, so the stability, startup and sampler_reset rows are met. The
 bias lines settle within 1.42 us after a full-scale trim step, inside the
 engine's wait.
+
+The ring bench reads the even and odd shrinks at the DC trip points of the
+receiving elements. Even minus odd is 2.9 ps at sf and 8.7 ps at fs, against
+5.4, 10.7 and 8.1 ps at typical, slow and fast in the CI run of c1dfc5b.
+These readings carry the difference between the DC trip point and the level
+at which a receiving element switches on a moving edge, so they overstate
+the true split. The fine sweep at typical gives a split of 1.67 ps between
+even and odd code bins (fine sweep record), and sf and fs were not swept.
