@@ -299,8 +299,8 @@ three samples at trim 32) gives 0.98 to 1.22 ps at typical, 1.58 to
 1.87 ps at slow and 0.87 to 1.13 ps at fast. With the switches' mismatch turned off it falls to 0.40 to
 0.44 ps and 0.37 to 0.40 ps, so the switches set 0.88 to 1.14 ps at typical
 and 1.53 to 1.83 ps at slow, the NMOS switch 1.13 to 1.68 ps and the PMOS
-switch 0.90 to 1.10 ps of it at slow. Each part is the root of a difference
-of two variances from other draws of the other devices, so a part can read
+switch 0.90 to 1.10 ps of it at slow. Each part is the root of the difference
+of two variances, each taken over only 32 elements, so a part can read
 low, and at fast one sample gives the NMOS switch no share at all. A 1.25 times larger bench current,
 which raises every starving and excess current alike, left the spread at
 slow at 1.54 to 1.88 ps, because at 1.08 V and -40 C the switches' own
