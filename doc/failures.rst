@@ -295,19 +295,20 @@ switches limit the edge at 1.08 V and -40 C and the element delay is 96 ps.
 
 The switches were later narrowed to 3 um and 2 um for the tap load, and the
 spread hardly moved. The mismatch bench (``make mismatch``, schematic ring,
-three samples at trim 32) gives 0.98 to 1.22 ps at typical, 1.58 to
-1.87 ps at slow and 0.87 to 1.13 ps at fast. With the switches' mismatch turned off it falls to 0.40 to
-0.44 ps and 0.37 to 0.40 ps, so the switches set 0.88 to 1.14 ps at typical
-and 1.53 to 1.83 ps at slow, the NMOS switch 1.13 to 1.68 ps and the PMOS
-switch 0.90 to 1.10 ps of it at slow. Each part is the root of the difference
-of two variances, each taken over only 32 elements, so a part can read
-low, and at fast one sample gives the NMOS switch no share at all. A 1.25 times larger bench current,
-which raises every starving and excess current alike, left the spread at
-slow at 1.54 to 1.88 ps, because at 1.08 V and -40 C the switches' own
-overdrive sets the edge. The peak DNL at slow of three samples therefore
-falls either side of the specification's 0.8 LSB (0.50 to 0.61 LSB on the
-schematic ring and 0.39 to 1.84 LSB on the extracted ring, whose samples
-draw other thresholds), and the row stays open.
+three samples at trim 32) gives 0.98 to 1.22 ps at typical, 1.58 to 1.87 ps
+at slow and 0.87 to 1.13 ps at fast. With the switches' mismatch turned off
+it falls to 0.40 to 0.44 ps and 0.37 to 0.40 ps, so the switches set 0.88 to
+1.14 ps at typical and 1.53 to 1.83 ps at slow, the NMOS switch 1.13 to 1.68
+ps and the PMOS switch 0.90 to 1.10 ps of it at slow. Each part is the root
+of the difference of two variances, each taken over only 32 elements, so a
+part can read low, and at fast one sample gives the NMOS switch no share at
+all. A 1.25 times larger bench current, which raises every starving and
+excess current alike, left the spread at slow at 1.54 to 1.88 ps, because at
+1.08 V and -40 C the switches' own overdrive sets the edge. The peak DNL at
+slow of three samples therefore falls either side of the specification's 0.8
+LSB (0.50 to 0.61 LSB on the schematic ring and 0.39 to 1.84 LSB on the
+extracted ring, whose samples draw other thresholds), and the row stays
+open.
 
 Shrink that rose for narrow pulses
 ----------------------------------
