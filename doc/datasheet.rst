@@ -335,8 +335,10 @@ figure names the run it comes from.
   ring before them (hold bench, see the crossings record). A cleared latch
   with its tap held active was simulated only in a development deck of one
   latch of each type.
-* The fine sweep of the whole converter (``make fine-sweep``) at typical,
-  trim 30, gives even and odd bins of 3.72 and 2.05 ps, a split of 0.58
-  LSB that no trim removes. The model gives 4.02 and 1.83 ps, so its DNL at
-  typical can read about 0.1 LSB high. Slow and fast were not swept on the
-  present ring.
+* The fine sweep of the whole converter (``make fine-sweep``) at trim 30
+  gives even and odd bins of 3.72 and 2.05 ps at typical and 4.17 and
+  2.78 ps at slow, a split of 0.58 and 0.40 LSB that no trim removes
+  (extracted ring, runs on c29c873 and 04b9c8d, see Fine transistor sweep).
+  The model gives 4.02 and 1.83 ps at typical and 3.55 and 3.31 ps at slow,
+  so its DNL can read about 0.1 LSB high at typical and about 0.16 LSB low
+  at slow. The fast corner was not swept on the present ring.

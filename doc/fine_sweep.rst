@@ -34,9 +34,10 @@ read with the same resolution, and its exact transitions are listed beside
 them. The difference of a bin is the converter's bin minus the model's grid
 bin, in LSB. A bin disagrees when that difference exceeds 0.25 LSB.
 
-A bin read on a 1 ps grid is uncertain by up to one step. That is
-0.35 LSB on the present ring, whose LSB at typical is about 2.9 ps, and
-0.29 LSB on the older ring at about 3.5 ps. A difference of one step
+A bin read on a 1 ps grid is uncertain by up to one step. On the present
+ring that is 0.35 LSB at typical and 0.29 LSB at slow, where the LSB is
+about 2.9 ps and 3.5 ps. On the older ring it is 0.29 LSB at typical and
+0.25 LSB at slow. A difference of one step
 therefore already counts as a disagreement, and only differences of two
 steps lie clearly beyond the sweep's resolution.
 
@@ -159,7 +160,8 @@ Both sides split even and odd codes, and the even codes are the wider ones.
 The converter's split is 1.67 ps (0.58 LSB) and the model's exact split is
 2.18 ps, so the model overstates the split by about 0.5 ps (0.18 LSB).
 
-Against the older ring at typical (see the next section), the LSB at trim 30
+Against the older ring at typical (see Result at typical on the older
+ring), the LSB at trim 30
 fell from 3.472 ps to 2.865 ps and the fine pass moved from 280 to 410 ps
 down to 250 to 360 ps. The converter's split changed little, from 1.94 ps
 (0.56 LSB) to 1.67 ps (0.58 LSB). The model, which showed no split on the
@@ -169,6 +171,131 @@ is two steps in both runs, which is 0.576 LSB on the older ring and
 0.698 LSB on the present one because its LSB is smaller. The mean
 transition offset grew from 2.46 ps to 4.21 ps.
 
+Result at slow
+--------------
+
+This run was made on commit 04b9c8d at slow, on the extracted ring through
+the lap sweep configuration, at trim code 30. Its ring, bias, trim DAC,
+sampler and counter are those of c29c873, and the bench is the one of the
+run at typical with its reference runs moved into shared code. The coarse
+pass needed one batch, from 470 to 580 ps, since code 62 lies near 470 ps
+at slow. The whole run took 35 minutes. Every figure below is from the
+transistor sweep (converter) or from the model built from the ring block
+runs of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - from
+   * - fine pass
+     - 131 inputs, 350 to 480 ps
+     - converter
+   * - invalid codes, steps other than 0 or +1
+     - 0, 0
+     - converter
+   * - codes with a bin
+     - 28 to 63
+     - converter
+   * - LSB (mean bin)
+     - 3.472 ps
+     - converter
+   * - mean bin of even codes
+     - 4.167 ps
+     - converter
+   * - mean bin of odd codes
+     - 2.778 ps
+     - converter
+   * - mean bin on the grid
+     - 3.417 ps
+     - model
+   * - mean bin of even and odd codes on the grid
+     - 3.667 ps and 3.167 ps
+     - model
+   * - mean bin of even and odd codes, exact
+     - 3.555 ps and 3.309 ps
+     - model
+   * - mean transition, converter minus model
+     - 3.41 ps
+     - both
+   * - worst bin difference
+     - 0.576 LSB
+     - both
+   * - bins that disagree by more than 0.25 LSB
+     - 16 of 36
+     - both
+
+The reference runs passed 324 elements at trim 24 and 195 at trim 56, and
+the narrowest widths were 135.4 ps and 127.8 ps.
+
+====  =========  =========  ==========  ==========  ========
+code  converter  model      model       difference  over
+      (ps)       grid (ps)  exact (ps)  (LSB)       0.25 LSB
+====  =========  =========  ==========  ==========  ========
+28    5          4          3.93        +0.29       yes
+29    2          3          3.66        -0.29       yes
+30    5          4          3.87        +0.29       yes
+31    3          4          3.58        -0.29       yes
+32    4          4          3.79        +0.00       no
+33    3          3          3.49        +0.00       no
+34    4          4          3.73        +0.00       no
+35    3          3          3.48        +0.00       no
+36    4          4          3.69        +0.00       no
+37    3          3          3.42        +0.00       no
+38    5          4          3.63        +0.29       yes
+39    2          3          3.36        -0.29       yes
+40    4          4          3.56        +0.00       no
+41    3          3          3.27        +0.00       no
+42    4          4          3.48        +0.00       no
+43    3          3          3.24        +0.00       no
+44    4          4          3.55        +0.00       no
+45    3          3          3.28        +0.00       no
+46    4          3          3.52        +0.29       yes
+47    3          4          3.28        -0.29       yes
+48    3          3          3.46        +0.00       no
+49    3          3          3.22        +0.00       no
+50    4          4          3.42        +0.00       no
+51    3          3          3.18        +0.00       no
+52    4          3          3.39        +0.29       yes
+53    3          3          3.17        +0.00       no
+54    4          4          3.39        +0.00       no
+55    2          3          3.18        -0.29       yes
+56    5          3          3.39        +0.58       yes
+57    2          4          3.18        -0.58       yes
+58    4          3          3.39        +0.29       yes
+59    3          3          3.19        +0.00       no
+60    4          4          3.41        +0.00       no
+61    2          3          3.18        -0.29       yes
+62    4          3          3.39        +0.29       yes
+63    4          3          3.21        +0.29       yes
+====  =========  =========  ==========  ==========  ========
+
+The bins of codes 28 to 31, 38, 39, 46, 47, 52, 55 to 58 and 61 to 63
+disagree by more than 0.25 LSB. Codes 56 and 57 are off by two steps
+(0.58 LSB), and the rest by one step (0.29 LSB). Most disagreeing bins have
+a neighbour that disagrees the other way, so they are single transitions
+that sit one or two steps away from the model's. Measured from the
+transition into code 28, no transition of the converter lies more than
+2 ps from the model's.
+
+Both sides make the even codes wider, but the model shows much less of the
+split than the converter. The converter's split is 1.39 ps (0.40 LSB) and
+the model's exact split is 0.25 ps, so at slow the model understates the
+split by about 1.1 ps (0.33 LSB), while at typical it overstates it by
+about 0.5 ps. The parity part of the model's DNL therefore reads about
+0.16 LSB low at slow and about 0.1 LSB high at typical.
+
+Against the older ring at slow (see Result at slow on the older ring), the
+LSB at trim 30 fell from 3.943 ps to 3.472 ps and the fine pass moved from
+370 to 510 ps down to 350 to 480 ps. Both runs needed the same coarse batch.
+The converter's split changed little, from 1.48 ps (0.38 LSB) to 1.39 ps
+(0.40 LSB). The model's split went from 2.51 ps, which overstated the
+converter's, to 0.25 ps, which understates it. The bins that disagree rose
+from 12 of 35 to 16 of 36, and the worst difference grew from one step
+(0.254 LSB) to two steps (0.576 LSB). The mean transition offset fell from
+4.50 ps to 3.41 ps.
+
 Result at typical on the older ring
 -----------------------------------
 
@@ -176,8 +303,7 @@ This run and the run at slow below were made with the ring of 89ab788,
 whose input switches were 4 um and 3 um wide and whose side pull-up was
 3 um, with the bench as committed in d209e3d (typical) and 6c03295 (slow).
 The excess currents were then a seventh lower per DAC unit, and the trim
-DAC's base leg had 4 units. On the present ring the sweep was rerun at
-typical only.
+DAC's base leg had 4 units.
 
 Run at typical on the extracted ring through the lap sweep configuration,
 at trim code 30. The whole run took 69 minutes. The
@@ -385,7 +511,6 @@ the model's split is larger than the converter's.
 What was not run
 ----------------
 
-On the present ring the sweep was run at typical only, and on the older
-ring at typical and slow, in each case at trim code 30. The fast corner,
-other trim codes, the later laps and mismatch samples were not run, nor
-the slow corner on the present ring.
+On the present ring and on the older ring the sweep was run at typical
+and slow, in each case at trim code 30. The fast corner, other trim codes,
+the later laps and mismatch samples were not run.
