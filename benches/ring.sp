@@ -66,8 +66,11 @@ meas dc trip_odd when v(replica_odd)=v(replica_in)
 set trip_even = "$&trip_even"
 set trip_odd = "$&trip_odd"
 
+* Each run stops at 15 ns. The second lap's trailing edge at tap 31 ends
+* by 12.9 ns at slow, where the lap at trim 0 is longest.
+
 * trim 32: laps 1 and 2, delay and per-tap widths
-tran 10p 18n 0 50p
+tran 10p 15n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
 meas tran lead0_32 when v(tap31)=$mid rise=2 from=6n
@@ -119,7 +122,7 @@ set shrink_even_ps = "$&shrink_even_ps"
 * trim 0
 alterparam bit5=0
 reset
-tran 10p 18n 0 50p
+tran 10p 15n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
 meas tran lead0_0 when v(tap31)=$mid rise=2 from=6n
@@ -137,7 +140,7 @@ alterparam bit3=1
 alterparam bit4=1
 alterparam bit5=1
 reset
-tran 10p 18n 0 50p
+tran 10p 15n 0 50p
 let vmid = v(vdd)[0]/2
 set mid = "$&vmid"
 meas tran lead0_63 when v(tap31)=$mid rise=2 from=6n
