@@ -174,7 +174,7 @@ the code that the engine chose.
 Results
 -------
 
-Figures from the local run of ``.ci/run`` on commit 62843db in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of ``.ci/run`` on commit 62843db in a fresh clone with an empty HOME. The run of a04c788, whose circuits are the same, gave the same figures in every row. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; the list of open items says why.
 
 .. code-block:: text

@@ -39,7 +39,7 @@ use the macro and the engine.
 
 ## Results
 
-Figures from the local run of `.ci/run` on commit 62843db in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of `.ci/run` on commit 62843db in a fresh clone with an empty HOME. The run of a04c788, whose circuits are the same, gave the same figures in every row. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; `signoff/pending` says why.
 
 | row | limit | unit | typical | slow | fast | simulated |
@@ -75,16 +75,14 @@ A dash means the row was not measured at that corner; `signoff/pending` says why
 The stretch rows gate nothing. The open rows (dnl and inl at slow) are listed
 with their causes in `signoff/pending` and in the datasheet's limitations.
 
-CI has not been timed on an idle machine since the ring was changed. The
-run of b4ff51e took 59 minutes (3516 s) on 8 cores while two transistor
-sweeps shared the machine, and the runs of 62843db and later overlapped each
-other. The last run on an otherwise idle machine (571344d) took 42 minutes,
-with `signoff/digit.toml`'s benches taking 29 minutes and its four planted
-faults 11 minutes. All of these are above the aim of 30 minutes. Most of
-the time goes to the linearity bench (two ring block runs for each of nine
-mismatch samples, 6 to 16 minutes each in the run of b4ff51e) and to the
-calibrate and agreement benches, which simulate the whole converter at five
-input widths.
+The last CI run (a04c788, fresh clone, empty HOME, otherwise idle 8-core
+machine) took 43 minutes (2592 s), above the aim of 30 minutes. The benches
+of `signoff/digit.toml` took 31 minutes, its four planted faults 11 minutes
+and `signoff/ring.toml` under 2 minutes. The calibrate bench, which runs the
+ring at four trim codes and the whole converter at five input widths, takes
+16 to 20 minutes a corner and sets the length of the run. The agreement
+bench repeats it at typical (11 minutes), and each of the nine linearity
+runs takes 7 to 10 minutes.
 
 ## Sign-off
 
