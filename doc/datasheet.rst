@@ -319,9 +319,10 @@ figure names the run it comes from.
   typical. The linearity bench calibrates its mismatch samples at 27 to 41
   in the same run, because those samples shrink 26 to 35% more at trim 24
   than the ring without mismatch, which the same model calibrates at 50 at
-  typical and 41 at slow (records of the fine sweeps). Which devices'
-  mismatch raises the shrink is not separated, and the engine calibrates
-  each part at its own code. At the slow and hot crossing trim_high is 1.495, and at
+  typical and 41 at slow (records of the fine sweeps). The mismatch of the
+  bias and the trim DAC raises the shrink, and the elements' own mismatch
+  adds to it (development runs on the schematic ring). The engine
+  calibrates each part at its own code. At the slow and hot crossing trim_high is 1.495, and at
   the fast and cold crossing the uncalibrated step at trim 32 is 2.42 ps,
   under the function row's 2.67 ps (crossings record).
 * The element delay at trim 32 is 63, 86 and 53 ps at typical, slow and
