@@ -85,7 +85,7 @@ fine-sweep: layout
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/lap_sweep.toml fine_sweep --corner $(CORNER) | tee build/fine_sweep_$(CORNER).txt
 
-# spread of the element shrink split by device group, three mismatch samples, outside CI; record in doc/design_review.rst
+# spread of the element shrink split by device group, three mismatch samples, outside CI; record in doc/failures.rst
 mismatch:
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/mismatch.toml mismatch --corner $(CORNER) --samples 3 | tee build/mismatch_$(CORNER).txt

@@ -37,7 +37,7 @@ def without_mismatch(netlist, names):
             inside = True
         elif re.match(r"(?i)^\.ends\b", line):
             inside = False
-        elif inside and line.split()[:1] and line.split()[0].lower() in names:
+        elif inside and line.split() and line.split()[0].lower() in names:
             line += " mm_ok=0"
             found += 1
         lines.append(line)
@@ -52,10 +52,10 @@ def element_shrinks(widths):
     element = (position - 1) % runs.TAPS
     shrink = -np.diff(widths)
     wide = (widths[:-1] > WIDE_PS[0]) & (widths[:-1] < WIDE_PS[1]) & (position > 2)
-    counts = np.array([np.count_nonzero(wide & (element == k)) for k in range(runs.TAPS)])
-    if np.any(counts == 0):
+    passages = [shrink[wide & (element == k)] for k in range(runs.TAPS)]
+    if any(found.size == 0 for found in passages):
         raise measure.MeasureError("an element saw no pulse in the wide range")
-    return np.array([shrink[wide & (element == k)].mean() for k in range(runs.TAPS)])
+    return np.array([found.mean() for found in passages])
 
 
 def main():
