@@ -308,8 +308,8 @@ figure names the run it comes from.
 * Peak DNL at slow is 1.21 and 1.84 LSB in two of three samples against
   0.8 LSB (CI run above). The element-to-element spread of the shrink at
   slow is 1.6 to 1.9 ps, almost all from the input switches' thresholds
-  (mismatch bench, schematic ring), against about 1.0 ps that the row
-  needs, so three samples fall either side of the limit. A 1.25 times
+  (mismatch bench, schematic ring), against the plan's 1.0 ps, so three
+  samples fall either side of the limit. A 1.25 times
   larger bench current did not reduce the spread. With the trim DAC as it
   was before the run above, the row was met at every corner (CI run of
   b4ff51e), but the uncalibrated step at trim 32 was then under the
@@ -322,9 +322,10 @@ figure names the run it comes from.
   typical and 41 at slow (records of the fine sweeps). The mismatch of the
   bias and the trim DAC raises the shrink, and the elements' own mismatch
   adds to it (development runs on the schematic ring). The engine
-  calibrates each part at its own code. At the slow and hot crossing trim_high is 1.495, and at
-  the fast and cold crossing the uncalibrated step at trim 32 is 2.42 ps,
-  under the function row's 2.67 ps (crossings record).
+  calibrates each part at its own code. At the slow and hot crossing
+  trim_high is 1.495, and at the fast and cold crossing the uncalibrated
+  step at trim 32 is 2.42 ps, under the function row's 2.67 ps (crossings
+  record).
 * The element delay at trim 32 is 63, 86 and 53 ps at typical, slow and
   fast (ring bench on the drawn ring, CI run above) against the plan's 47
   to 65 ps. The input switches limit the slow edge.

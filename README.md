@@ -79,10 +79,10 @@ The last CI run (a04c788, fresh clone, empty HOME, otherwise idle 8-core
 machine) took 43 minutes (2592 s), above the aim of 30 minutes. The benches
 of `signoff/digit.toml` took 31 minutes, its four planted faults 11 minutes
 and `signoff/ring.toml` under 2 minutes. The calibrate bench, which runs the
-ring at four trim codes and the whole converter at five input widths, takes
-16 to 20 minutes a corner and sets the length of the run. The agreement
-bench repeats it at typical (11 minutes), and each of the nine linearity
-runs takes 7 to 10 minutes.
+ring at four trim codes and the whole converter at five input widths, is the
+longest at 16 to 20 minutes a corner. The agreement bench repeats it at
+typical (11 minutes), starts 20 minutes into the benches and ends them, and
+each of the nine linearity runs takes 7 to 10 minutes.
 
 ## Sign-off
 
