@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold mismatch crossing clean
+.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold mismatch element crossing clean
 
 all: test
 
@@ -89,6 +89,11 @@ fine-sweep: layout
 mismatch:
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/mismatch.toml mismatch --corner $(CORNER) --samples 3 | tee build/mismatch_$(CORNER).txt
+
+# delay, switch-width test, narrow-pulse shrink and energy of the element in a chain, outside CI; record in doc/budget.rst
+element:
+	mkdir -p build
+	$(SIGNOFF) sim sweeps/element.toml element --corner $(CORNER) | tee build/element_$(CORNER).txt
 
 # one bench at a crossing outside the locked corners (sf, fs, slow_hot, fast_hot_low)
 crossing:

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 vdn dfixn 0 0.4
 vdp dfixp 0 {vdd-0.4}
-ibias vdd ibias 20u
+ibias vdd ibias 10u
 
 * trim bits: code 32, then 0, 63 and 0 again
 .param tr=50p

@@ -4,7 +4,7 @@
 
 * supply and bench current
 vdd vdd 0 {vdd}
-ibias_source vdd ibias_drive 20u
+ibias_source vdd ibias_drive 10u
 ribias ibias_drive ibias 1k
 
 * trim code 32

@@ -10,7 +10,7 @@ Element and bias line jitter
 * supply and bench current
 * The bench current source is noiseless, so its own noise is not counted.
 vdd vdd 0 {vdd}
-ibias_source vdd ibias_drive 20u
+ibias_source vdd ibias_drive 10u
 ribias ibias_drive ibias 1k
 
 * trim code 32

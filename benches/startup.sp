@@ -4,9 +4,9 @@
 
 * supply, bench currents and trim code 0
 vdd vdd 0 {vdd}
-ibias_source_a vdd ibias_drive_a 20u
+ibias_source_a vdd ibias_drive_a 10u
 ribias_a ibias_drive_a ibias_a 1k
-ibias_source_b vdd ibias_drive_b 20u
+ibias_source_b vdd ibias_drive_b 10u
 ribias_b ibias_drive_b ibias_b 1k
 vtrim trim_drive 0 0
 rtrim0 trim_drive trim0 1k

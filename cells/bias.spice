@@ -46,17 +46,14 @@ x15 n15 g s b sg13_lv_nmos w={w} l=0.2u
 * computes them from w.
 .subckt bias ibias ix vbp vbn vbpx vbnx vref vdd vss
 
-* bench current diode, ten units against two in series below
+* Bench current diode, five units against two in series below. A 10 uA
+* bench current keeps the generators at 1 uA and halves its share of the
+* conversion energy.
 xmi0 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
 xmi1 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
 xmi2 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
 xmi3 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
 xmi4 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
-xmi5 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
-xmi6 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
-xmi7 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
-xmi8 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
-xmi9 ibias ibias vss vss sg13_lv_nmos w=5u l=10u
 
 * 1 uA into the vbp generator, two units in series
 xmn1a vbp ibias mn1 vss sg13_lv_nmos w=5u l=10u

@@ -10,7 +10,16 @@
 xcip clr_n clr vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcin clr_n clr vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* Start stretcher. The weak pull-up of the second inverter delays the end
+* of the low pulse on start_n, so every input enters the ring about 50 ps
+* wider at slow and 30 ps at typical, above the widths at which a pulse
+* shrinks faster as it nears its death.
+xsp1 start_a start_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsn1 start_a start_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsp2 start_b start_a vdd vdd sg13_lv_pmos w=1.35u l=0.13u
+xsn2 start_b start_a vss vss sg13_lv_nmos w=1.5u l=0.13u
+
 * elements 30 and 31
 xe30 tap29 clr_n tap30 vbn vbp vbnx vbpx vdd vss ring_even
-xe31 tap30 start_n tap31 vbn vbp vbnx vbpx vdd vss ring_odd
+xe31 tap30 start_b tap31 vbn vbp vbnx vbpx vdd vss ring_odd
 .ends coupling

@@ -16,9 +16,20 @@ xring start_n clr vbp vbn vbpx vbnx
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vdd vss ring
 xsampler tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 clr
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss sampler
-xcounter q31 q15 clr cnt0 cnt1 cnt2 cnt3 half ovf vdd vss counter
+xcounter clk_lap clk_half clr cnt0 cnt1 cnt2 cnt3 half ovf vdd vss counter
+
+* Buffer the counter clocks, so that latches 15 and 31 carry the same
+* load as the others and set before their reset arrives at slow.
+xbl1 lap_b q31 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbl2 lap_b q31 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xbl3 clk_lap lap_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbl4 clk_lap lap_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbh1 half_b q15 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbh2 half_b q15 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xbh3 clk_half half_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbh4 clk_half half_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Counter clock wires run the length of the ring, estimate
-cwclk q31 vss 5f
-cwhalf q15 vss 5f
+cwclk clk_lap vss 5f
+cwhalf clk_half vss 5f
 .ends digit_core

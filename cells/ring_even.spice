@@ -22,10 +22,10 @@ xnd nn vss foot vss sg13_lv_nmos w=2u l=0.2u
 
 * Input switches at the minimum L. Longer ones limited the edge current
 * and doubled the delay; their threshold spread sets most of the
-* element-to-element spread of the shrink. Wider ones (4u and 3u) load the
-* tap so much that it settles too late for pulses under 400 ps at slow, and
-* they cost a sixth more energy a pass.
-xsp out in np vdd sg13_lv_pmos w=3u l=0.13u
+* element-to-element spread of the shrink. A 2.75 um PMOS balances the
+* pull-up and pull-down delays at every corner, where 3 um left the
+* pull-down 2 to 5 ps slower, and takes 4% off the energy of a pass.
+xsp out in np vdd sg13_lv_pmos w=2.75u l=0.13u
 xsn out in nn vss sg13_lv_nmos w=2u l=0.13u
 
 * Side input: a parallel pull-up and a foot device below the starving

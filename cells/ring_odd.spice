@@ -18,7 +18,7 @@ xnx nn vbnx foot vss sg13_lv_nmos w=2u l=0.2u
 xpd np vdd vdd vdd sg13_lv_pmos w=4u l=0.2u
 
 * input switches
-xsp out in np vdd sg13_lv_pmos w=3u l=0.13u
+xsp out in np vdd sg13_lv_pmos w=2.75u l=0.13u
 xsn out in nn vss sg13_lv_nmos w=2u l=0.13u
 
 * side input

@@ -11,7 +11,7 @@ CLEAR_END_NS = 5.0
 START_NS = 6.0
 EDGE_PS = 40.0
 COUNTER_LAPS = 15
-IBIAS_UA = 20.0
+IBIAS_UA = 10.0
 
 ODD_TAPS = tuple(range(1, TAPS, 2))
 TAP_NODES = " ".join(f"tap{k}" for k in range(TAPS))
@@ -66,9 +66,13 @@ def cleared_hints():
     outputs = " ".join(f"v({name})=0" for name in ("cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"))
     stages = " ".join(f"v(xcore.xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
     latches = " ".join(f"v(xcore.xsampler.xl{k}.y)=0 v(xcore.xsampler.xl{k}.qn)={{vdd}}" for k in range(TAPS))
-    bias = ("v(ibias)=0.33 v(xcore.vbn)=0.64 v(xcore.vbnx)=0.51 v(xcore.vref)=0.26 "
-            "v(xcore.vbp)={vdd-0.72} v(xcore.vbpx)={vdd-0.56} v(xcore.ix)={vdd-0.56}")
-    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n.nodeset {bias}"
+    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n{bias_hints('xcore.')}"
+
+
+def bias_hints(prefix):
+    """Bias lines near their levels, for gmin and source stepping."""
+    return (f".nodeset v(ibias)=0.33 v({prefix}vbn)=0.64 v({prefix}vbnx)=0.51 v({prefix}vref)=0.26 "
+            f"v({prefix}vbp)={{vdd-0.72}} v({prefix}vbpx)={{vdd-0.56}} v({prefix}ix)={{vdd-0.56}}")
 
 
 def ring_block(code, width_ps):
@@ -88,6 +92,7 @@ def ring_deck(code, width_ps, stop_ns, header, netlist):
     body = "\n".join([
         ring_block(code, width_ps),
         operating_point_hints(""),
+        bias_hints(""),
         ".control",
         "save " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " " + " ".join(f"v(q{k})" for k in range(TAPS)),
         f"tran 10p {stop_ns}n 0 50p",
@@ -239,6 +244,7 @@ def tap_deck(code, width_ps, most_ns, header, netlist, vdd):
         ring_block(code, width_ps),
         replica_lines(),
         operating_point_hints(""),
+        bias_hints(""),
         ".control",
         "save " + " ".join(f"v({node})" for node in replicas) + " " + " ".join(f"v(tap{k})" for k in range(TAPS)),
 
