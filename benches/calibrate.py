@@ -35,6 +35,7 @@ def main():
     one = by_width[1000.0]
     windows = [(start, one["settled_s"]), (READ_NS * 1e-9, READ_NS * 1e-9 + 10e-9)]
     energy = measure.energy_j(one["time"], one["supply_a"], vdd, windows)
+    parts = {part: measure.energy_j(one["time"], current, vdd, windows) for part, current in one["parts_a"].items()}
 
     print(f"trim_code = {code}")
     print(f"fit_lsb_ps = {fit.shrink_ps(code):.4f}")
@@ -43,6 +44,8 @@ def main():
     print(f"conversion_ns = {(longest['settled_s'] - start) * 1e9:.3f}")
     print(f"overflow = {longest['ovf']}")
     print(f"energy_pj = {energy * 1e12:.3f}")
+    for part, value in parts.items():
+        print(f"{part}_energy_pj = {value * 1e12:.3f}")
     print(f"code_error_lsb = {measure.largest_error(predicted, [result['code'] for result in results]):.3f}")
 
 

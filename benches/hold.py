@@ -51,7 +51,7 @@ def bias_deck(header, netlist):
         *(f"print {name}_op" for name in names),
         ".endc",
     ])
-    return spice.deck("bias lines before a hold run", body, header, netlist, with_core=True)
+    return spice.deck("bias lines before a hold run", body, header, netlist)
 
 
 def bias_levels(log):
@@ -76,7 +76,7 @@ def hold_deck(header, netlist, levels):
         "wrdata bits.txt " + " ".join(f"v({name})" for name in OUTPUTS),
         ".endc",
     ])
-    return spice.deck(f"hold of a {WIDTH_PS:.0f} ps conversion at trim {TRIM_CODE}", body, header, netlist, with_core=True)
+    return spice.deck(f"hold of a {WIDTH_PS:.0f} ps conversion at trim {TRIM_CODE}", body, header, netlist)
 
 
 def main():

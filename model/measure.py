@@ -94,6 +94,10 @@ def settled_time(time, signals, level):
 def energy_j(time, supply_a, vdd, windows):
     """Supply energy over a list of (start, stop) windows in seconds."""
     time, supply_a = np.asarray(time, float), np.asarray(supply_a, float)
+    if time.ndim != 1 or supply_a.shape != time.shape or time.size < 2:
+        raise MeasureError(f"a supply current of {supply_a.size} samples against {time.size} times")
+    if not (np.all(np.isfinite(supply_a)) and np.all(np.isfinite(time))):
+        raise MeasureError("the supply current record holds values that are not numbers")
     total = 0.0
     for start, stop in windows:
         if not time[0] <= start < stop <= time[-1]:

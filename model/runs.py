@@ -14,9 +14,6 @@ COUNTER_LAPS = 15
 IBIAS_UA = 20.0
 
 ODD_TAPS = tuple(range(1, TAPS, 2))
-TAP_NODES = " ".join(f"tap{k}" for k in range(TAPS))
-Q_NODES = " ".join(f"q{k}" for k in range(TAPS))
-TRIM_NODES = " ".join(f"trim{k}" for k in range(6))
 
 
 def trim_sources(code):
@@ -29,7 +26,11 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
-def stimulus(width_ps, read_ns=None):
+def supply_sources(nodes):
+    return "\n".join(f"{node} {node} 0 {{vdd}}" for node in nodes)
+
+
+def stimulus(width_ps, read_ns=None, bench_supply="vdd"):
     """Bench current, clear from power-up, one start_n pulse and an optional
     clear after the read, all through driver resistance with real edges."""
     edge = EDGE_PS * 1e-12
@@ -39,8 +40,7 @@ def stimulus(width_ps, read_ns=None):
     if read_ns is not None:
         clear += f" {read_ns}n 0 {read_ns * 1e-9 + edge:.6e} {{vdd}}"
     return "\n".join([
-        "vdd vdd 0 {vdd}",
-        f"ibias_source vdd ibias_drive {IBIAS_UA}u",
+        f"ibias_source {bench_supply} ibias_drive {IBIAS_UA}u",
         "ribias ibias_drive ibias 1k",
         f"vstart start_drive 0 pwl(0 {{vdd}} {start:.6e} {{vdd}} {start + edge:.6e} 0 {stop:.6e} 0 "
         f"{stop + edge:.6e} {{vdd}})",
@@ -71,16 +71,64 @@ def cleared_hints():
     return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n.nodeset {bias}"
 
 
+# Blocks of digit_core by the supply that the converter deck gives them.
+# The bench current is drawn from the bias supply.
+SUPPLIES = {"ring": "vdd_ring", "sampler": "vdd_sampler", "counter": "vdd_sampler",
+            "bias": "vdd_bias", "trim_dac": "vdd_bias"}
+PARTS = {"ring": "vdd_ring", "sampler": "vdd_sampler", "bias": "vdd_bias"}
+RING_BLOCKS = ("bias", "trim_dac", "ring", "sampler")
+
+
+def block_of(element):
+    """Subcircuit name of an instance line, or None for a primitive."""
+    if element[0][0].lower() != "x":
+        return None
+    names = [token for token in element[1:] if "=" not in token]
+    if len(names) < 2:
+        raise spice.SimulationError(f"instance {element[0]} of digit_core has no nodes")
+    return names[-1].lower()
+
+
+def core_lines(blocks):
+    """digit_core's instances of the given blocks, on the deck's own nodes,
+    which carry the names of digit_core's ports and inner nets."""
+    _, elements = spice.core_netlist()
+    chosen = [element for element in elements if block_of(element) in blocks]
+    missing = set(blocks) - {block_of(element) for element in chosen}
+    if missing:
+        raise spice.SimulationError(f"digit_core holds no instance of {sorted(missing)}")
+    return "\n".join(" ".join("0" if token == "vss" else token for token in element) for element in chosen)
+
+
 def ring_block(code, width_ps):
     """Stimulus, trim inputs, bias, trim DAC, ring and its sampler load."""
     return "\n".join([
+        supply_sources(["vdd"]),
         stimulus(width_ps),
         trim_sources(code),
-        "xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias",
-        f"xdac vref {TRIM_NODES} ix vdd 0 trim_dac",
-        f"xring start_n clr vbp vbn vbpx vbnx {TAP_NODES} vdd 0 ring",
-        f"xsampler {TAP_NODES} clr {Q_NODES} vdd 0 sampler",
+        core_lines(RING_BLOCKS),
     ])
+
+
+def split_core():
+    """digit_core with its one vdd port replaced by a supply port a part,
+    each instance on the supply of its block, and the instance line."""
+    ports, elements = spice.core_netlist()
+    if ports.count("vdd") != 1:
+        raise spice.SimulationError(f"digit_core has ports {ports}")
+    at = ports.index("vdd")
+    split_ports = ports[:at] + list(PARTS.values()) + ports[at + 1:]
+    lines = [".subckt digit_core_split " + " ".join(split_ports)]
+    for element in elements:
+        if "vdd" in element[1:]:
+            block = block_of(element)
+            if block not in SUPPLIES:
+                raise spice.SimulationError(f"{element[0]} of digit_core is on vdd and has no supply part")
+            element = [SUPPLIES[block] if token == "vdd" else token for token in element]
+        lines.append(" ".join(element))
+    lines.append(".ends digit_core_split")
+    nodes = ["0" if port == "vss" else port for port in split_ports]
+    return "\n".join(lines), f"xcore {' '.join(nodes)} digit_core_split"
 
 
 def ring_deck(code, width_ps, stop_ns, header, netlist):
@@ -99,12 +147,15 @@ def ring_deck(code, width_ps, stop_ns, header, netlist):
 
 
 def core_block(code, width_ps, read_ns=None, hints=None):
-    """Stimulus, trim inputs and the whole converter with its operating-point
-    hints, by default those of a cleared converter."""
+    """Stimulus, trim inputs and the whole converter, a supply for each part,
+    with its operating-point hints, by default those of a cleared converter."""
+    definition, instance = split_core()
     return "\n".join([
-        stimulus(width_ps, read_ns),
+        definition,
+        supply_sources(PARTS.values()),
+        stimulus(width_ps, read_ns, bench_supply=PARTS["bias"]),
         trim_sources(code),
-        f"xcore ibias start_n clr {TRIM_NODES} {Q_NODES} cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 digit_core",
+        instance,
         operating_point_hints("xcore."),
         hints or cleared_hints(),
     ])
@@ -113,16 +164,17 @@ def core_block(code, width_ps, read_ns=None, hints=None):
 def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True):
     """Whole converter, one conversion, then a 10 ns clear unless told not to."""
     bits = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
+    currents = " ".join(f"i({source})" for source in PARTS.values())
     body = "\n".join([
         core_block(code, width_ps, read_ns if clear_after else None),
         ".control",
-        "save i(vdd) " + " ".join(f"v({bit})" for bit in bits),
+        f"save {currents} " + " ".join(f"v({bit})" for bit in bits),
         f"tran 10p {read_ns + 10.5 if clear_after else read_ns}n 0 50p",
         *(f"meas tran {bit}_end find v({bit}) at={read_ns - 0.2}n" for bit in bits),
-        "wrdata bits.txt i(vdd) " + " ".join(f"v({bit})" for bit in bits),
+        f"wrdata bits.txt {currents} " + " ".join(f"v({bit})" for bit in bits),
         ".endc",
     ])
-    return spice.deck(f"conversion of {width_ps:.0f} ps at trim {code}", body, header, netlist, with_core=True)
+    return spice.deck(f"conversion of {width_ps:.0f} ps at trim {code}", body, header, netlist)
 
 
 def final_bits(log, names, vdd):
@@ -190,16 +242,19 @@ def elements_passed(q, laps):
 
 
 def core_result(folder, log, vdd, read_ns):
-    """Code, settle time, overflow and supply current record of one conversion."""
+    """Code, settle time, overflow and supply current record of one
+    conversion, the current in total and by part."""
     names = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
     bits = final_bits(log, names, vdd)
     q, count, half, ovf = bits[:TAPS], int(bits[32] + 2 * bits[33] + 4 * bits[34] + 8 * bits[35]), int(bits[36]), int(bits[37])
     code_value, valid = encoder.encode(q, count, half, ovf)
-    time, columns = measure.read_wrdata(folder / "bits.txt", 1 + len(names))
+    time, columns = measure.read_wrdata(folder / "bits.txt", len(PARTS) + len(names))
+    parts = {part: -column for part, column in zip(PARTS, columns)}
+    signals = columns[len(PARTS):]
     before_read = time < (read_ns - 0.2) * 1e-9
-    settled = measure.settled_time(time[before_read], [column[before_read] for column in columns[1:]], vdd / 2)
+    settled = measure.settled_time(time[before_read], [signal[before_read] for signal in signals], vdd / 2)
     return {"code": code_value, "valid": bool(valid), "ovf": ovf, "settled_s": settled,
-            "time": time, "supply_a": -columns[0], "q": q, "count": count, "half": half}
+            "time": time, "supply_a": sum(parts.values()), "parts_a": parts, "q": q, "count": count, "half": half}
 
 
 # Replica elements for the trip points. Each has its side input high and its

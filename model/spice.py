@@ -38,18 +38,47 @@ def signoff_files():
     return header, netlist, folder
 
 
-def core_subcircuit():
-    """The top level without its block includes, which the netlist already holds."""
-    lines = CORE.read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+def subcircuit(text, name):
+    """Ports and elements of one subcircuit, each element a list of tokens
+    with its continuation lines joined and its comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.split(";")[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise SimulationError(f"a continuation line opens the text of {name}")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    tokens = [line.split() for line in lines]
+    opens = [index for index, line in enumerate(tokens)
+             if line[0].lower() == ".subckt" and len(line) > 1 and line[1].lower() == name.lower()]
+    if len(opens) != 1:
+        raise SimulationError(f"found {len(opens)} definitions of subcircuit {name}")
+    first = opens[0]
+    ends = [index for index in range(first + 1, len(tokens)) if tokens[index][0].lower() == ".ends"]
+    nested = [index for index in range(first + 1, len(tokens)) if tokens[index][0].lower() == ".subckt"]
+    if not ends or (nested and nested[0] < ends[0]):
+        raise SimulationError(f"subcircuit {name} has no .ends of its own")
+    ports = tokens[first][2:]
+    if not ports or any("=" in port for port in ports):
+        raise SimulationError(f"subcircuit {name} has ports {ports}")
+    elements = tokens[first + 1:ends[0]]
+    for element in elements:
+        if element[0].startswith("."):
+            raise SimulationError(f"subcircuit {name} holds a {element[0]} line")
+    return ports, elements
 
 
-def deck(title, body, header, netlist, with_core=False):
-    parts = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
-    if with_core:
-        parts.append(core_subcircuit())
-    parts += [body.rstrip(), ".end", ""]
-    return "\n".join(parts)
+def core_netlist():
+    """Ports and elements of the top level, digit_core."""
+    return subcircuit(CORE.read_text(), "digit_core")
+
+
+def deck(title, body, header, netlist):
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', body.rstrip(), ".end", ""])
 
 
 def figures(text):
