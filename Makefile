@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold mismatch crossing clean
+.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold mismatch sampler-energy crossing clean
 
 all: test
 
@@ -89,6 +89,11 @@ fine-sweep: layout
 mismatch:
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/mismatch.toml mismatch --corner $(CORNER) --samples 3 | tee build/mismatch_$(CORNER).txt
+
+# sampler energy of a 1 ns conversion from its switched capacitance, outside CI; record in doc/failures.rst
+sampler-energy: layout
+	mkdir -p build
+	$(SIGNOFF) sim sweeps/sampler_energy.toml sampler_energy --corner $(CORNER) | tee build/sampler_energy_$(CORNER).txt
 
 # one bench at a crossing outside the locked corners (sf, fs, slow_hot, fast_hot_low)
 crossing:

@@ -79,22 +79,14 @@ PARTS = {"ring": "vdd_ring", "sampler": "vdd_sampler", "bias": "vdd_bias"}
 RING_BLOCKS = ("bias", "trim_dac", "ring", "sampler")
 
 
-def block_of(element):
-    """Subcircuit name of an instance line, or None for a primitive."""
-    if element[0][0].lower() != "x":
-        return None
-    names = [token for token in element[1:] if "=" not in token]
-    if len(names) < 2:
-        raise spice.SimulationError(f"instance {element[0]} of digit_core has no nodes")
-    return names[-1].lower()
-
-
-def core_lines(blocks):
-    """digit_core's instances of the given blocks, on the deck's own nodes,
-    which carry the names of digit_core's ports and inner nets."""
+def core_lines(blocks, wires=False):
+    """digit_core's instances of the given blocks, and its wire capacitors
+    if asked, on the deck's own nodes, which carry the names of digit_core's
+    ports and inner nets."""
     _, elements = spice.core_netlist()
-    chosen = [element for element in elements if block_of(element) in blocks]
-    missing = set(blocks) - {block_of(element) for element in chosen}
+    chosen = [element for element in elements
+              if spice.instance_of(element) in blocks or (wires and spice.instance_of(element) is None)]
+    missing = set(blocks) - {spice.instance_of(element) for element in chosen}
     if missing:
         raise spice.SimulationError(f"digit_core holds no instance of {sorted(missing)}")
     return "\n".join(" ".join("0" if token == "vss" else token for token in element) for element in chosen)
@@ -121,7 +113,7 @@ def split_core():
     lines = [".subckt digit_core_split " + " ".join(split_ports)]
     for element in elements:
         if "vdd" in element[1:]:
-            block = block_of(element)
+            block = spice.instance_of(element)
             if block not in SUPPLIES:
                 raise spice.SimulationError(f"{element[0]} of digit_core is on vdd and has no supply part")
             element = [SUPPLIES[block] if token == "vdd" else token for token in element]
@@ -161,17 +153,21 @@ def core_block(code, width_ps, read_ns=None, hints=None):
     ])
 
 
-def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True):
-    """Whole converter, one conversion, then a 10 ns clear unless told not to."""
+def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True, record=()):
+    """Whole converter, one conversion, then a 10 ns clear unless told not to.
+    Nodes to record are written with the outputs to activity.raw."""
     bits = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
     currents = " ".join(f"i({source})" for source in PARTS.values())
+    recorded = [node for node in record if node not in bits]
     body = "\n".join([
         core_block(code, width_ps, read_ns if clear_after else None),
         ".control",
         f"save {currents} " + " ".join(f"v({bit})" for bit in bits),
+        *("save " + " ".join(f"v({node})" for node in recorded[at:at + 16]) for at in range(0, len(recorded), 16)),
         f"tran 10p {read_ns + 10.5 if clear_after else read_ns}n 0 50p",
         *(f"meas tran {bit}_end find v({bit}) at={read_ns - 0.2}n" for bit in bits),
         f"wrdata bits.txt {currents} " + " ".join(f"v({bit})" for bit in bits),
+        *(["set filetype=binary", "write activity.raw"] if record else []),
         ".endc",
     ])
     return spice.deck(f"conversion of {width_ps:.0f} ps at trim {code}", body, header, netlist)

@@ -77,6 +77,69 @@ def core_netlist():
     return subcircuit(CORE.read_text(), "digit_core")
 
 
+def cell_definitions(names):
+    """Ports and elements of each named subcircuit, from cells/NAME.spice."""
+    definitions = {}
+    for name in names:
+        path = ROOT / "cells" / f"{name}.spice"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+        definitions[name] = subcircuit(path.read_text(), name)
+    return definitions
+
+
+def instance_of(element):
+    """Subcircuit of an instance line, or None for another element."""
+    if element[0][0].lower() != "x":
+        return None
+    names = [token for token in element[1:] if "=" not in token]
+    if len(names) < 2:
+        raise SimulationError(f"instance {element[0]} has no nodes")
+    return names[-1].lower()
+
+
+def element_nodes(element):
+    """Nodes of an instance, a MOS device or a two-terminal element."""
+    kind = element[0][0].lower()
+    if kind == "x":
+        return [token for token in element[1:] if "=" not in token][:-1]
+    if kind == "m":
+        return element[1:5]
+    if kind in "rclvi":
+        return element[1:3]
+    raise SimulationError(f"element {element[0]} is of no kind that is read here")
+
+
+def flatten(definitions, elements, path, ports, cell=""):
+    """Every device below a list of elements, each an instance of no given
+    definition, as a dict of the path and cell that hold it, its tokens and
+    its nets, local and flattened. The ports map nets of the elements to
+    their flattened names; other nets take the path as prefix, as ngspice
+    names them."""
+    def flat(net):
+        if net in ports:
+            return ports[net]
+        if net == "0":
+            return net
+        return f"{path}.{net}" if path else net
+
+    devices = []
+    for element in elements:
+        kind = instance_of(element)
+        nodes = element_nodes(element)
+        if kind not in definitions:
+            devices.append({"path": path, "cell": cell, "element": element, "nets": nodes,
+                            "flat": [flat(node) for node in nodes]})
+            continue
+        child_ports, child_elements = definitions[kind]
+        if len(nodes) != len(child_ports):
+            raise SimulationError(f"{element[0]} gives {len(nodes)} nodes to the {len(child_ports)} ports of {kind}")
+        child = f"{path}.{element[0]}" if path else element[0]
+        mapping = {port: flat(node) for port, node in zip(child_ports, nodes)}
+        devices += flatten(definitions, child_elements, child, mapping, kind)
+    return devices
+
+
 def deck(title, body, header, netlist):
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', body.rstrip(), ".end", ""])
 

@@ -132,3 +132,107 @@ def test_wrdata_missing_and_garbled(tmp_path):
     short.write_text("0 1 0 2\n1 1 1 2\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(short, 3)
+
+
+def test_energy_of_unequal_or_garbled_current_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_j(time, np.ones(100), 1.2, [(1e-9, 2e-9)])
+    current = np.ones(101)
+    current[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.energy_j(time, current, 1.2, [(1e-9, 8e-9)])
+
+
+def test_energy_parts_add_up_to_the_total():
+    time = np.linspace(0, 10e-9, 1001)
+    parts = [1e-4 * np.sin(time * 1e9) ** 2, np.full(time.size, 2e-5), 3e-4 * (time > 4e-9)]
+    windows = [(1e-9, 5.5e-9), (7e-9, 9e-9)]
+    total = measure.energy_j(time, sum(parts), 1.2, windows)
+    assert sum(measure.energy_j(time, part, 1.2, windows) for part in parts) == pytest.approx(total, rel=1e-12)
+
+
+def test_rise_and_edges_of_two_pulses():
+    time, first = ramp_pulse(0.5e-9, 300e-12)
+    _, second = ramp_pulse(1.5e-9, 300e-12)
+    signal = first + second
+    windows = [(0.2e-9, 1.2e-9), (1.4e-9, 2.5e-9)]
+    assert measure.rise_v(time, signal, windows) == pytest.approx(2.4)
+    assert measure.edge_counts(time, signal, 0.6, windows) == (2, 2)
+    # a window that ends on the first pulse's top sees only its rise
+    assert measure.rise_v(time, signal, [(0.2e-9, 0.7e-9)]) == pytest.approx(1.2)
+    assert measure.edge_counts(time, signal, 0.6, [(0.2e-9, 0.7e-9)]) == (1, 0)
+
+
+def test_rise_of_a_garbled_record_fails():
+    time, signal = ramp_pulse(0.5e-9, 300e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_v(time, signal[:-1], [(0.2e-9, 1e-9)])
+    with pytest.raises(measure.MeasureError):
+        measure.rise_v(time, signal, [(0.2e-9, 4e-9)])
+    signal[100] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.edge_counts(time, signal, 0.6, [(0.2e-9, 1e-9)])
+
+
+def test_capacitance_of_a_parallel_rc_node():
+    # 2 fF beside 10 kohm, driven by 1 V at 1 GHz, then by 1 A
+    frequency, capacitance, conductance = 1e9, 2e-15, 1e-4
+    admittance = conductance + 2j * np.pi * frequency * capacitance
+    assert measure.node_capacitance_f(frequency, admittance) == pytest.approx(capacitance)
+    assert measure.node_capacitance_f(frequency, 1.0, 1 / admittance) == pytest.approx(capacitance)
+
+
+def test_capacitance_without_a_reading_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.node_capacitance_f(1e9, 1e-6, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.node_capacitance_f(1e9, complex(np.nan, 1e-6))
+    # an inductive reading
+    with pytest.raises(measure.MeasureError):
+        measure.node_capacitance_f(1e9, -1e-6j)
+
+
+def test_swing_capacitance_is_the_charge_over_the_swing():
+    # C(V) = 1 fF + 1 fF * (V / 1.2 V)^2 holds 1.4 fC over 1.2 V
+    readings = [1e-15 * (1 + (level / 1.2) ** 2) for level in (0, 0.6, 1.2)]
+    assert measure.swing_capacitance_f(*readings) == pytest.approx(1.4e-15 / 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_capacitance_f(1e-15, np.nan, 1e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_capacitance_f(1e-15, -1e-15, 1e-15)
+
+
+def write_raw(path, names, table, points=None, flags="real"):
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(table) if points is None else points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(table, "<f8").tobytes())
+
+
+def test_raw_reading(tmp_path):
+    path = tmp_path / "good.raw"
+    table = [[t * 1e-12, 0.1 * t, 2.0 * t] for t in range(5)]
+    write_raw(path, ["time", "v(xcore.xl0.qn)", "Q3"], table)
+    vectors = measure.read_raw(path)
+    assert sorted(vectors) == ["q3", "time", "xcore.xl0.qn"]
+    assert list(vectors["q3"]) == [0, 2, 4, 6, 8]
+    assert vectors["xcore.xl0.qn"][2] == pytest.approx(0.2)
+
+
+def test_raw_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "absent.raw")
+    text = tmp_path / "text.raw"
+    text.write_text("Title: test\nValues:\n0 0 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(text)
+    table = [[t, t] for t in range(5)]
+    short = tmp_path / "short.raw"
+    write_raw(short, ["time", "a"], table, points=6)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(short)
+    complex_plot = tmp_path / "complex.raw"
+    write_raw(complex_plot, ["frequency", "a"], table, flags="complex")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(complex_plot)
