@@ -90,7 +90,7 @@ mismatch:
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/mismatch.toml mismatch --corner $(CORNER) --samples 3 | tee build/mismatch_$(CORNER).txt
 
-# sampler energy of a 1 ns conversion from its switched capacitance, outside CI; record in doc/failures.rst
+# sampler energy of a 1 ns conversion from its switched capacitance, outside CI
 sampler-energy: layout
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/sampler_energy.toml sampler_energy --corner $(CORNER) | tee build/sampler_energy_$(CORNER).txt

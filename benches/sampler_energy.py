@@ -17,6 +17,11 @@ WIDTH_PS = 1000.0
 READ_NS = 46.0
 CLEAR_NS = 10.0
 
+# Take the resting current after the code has settled. In the half
+# nanosecond before start_n falls the sampler still settles from the first
+# clear and draws about 4 uA at typical, against 0.6 uA at rest.
+REST_NS = 5.0
+
 BLOCKS = ("sampler", "counter")
 CELLS = ("sampler", "latch_rise", "latch_fall", "counter", "counter_stage", "counter_flag")
 INPUTS = {"latch_rise": {"tapin", "clr", "q2", "q3"}, "latch_fall": {"tapin", "clr", "q2", "q3"},
@@ -186,6 +191,7 @@ def activity(nodes, raw, vdd, windows):
         node["rise_v"] = measure.rise_v(time, signal, windows)
         node["rising"], node["falling"] = measure.edge_counts(time, signal, vdd / 2, windows)
         node["energy_j"] = node["capacitance_f"] * vdd * node["rise_v"]
+        node["full_swing_j"] = node["capacitance_f"] * vdd ** 2 * node["rising"]
 
 
 def print_table(nodes, vdd):
@@ -232,6 +238,9 @@ def main():
     if not result["valid"]:
         raise measure.MeasureError(f"the conversion gave an invalid code {result['code']}")
     start = runs.START_NS * 1e-9
+    rest = ((READ_NS - REST_NS) * 1e-9, READ_NS * 1e-9)
+    if result["settled_s"] > rest[0]:
+        raise measure.MeasureError(f"the code settled at {result['settled_s'] * 1e9:.2f} ns, after the rest began")
     windows = [(start, result["settled_s"]), (READ_NS * 1e-9, (READ_NS + CLEAR_NS) * 1e-9)]
     activity(nodes, measure.read_raw(folder / "convert" / "activity.raw"), vdd, windows)
     print(f"code {result['code']}, count {result['count']}, settled {result['settled_s'] * 1e9:.2f} ns", flush=True)
@@ -242,14 +251,17 @@ def main():
     sets = [node["rising"] for node in latches]
     clears = [node["falling"] for node in latches]
     switched = sum(node["energy_j"] for node in nodes)
+    full_swings = sum(node["full_swing_j"] for node in nodes)
     sampler = result["parts_a"]["sampler"]
     simulated = measure.energy_j(result["time"], sampler, vdd, windows)
-    resting = measure.energy_j(result["time"], sampler, vdd, [(start - 0.5e-9, start)]) / 0.5e-9
+    resting = measure.energy_j(result["time"], sampler, vdd, [rest]) / (rest[1] - rest[0])
     idle = resting * sum(stop - begin for begin, stop in windows)
+    print(f"resting sampler power {resting * 1e6:.3f} uW", flush=True)
     print(f"latch_sets_min = {min(sets)}")
     print(f"latch_sets_max = {max(sets)}")
     print(f"latch_clears_min = {min(clears)}")
     print(f"latch_clears_max = {max(clears)}")
+    print(f"full_swing_energy_pj = {full_swings * 1e12:.3f}")
     print(f"switched_energy_pj = {switched * 1e12:.3f}")
     print(f"idle_energy_pj = {idle * 1e12:.3f}")
     print(f"sampler_energy_pj = {simulated * 1e12:.3f}")

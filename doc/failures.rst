@@ -459,6 +459,103 @@ to 13.52 pJ (CI run of 571344d). The narrower input switches and side
 pull-up of the tap-load entry above took it to 11.99 pJ (CI run of b4ff51e)
 and, with the trim DAC's larger unit current, 11.86 pJ (CI run of 62843db).
 
+The calibrate bench now gives the ring, the sampler with the counter, and
+the bias with the trim DAC supplies of their own in the converter deck, and
+prints each part's energy over the windows of the energy row. Each block is
+placed on its part's supply as digit_core instantiates it, and the bench
+current is drawn from the bias supply. At typical (calibrate bench on
+87cbd32, drawn ring, schematic bias, trim DAC, sampler and counter, trim 50,
+code 207) the parts are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - figure
+     - energy
+   * - ring
+     - ring_energy_pj
+     - 6.037 pJ
+   * - sampler and counter
+     - sampler_energy_pj
+     - 4.756 pJ
+   * - bias and trim DAC, with the bench current
+     - bias_energy_pj
+     - 1.067 pJ
+   * - converter
+     - energy_pj
+     - 11.860 pJ
+
+The bias part is static at 37.8 uA, of which the 20 uA bench current alone
+takes 0.56 pJ. The ring charges the sampler's tap inverters, so their gate
+charge falls in the ring's part. The one-supply deck of 03fc27d, run on the
+same conversion, gave the same code, a settle time 0.15 ps later and
+11.859 pJ.
+
+``make sampler-energy`` checks the sampler's part from its switched
+capacitance. It reads every node's own capacitance from the kit's models
+with a copy of the devices on that node, every neighbour held at its level
+after a clear and the node driven by a 1 GHz source, at 0 V, 0.6 V and
+1.2 V, and averages the three readings over the swing. It then records all
+371 nodes through the same conversion and sums each node's capacitance
+times vdd times its upward travel in the windows. At typical every latch set
+and cleared six or seven times (latches 0 to 14 and 31 seven times), and the
+sum came to 4.74 pJ against the simulated 4.76 pJ. Counting only the rises
+through mid-supply gives 4.34 pJ, and the resting current adds 0.02 pJ. The
+sum leaves out crowbar current, and it takes every rise as drawn from the
+supply and every neighbour at rest, so the close match does not bound either
+term. The latches take 4.02 pJ and the counter 0.72 pJ. The latch nodes,
+with the medians over the sixteen latches of each type, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - rising latch
+     - falling latch
+     - rises
+     - energy, all 32
+   * - q, with its 3 fF wire
+     - 4.86 fF
+     - 4.86 fF
+     - 6 to 7
+     - 1813 fJ
+   * - y
+     - 1.63 fF
+     - 1.98 fF
+     - 6 to 7
+     - 584 fJ
+   * - qn
+     - 1.68 fF
+     - 1.77 fF
+     - 6 to 7
+     - 581 fJ
+   * - clk
+     - 1.08 fF
+     - 1.45 fF
+     - 6 to 7
+     - 422 fJ
+   * - tapb
+     - 1.14 fF
+     - none
+     - 7
+     - 185 fJ
+   * - n4
+     - 0.69 fF
+     - 1.00 fF
+     - 8 to 9
+     - 208 fJ
+   * - n1 to n3 and n5
+     - 0.29 to 0.42 fF
+     - 0.29 to 0.42 fF
+     - partial swings
+     - 224 fJ
+
+q15 and q31 also carry the counter clocks and their 5 fF wires, and read
+18.81 fF. The counter's largest nodes are the stage outputs qn (10.1 fF) and
+qb (10.6 fF) and the precharged node y (8.0 fF), each of which swings two to
+four times in this conversion.
+
 Lap counter at slow
 -------------------
 

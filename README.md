@@ -119,8 +119,9 @@ collects those runs. `make lap-sweep` runs the lap boundary sweep,
 model (`doc/fine_sweep.rst`), and `make hold CORNER=fast` holds the outputs
 for 5 us after a conversion (also at a crossing with `make crossing
 BENCH=hold`). `make mismatch CORNER=slow` splits the element-to-element
-spread of the shrink by device group on three mismatch samples. All four
-run outside CI. `python3 doc/plots.py
+spread of the shrink by device group on three mismatch samples, and
+`make sampler-energy` compares the sampler's energy of a 1 ns conversion
+with its switched capacitance. All five run outside CI. `python3 doc/plots.py
 build/signoff/digit/spec` redraws the plots in `doc/` from the last `make
 signoff`, and `python3
 doc/results_table.py` writes the table above from a run's `values.csv`.
