@@ -498,7 +498,8 @@ with a copy of the devices on that node, every neighbour held at its level
 after a clear and the node driven by a 1 GHz source, at 0 V, 0.6 V and
 1.2 V, and averages the three readings over the swing. It then records all
 371 nodes through the same conversion and sums each node's capacitance
-times vdd times its upward travel in the windows. At typical every latch set
+times vdd times its upward travel in the windows. At typical (development
+run of the sweep on 936ef08) every latch set
 and cleared six or seven times (latches 0 to 14 and 31 seven times), and the
 sum came to 4.74 pJ against the simulated 4.76 pJ. Counting only the rises
 through mid-supply gives 4.34 pJ, and the resting current adds 0.02 pJ. The
