@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/digit.toml
 CORNER ?= typical
 
-.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold mismatch element crossing clean
+.PHONY: all test rtl-test synth pytest convert layout flow signoff lap-sweep fine-sweep hold mismatch element sampler-energy crossing clean
 
 all: test
 
@@ -94,6 +94,11 @@ mismatch:
 element:
 	mkdir -p build
 	$(SIGNOFF) sim sweeps/element.toml element --corner $(CORNER) | tee build/element_$(CORNER).txt
+
+# sampler energy of a 1 ns conversion from its switched capacitance, outside CI
+sampler-energy: layout
+	mkdir -p build
+	$(SIGNOFF) sim sweeps/sampler_energy.toml sampler_energy --corner $(CORNER) | tee build/sampler_energy_$(CORNER).txt
 
 # one bench at a crossing outside the locked corners (sf, fs, slow_hot, fast_hot_low)
 crossing:

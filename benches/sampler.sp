@@ -14,8 +14,12 @@ xsampler
 + clr
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
-+ vdd_sampler 0 sampler
-xcounter q31 q15 clr cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 counter
++ lap_clk half_clk vdd_sampler 0 sampler
+xcounter lap_clk half_clk clr cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 counter
+
+* counter clock wires, as in the core
+cwclk lap_clk 0 5f
+cwhalf half_clk 0 5f
 
 * Width ladder, one latch of each type outside the sampler. Each output
 * carries the sampler's wire estimate and the reset inputs of two latches.

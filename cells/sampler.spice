@@ -9,7 +9,7 @@
 + clr
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
-+ vdd vss
++ lap_clk half_clk vdd vss
 
 * One latch a tap. Latch k clears on q(k+2) and q(k+3), so a latch that
 * misses a dying pulse leaves no second run behind it.
@@ -79,4 +79,16 @@ cw28 q28 vss 3f
 cw29 q29 vss 3f
 cw30 q30 vss 3f
 cw31 q31 vss 3f
+
+* Buffer the counter clocks beside latches 31 and 15, so that those latches
+* carry the same load as the others. Loaded by the counter, they set too
+* slowly at slow and lost the race with their own reset.
+xlap1 lap_b q31 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlap2 lap_b q31 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xlap3 lap_clk lap_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlap4 lap_clk lap_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhalf1 half_b q15 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xhalf2 half_b q15 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xhalf3 half_clk half_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xhalf4 half_clk half_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends sampler
