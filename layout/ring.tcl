@@ -3,7 +3,7 @@
 # Set device sizes: total width and length in um, fingers
 set starve_p_w 16.0; set starve_p_l 0.2;  set starve_p_nf 4
 set excess_p_w 4.0;  set excess_p_l 0.2;  set excess_p_nf 1
-set switch_p_w 3.0;  set switch_p_l 0.13; set switch_p_nf 1
+set switch_p_w 2.75; set switch_p_l 0.13; set switch_p_nf 1
 set side_p_w 2.0;    set side_p_l 0.13;   set side_p_nf 1
 set starve_n_w 6.0;  set starve_n_l 0.2;  set starve_n_nf 2
 set excess_n_w 2.0;  set excess_n_l 0.2;  set excess_n_nf 1
@@ -11,6 +11,10 @@ set switch_n_w 2.0;  set switch_n_l 0.13; set switch_n_nf 1
 set foot_n_w 6.0;    set foot_n_l 0.13;   set foot_n_nf 2
 set clear_p_w 1.0;   set clear_p_l 0.13;  set clear_p_nf 1
 set clear_n_w 0.5;   set clear_n_l 0.13;  set clear_n_nf 1
+set start_a_p_w 1.0; set start_a_p_l 0.13; set start_a_p_nf 1
+set start_a_n_w 0.5; set start_a_n_l 0.13; set start_a_n_nf 1
+set start_b_p_w 1.35; set start_b_p_l 0.13; set start_b_p_nf 1
+set start_b_n_w 1.5; set start_b_n_l 0.13; set start_b_n_nf 1
 
 set output build/layout/ring.gds
 
@@ -57,6 +61,8 @@ foreach {name kind contact bias vias} {
     starve_p pmos top 1 both  excess_p pmos top 1 both  switch_p pmos top 0 none  side_p pmos bottom 0 source
     starve_n nmos top 1 both  excess_n nmos top 1 both  switch_n nmos bottom 0 none  foot_n nmos bottom 0 both
     clear_p pmos top 0 source  clear_n nmos bottom 0 source
+    start_a_p pmos top 0 source  start_a_n nmos bottom 0 source
+    start_b_p pmos top 0 source  start_b_n nmos bottom 0 source
 } {
     set nf [set ${name}_nf]
     set finger($name) [expr {round([set ${name}_w] / $nf * 100) / 100.0}]
@@ -115,8 +121,7 @@ set x(starve_p) [right_of side_p $x(side_p) 0.21 starve_p]
 set x(excess_p) [right_of starve_p $x(starve_p) 0.21 excess_p]
 set x(starve_n) [right_of foot_n $x(foot_n) 0.21 starve_n]
 set x(excess_n) [right_of starve_n $x(starve_n) 0.21 excess_n]
-set x(clear_p) 0.0
-set x(clear_n) 0.0
+foreach name {clear_p clear_n start_a_p start_a_n start_b_p start_b_n} {set x($name) 0.0}
 set right [expr {max($x(excess_p) + [half $excess_p_l $excess_p_nf], $x(excess_n) + [half $excess_n_l $excess_n_nf])}]
 set pitch [expr {ceil(($right + 0.21 + [half $switch_p_l 1]) * 20) / 20.0}]
 set x_in -0.75
@@ -308,19 +313,19 @@ proc element {mode} {
     if {!$dummy} {via 4 $x_in $y_vss}
 }
 
-# Draw the clear inverter in the frame of an element tile
-proc inverter {} {
-    global x_drain y_pt y_pg y_nb y_vss y_clear
-    load ring_inverter
-    devices {clear_p clear_n}
-    to_rail clear_p 0 0.85
-    to_rail clear_n 0 [expr {$y_vss - 0.35}]
+# Draw an inverter in the frame of an element tile, its output on metal 3 at y_out
+proc inverter {name y_out} {
+    global x_drain y_pt y_pg y_nb y_vss
+    load ring_inverter_$name
+    devices [list ${name}_p ${name}_n]
+    to_rail ${name}_p 0 0.85
+    to_rail ${name}_n 0 [expr {$y_vss - 0.35}]
     rect m1 -0.13 $y_pg 0.13 [expr {$y_nb - 0.22}]
-    rect m2 [expr {$x_drain - 0.1}] [expr {$y_clear - 0.145}] [expr {$x_drain + 0.1}] [expr {$y_nb + 0.2}]
-    via 2 $x_drain $y_clear
+    rect m2 [expr {$x_drain - 0.1}] [expr {min($y_out - 0.145, $y_pt - 0.3)}] [expr {$x_drain + 0.1}] [expr {$y_nb + 0.2}]
+    via 2 $x_drain $y_out
 }
 
-# Draw side ties. The side gate goes down to the start_n edge track, which
+# Draw side ties. The side gate goes down to the start edge track, which
 # is tied to vdd in elements 0 to 29, or to the cleared line at element 30.
 # The dummy under those lines takes vdd straight from the rail.
 proc tie {name} {
@@ -346,7 +351,9 @@ proc tie {name} {
 }
 
 foreach mode {even odd dummy} {element $mode}
-inverter
+inverter clear $y_clear
+inverter start_a $y_mid
+inverter start_b $y_start
 foreach name {supply pass start clear} {tie $name}
 
 # Frame the tiles. Row a runs left to right, and row b is turned half round
@@ -374,15 +381,17 @@ for {set k 0} {$k < 32} {incr k} {
     put ring_tie_[expr {$k == 31 ? "start" : $k == 30 ? "clear" : "supply"}] {*}[slot $k]
 }
 
-# Place dummies and the inverter
+# Place dummies and inverters
 foreach {row column} {a -1 a 16 b -1 b 16} {
     put ring_dummy $row $column
     put ring_tie_[expr {"$row$column" eq "b-1" ? "pass" : "supply"}] $row $column
 }
-put ring_inverter b -2
+put ring_inverter_clear b -2
+put ring_inverter_start_b b -3
+put ring_inverter_start_a b -4
 
 # Leave room for the end straps
-set first [expr {min([lindex [at a -1 -0.5 0] 0], [lindex [at b -2 0.5 0] 0]) - 0.5}]
+set first [expr {min([lindex [at a -1 -0.5 0] 0], [lindex [at b -4 0.5 0] 0]) - 0.5}]
 set last [expr {max([lindex [at a 16 $right 0] 0], [lindex [at b 16 -0.5 0] 0]) + 0.5}]
 set left_straps [expr {$first - 3.0}]
 set right_straps [expr {$last + 3.0}]
@@ -439,12 +448,22 @@ set y_clear_b [expr {2 * $y_vss - $y_clear}]
 set x_start [lindex [at b 0 [expr {$x_in + $offset + 0.15}] 0] 0]
 set x_clear [lindex [at b 1 [expr {$x_in + $offset + 0.15}] 0] 0]
 set x_inverter [lindex [at b -2 $x_drain 0] 0]
-rect m3 $left_straps [expr {$y_start_b - 0.1}] $x_start [expr {$y_start_b + 0.1}]
+set x_stretcher [lindex [at b -3 $x_drain 0] 0]
+rect m3 [expr {$x_stretcher - 0.145}] [expr {$y_start_b - 0.1}] $x_start [expr {$y_start_b + 0.1}]
 rect m3 [expr {$x_inverter - 0.145}] [expr {$y_clear_b - 0.1}] $x_clear [expr {$y_clear_b + 0.1}]
-text start_n [expr {$left_straps + 0.2}] $y_start_b m3
-lassign [at b -2 0 $y_mid] xc yc
-rect m1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-text clr $xc $yc m1
+foreach {name column} {start_n -4 clr -2} {
+    lassign [at b $column 0 $y_mid] xc yc
+    rect m1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
+    text $name $xc $yc m1
+}
+
+# Join the stretcher inverters. The line lands on the second gate beside its
+# bar, since the drain stripe of metal 2 runs next to the bar.
+lassign [at b -4 $x_drain $y_mid] xa ya
+lassign [at b -3 -0.6 $y_mid] xb yb
+track $ya $xa $xb
+stack $xb $yb 1 3
+rect m1 [lindex [at b -3 0 0] 0] [expr {$yb - 0.13}] [expr {$xb + 0.2}] [expr {$yb + 0.13}]
 
 # Write the layout
 select top cell
