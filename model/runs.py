@@ -58,16 +58,16 @@ def operating_point_hints(prefix):
     return f".nodeset {taps}\n.nodeset {latches}"
 
 
-def cleared_hints():
+def cleared_hints(prefix="xcore."):
     """Counter stages at zero and latches cleared, as a clear leaves them, and
     the bias lines near their levels. Without the latch hints the converter's
     operating point failed at fast with the revised latches, and without the
     bias hints gmin and source stepping failed at ff, 1.08 V, 105 C."""
     outputs = " ".join(f"v({name})=0" for name in ("cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"))
-    stages = " ".join(f"v(xcore.xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
-    latches = " ".join(f"v(xcore.xsampler.xl{k}.y)=0 v(xcore.xsampler.xl{k}.qn)={{vdd}}" for k in range(TAPS))
-    bias = ("v(ibias)=0.33 v(xcore.vbn)=0.64 v(xcore.vbnx)=0.51 v(xcore.vref)=0.26 "
-            "v(xcore.vbp)={vdd-0.72} v(xcore.vbpx)={vdd-0.56} v(xcore.ix)={vdd-0.56}")
+    stages = " ".join(f"v({prefix}xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
+    latches = " ".join(f"v({prefix}xsampler.xl{k}.y)=0 v({prefix}xsampler.xl{k}.qn)={{vdd}}" for k in range(TAPS))
+    bias = (f"v(ibias)=0.33 v({prefix}vbn)=0.64 v({prefix}vbnx)=0.51 v({prefix}vref)=0.26 "
+            f"v({prefix}vbp)={{vdd-0.72}} v({prefix}vbpx)={{vdd-0.56}} v({prefix}ix)={{vdd-0.56}}")
     return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n.nodeset {bias}"
 
 
@@ -83,11 +83,26 @@ def ring_block(code, width_ps):
     ])
 
 
+def counter_load():
+    """The lap counter and its clock wires, as the top level places them."""
+    lines = [line for line in spice.core_subcircuit().splitlines() if re.match(r"(?i)(xcounter|cw\w*)\s", line)]
+    if not any(line.lower().startswith("xcounter") for line in lines):
+        raise spice.SimulationError("the top level places no xcounter")
+    return "\n".join(re.sub(r"(?i)\bvss\b", "0", line) for line in lines)
+
+
+def loaded_ring_block(code, width_ps):
+    """The ring block with the lap counter on latches 31 and 15, started from
+    the hints of a cleared converter. Without the counter a 1.2 ns reference
+    left its eighth lap 1 ps wider than in the converter at typical and
+    passed one element more."""
+    return "\n".join([ring_block(code, width_ps), counter_load(), operating_point_hints(""), cleared_hints("")])
+
+
 def ring_deck(code, width_ps, stop_ns, header, netlist):
-    """Ring with bias, trim DAC and sampler as load."""
+    """Ring with bias, trim DAC, sampler and lap counter, odd taps recorded."""
     body = "\n".join([
-        ring_block(code, width_ps),
-        operating_point_hints(""),
+        loaded_ring_block(code, width_ps),
         ".control",
         "save " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " " + " ".join(f"v(q{k})" for k in range(TAPS)),
         f"tran 10p {stop_ns}n 0 50p",
