@@ -6,6 +6,8 @@ from model import engine, measure, runs, shrink, spice
 
 FIT_CODES = (16, 32, 48, 63)
 REFERENCE_PS = 1200.0
+# closer at short inputs, where the injection shrink changes fastest
+ENTRY_PS = (300.0, 450.0, 650.0, 900.0)
 RING_STOP_NS = 60.0
 TARGET_PS = 4.0
 
@@ -14,14 +16,33 @@ def ring_job(code, header, netlist, folder):
     return runs.ring_deck(code, REFERENCE_PS, RING_STOP_NS, header, netlist), folder / f"ring{code}", f"ring{code}"
 
 
+def entry_name(code, width_ps):
+    return f"entry{code}_{width_ps:.0f}"
+
+
+def entry_jobs(code, header, netlist, folder):
+    return [(runs.entry_deck(code, width, header, netlist), folder / entry_name(code, width), entry_name(code, width))
+            for width in ENTRY_PS]
+
+
 def ring_model(code, log, folder, vdd):
-    return shrink.RingModel(runs.ring_trajectory(code, REFERENCE_PS, folder / f"ring{code}", log, vdd))
+    """Ring model of one trim code from its reference and entry runs."""
+    trajectory = runs.ring_trajectory(code, REFERENCE_PS, folder / f"ring{code}", log, vdd)
+    widths = [runs.entry_width(code, width, folder / entry_name(code, width), vdd) for width in ENTRY_PS]
+    model = shrink.RingModel(trajectory, shrink.Entry(ENTRY_PS, widths))
+    shown = ", ".join(f"{shrink_ps:.2f} ps at {width:.0f} ps"
+                      for width, shrink_ps in zip(model.entry_inputs_ps, model.entry_shrinks_ps))
+    print(f"trim {code}: {trajectory.passes} elements passed, injection shrink {shown}", flush=True)
+    return model
 
 
 def calibrate(header, netlist, folder, vdd):
     """Fit shrink against trim and pick the code for the target step; return
     the fit, the code and the ring models of the fit codes."""
-    logs = spice.run_all([ring_job(code, header, netlist, folder) for code in FIT_CODES], workers=len(FIT_CODES))
+    # One worker more than references takes the entry runs, which are short.
+    jobs = [ring_job(code, header, netlist, folder) for code in FIT_CODES]
+    jobs += [job for code in FIT_CODES for job in entry_jobs(code, header, netlist, folder)]
+    logs = spice.run_all(jobs, workers=len(FIT_CODES) + 1)
     models = {code: ring_model(code, log, folder, vdd) for code, log in zip(FIT_CODES, logs)}
     shrinks = [model.window_shrink_ps() for model in models.values()]
     for code, value in zip(FIT_CODES, shrinks):
@@ -71,12 +92,13 @@ def conversion_result(width_ps, log, folder, vdd, read_ns):
 
 
 def model_and_conversions(code, models, widths_ps, read_ns, header, netlist, folder, vdd):
-    """The ring model at the code, with its block run beside the converter
-    runs when the fit did not make one, and the converter results."""
+    """The ring model at the code, with its block runs beside the converter
+    runs when the fit did not make them, and the converter results."""
     jobs = [conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps]
     if code not in models:
         jobs.append(ring_job(code, header, netlist, folder))
-    logs = spice.run_all(jobs, workers=len(jobs))
+        jobs += entry_jobs(code, header, netlist, folder)
+    logs = spice.run_all(jobs, workers=len(widths_ps) + 1)
     results = [conversion_result(width, log, folder, vdd, read_ns) for width, log in zip(widths_ps, logs)]
-    model = models[code] if code in models else ring_model(code, logs[-1], folder, vdd)
+    model = models[code] if code in models else ring_model(code, logs[len(widths_ps)], folder, vdd)
     return model, results

@@ -11,6 +11,7 @@ CLEAR_END_NS = 5.0
 START_NS = 6.0
 EDGE_PS = 40.0
 COUNTER_LAPS = 15
+ENTRY_AFTER_NS = 0.5
 IBIAS_UA = 20.0
 
 ODD_TAPS = tuple(range(1, TAPS, 2))
@@ -111,6 +112,31 @@ def ring_deck(code, width_ps, stop_ns, header, netlist):
         ".endc",
     ])
     return spice.deck(f"ring block run at trim {code}", body, header, netlist)
+
+
+def entry_deck(code, width_ps, header, netlist):
+    """The same block run, stopped once a fresh pulse has left tap 31."""
+    stop_ns = START_NS + (2 * EDGE_PS + width_ps) * 1e-3 + ENTRY_AFTER_NS
+    body = "\n".join([
+        loaded_ring_block(code, width_ps),
+        ".control",
+        "save v(tap31)",
+        f"tran 10p {stop_ns:.3f}n 0 50p",
+        "wrdata entry.txt v(tap31)",
+        ".endc",
+    ])
+    return spice.deck(f"entry of {width_ps:.0f} ps at trim {code}", body, header, netlist)
+
+
+def entry_width(code, width_ps, folder, vdd):
+    """Width at tap 31 of the pulse of one entry run, read as the reference's
+    widths are read."""
+    time, (signal,) = measure.read_wrdata(folder / "entry.txt", 1)
+    starts, widths = measure.pulse_widths(time, signal, vdd / 2, high=True)
+    found = widths[starts > START_NS * 1e-9]
+    if found.size != 1:
+        raise measure.MeasureError(f"trim {code}: {found.size} pulses left tap 31 for a {width_ps:.0f} ps input")
+    return float(found[0] * 1e12)
 
 
 def core_block(code, width_ps, read_ns=None, hints=None):

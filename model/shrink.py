@@ -1,10 +1,10 @@
 """Pulse-shrinking model of the DIGIT ring.
 
-A pulse injected with width W leaves the coupling tile at W - s, where s is
-the injection shrink, and loses delta(w) at every element after that until it
-is too narrow to pass. The element shrink depends on the pulse width w and on
-the trim code through the excess current Ix = u * I_unit, u = 2 + code, since
-the trim DAC's base leg holds 2 units.
+A pulse injected with width W leaves the coupling tile at W - s(W), where s
+is the injection shrink, and loses delta(w) at every element after that until
+it is too narrow to pass. The element shrink depends on the pulse width w and
+on the trim code through the excess current Ix = u * I_unit, u = 2 + code,
+since the trim DAC's base leg holds 2 units.
 
 A pulse always enters at tap 31, and element pair j (elements 2j and 2j+1
 after the injection) shrinks it by
@@ -16,12 +16,21 @@ the pair's place in the ring (the coupling tile and its neighbours shrink
 more than the rest). The first lap adds e(j) to pair j while j < W / (2 td),
 where td is the element delay: the rising start_n at the end of the input
 kicks the bias lines, and only the elements whose leading edge passed before
-that kick carry the term. The code of an input W is the number of elements the
-pulse passes until it is w_cut wide, plus the elements that the reference
-passes after that point. Below w_cut (1.5 times the narrowest width recorded)
-the pulse fades as a runt, which every pulse does alike. g, d and the injection
-shrink s come from one block run with a 1.2 ns reference recorded at every
-odd tap. d comes from the full laps that stay above twice the cut-off width.
+that kick carry the term.
+
+The injection shrink falls as W grows. While start_n is low, element 31's
+pull-down stack floats and charges from its rising output through the input
+switch, so a longer input leaves more charge to remove before the trailing
+edge, and the pulse leaves tap 31 wider. s(W) is interpolated between the
+reference and entry runs, block runs that stop once a fresh pulse of another
+width has left tap 31.
+
+The code of an input W is the number of elements the pulse passes until it
+is w_cut wide, plus the elements that the reference passes after that point.
+Below w_cut (1.5 times the narrowest width recorded) the pulse fades as a
+runt, which every pulse does alike. g, d and e come from one block run with
+a 1.2 ns reference recorded at every odd tap. d comes from the full laps
+that stay above twice the cut-off width.
 """
 
 from dataclasses import dataclass
@@ -75,14 +84,42 @@ class Trajectory:
         return self.input_ps - self.widths_ps[0]
 
 
+@dataclass
+class Entry:
+    """Widths at tap 31 of fresh pulses of several input widths."""
+
+    inputs_ps: np.ndarray
+    widths_ps: np.ndarray
+
+    def __post_init__(self):
+        inputs = np.asarray(self.inputs_ps, float)
+        widths = np.asarray(self.widths_ps, float)
+        if inputs.ndim != 1 or inputs.size != widths.size:
+            raise ModelError("entry runs need one width at tap 31 for each input width")
+        if np.unique(inputs).size != inputs.size or not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+            raise ModelError(f"entry runs need distinct inputs and positive widths: {np.round(widths, 1)}")
+        order = np.argsort(inputs)
+        self.inputs_ps, self.widths_ps = inputs[order], widths[order]
+
+
 class RingModel:
     """Pair-by-pair shrink of a pulse entering at tap 31."""
 
     PAIRS_PER_LAP = TAPS // 2
 
-    def __init__(self, trajectory):
+    def __init__(self, trajectory, entry=None):
         self.trajectory = trajectory
         elements, widths = trajectory.elements, trajectory.widths_ps
+
+        # injection shrink against input width, the reference's own included
+        inputs, injections = [trajectory.input_ps], [trajectory.injection_shrink_ps]
+        if entry is not None:
+            others = entry.inputs_ps != trajectory.input_ps
+            inputs += list(entry.inputs_ps[others])
+            injections += list((entry.inputs_ps - entry.widths_ps)[others])
+        order = np.argsort(inputs)
+        self.entry_inputs_ps, self.entry_shrinks_ps = np.array(inputs)[order], np.array(injections)[order]
+
         step = np.diff(elements) == 2
         if np.count_nonzero(step) < 2 * self.PAIRS_PER_LAP:
             raise ModelError("the model needs two full laps recorded at every odd tap")
@@ -137,6 +174,10 @@ class RingModel:
         if self.tail_elements < 0:
             raise ModelError("the reference passes fewer elements than its recorded widths show")
 
+    def injection_ps(self, input_ps):
+        """s(W), interpolated between the recorded inputs and flat outside them."""
+        return np.interp(input_ps, self.entry_inputs_ps, self.entry_shrinks_ps)
+
     def mean_shrink_ps(self, width_ps):
         """g(w): mean pair shrink of a steady lap at width w, flat outside the record."""
         return np.interp(width_ps, self.g_widths_ps, self.g_shrinks_ps)
@@ -171,7 +212,7 @@ class RingModel:
     def code(self, input_ps):
         """Model code of an input pulse."""
         inputs = np.atleast_1d(np.asarray(input_ps, float))
-        widths = inputs - self.trajectory.injection_shrink_ps
+        widths = inputs - self.injection_ps(inputs)
         if np.any(widths <= self.cut_ps):
             raise ModelError(f"inputs {input_ps} reach the cut-off width of {self.cut_ps:.0f} ps at injection")
         codes = np.array([self._elements(width, self.cut_ps, self._first_pairs(value))

@@ -144,3 +144,47 @@ def test_first_lap_term_stops_where_the_input_ends():
     without = shrink.RingModel(shrink.Trajectory(32, 1200.0, trajectory.elements, widths, trajectory.passes))
     assert without._first_pairs(400.0) == PAIRS
     assert model.code(400.0) == pytest.approx(without.code(400.0) - 2.0, abs=0.05)
+
+
+def injection(input_ps):
+    """Injection shrink of a coupling tile whose pull-down stack charges
+    while start_n is low, so that longer inputs lose less."""
+    return 20.0 - 4.0 * (1.0 - np.exp(-(input_ps - 300.0) / 300.0))
+
+
+def test_injection_shrink_follows_the_input_width():
+    reference = ring(injection_ps=injection(1200.0))
+    entry_inputs = np.array([300.0, 450.0, 650.0, 900.0])
+    entry = shrink.Entry(entry_inputs, entry_inputs - injection(entry_inputs))
+    model = shrink.RingModel(reference, entry)
+    constant = shrink.RingModel(reference)
+    recorded = np.append(entry_inputs, 1200.0)
+    assert model.injection_ps(recorded) == pytest.approx(injection(recorded))
+    assert model.injection_ps(250.0) == pytest.approx(injection(300.0))
+
+    # On an even ring of 4 ps elements a pulse that leaves tap 31 4 ps wider
+    # passes one element more. The reference fixes where codes fall, so the
+    # model is exact at the entry inputs, and without them it reads
+    # (s(W) - s(1200)) / 4 codes high.
+    for width in entry_inputs:
+        expected = reference.passes + 0.5 + (injection(1200.0) - injection(width) + width - 1200.0) / 4.0
+        assert model.code(width) == pytest.approx(expected, abs=0.01)
+        assert constant.code(width) - model.code(width) == pytest.approx(
+            (injection(width) - injection(1200.0)) / 4.0, abs=0.01)
+    assert constant.code(450.0) - model.code(450.0) > 0.5
+
+    # between the entry inputs the interpolation misses by little
+    for width in (400.0, 600.0, 800.0, 1000.0):
+        exact = ring(input_ps=width, injection_ps=injection(width))
+        assert model.code(width) == pytest.approx(exact.passes + 0.5, abs=1.0)
+        expected = reference.passes + 0.5 + (injection(1200.0) - injection(width) + width - 1200.0) / 4.0
+        assert model.code(width) == pytest.approx(expected, abs=0.1)
+
+
+def test_entry_runs_need_one_width_each():
+    with pytest.raises(shrink.ModelError):
+        shrink.Entry([300.0, 450.0], [314.0])
+    with pytest.raises(shrink.ModelError):
+        shrink.Entry([300.0, 300.0], [314.0, 315.0])
+    with pytest.raises(shrink.ModelError):
+        shrink.Entry([300.0, 450.0], [314.0, float("nan")])
