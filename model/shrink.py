@@ -25,12 +25,15 @@ edge, and the pulse leaves tap 31 wider. s(W) is interpolated between the
 reference and entry runs, block runs that stop once a fresh pulse of another
 width has left tap 31.
 
-The code of an input W is the number of elements the pulse passes until it
-is w_cut wide, plus the elements that the reference passes after that point.
-Below w_cut (1.5 times the narrowest width recorded) the pulse fades as a
-runt, which every pulse does alike. g, d and e come from one block run with
-a 1.2 ns reference recorded at every odd tap. d comes from the full laps
-that stay above twice the cut-off width.
+The code of an input W is the reference's code plus the elements that the
+pulse passes until it is w_cut wide, less those that the reference passes
+until then. Below w_cut (1.5 times the narrowest width recorded) the pulse
+fades as a runt, which every pulse does alike. The reference may have died
+anywhere within its last element, so this is the code expected on average,
+and it lies within one code of the converter wherever the steps above are
+right. g, d and e come from one block run with a 1.2 ns reference recorded
+at every odd tap. d comes from the full laps that stay above twice the
+cut-off width.
 """
 
 from dataclasses import dataclass
@@ -167,10 +170,11 @@ class RingModel:
 
         # Below the cut-off the pulse fades over a few elements as a runt,
         # which no smooth g(w) follows. Every pulse spends the same number of
-        # elements there, taken from the reference.
+        # elements there, taken from the reference, whose own code the model
+        # then gives exactly.
         start = self.trajectory.widths_ps[0]
         first = self._first_pairs(self.trajectory.input_ps)
-        self.tail_elements = self.trajectory.passes + 0.5 - self._elements(start, self.cut_ps, first)
+        self.tail_elements = self.trajectory.passes - self._elements(start, self.cut_ps, first)
         if self.tail_elements < 0:
             raise ModelError("the reference passes fewer elements than its recorded widths show")
 

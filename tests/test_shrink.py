@@ -46,7 +46,7 @@ def test_offsets_of_the_coupling_tile_are_found():
     assert model.offsets_ps == pytest.approx(offsets, abs=0.01)
     # a fresh pulse enters at tap 31, so its code follows the offsets from there
     exact = ring(input_ps=700.0, offsets=offsets)
-    assert model.code(700.0) == pytest.approx(exact.passes + 0.5, abs=1.0)
+    assert model.code(700.0) == pytest.approx(exact.passes, abs=1.0)
 
 
 def test_coupling_tile_near_the_runt_leaves_the_offsets_alone():
@@ -69,7 +69,7 @@ def test_lap_model_without_places_is_off_but_this_one_is_not():
     offsets -= offsets.mean()
     model = shrink.RingModel(ring(offsets=offsets))
     for width in (450.0, 650.0, 900.0):
-        assert model.code(width) == pytest.approx(ring(input_ps=width, offsets=offsets).passes + 0.5, abs=1.0)
+        assert model.code(width) == pytest.approx(ring(input_ps=width, offsets=offsets).passes, abs=1.0)
 
 
 def test_width_dependent_shrink_is_followed():
@@ -82,7 +82,7 @@ def test_width_dependent_shrink_is_followed():
     trajectory = shrink.Trajectory(32, 1200.0, elements, widths, int(elements[-1]) + 6)
     model = shrink.RingModel(trajectory)
     assert model.mean_shrink_ps(300.0) > model.mean_shrink_ps(1000.0)
-    assert model.code(1200.0) == pytest.approx(elements[-1] + 6.5, abs=0.01)
+    assert model.code(1200.0) == pytest.approx(elements[-1] + 6, abs=0.01)
 
 
 def test_trajectory_that_does_not_shrink_fails():
@@ -102,7 +102,7 @@ def test_slight_widening_next_to_the_injection_is_accepted():
     trajectory = ring(offsets=offsets)
     assert trajectory.widths_ps[1] > trajectory.widths_ps[0]
     model = shrink.RingModel(trajectory)
-    assert model.code(1200.0) == pytest.approx(trajectory.passes + 0.5, abs=0.01)
+    assert model.code(1200.0) == pytest.approx(trajectory.passes, abs=0.01)
 
 
 def test_model_needs_full_laps():
@@ -167,7 +167,7 @@ def test_injection_shrink_follows_the_input_width():
     # model is exact at the entry inputs, and without them it reads
     # (s(W) - s(1200)) / 4 codes high.
     for width in entry_inputs:
-        expected = reference.passes + 0.5 + (injection(1200.0) - injection(width) + width - 1200.0) / 4.0
+        expected = reference.passes + (injection(1200.0) - injection(width) + width - 1200.0) / 4.0
         assert model.code(width) == pytest.approx(expected, abs=0.01)
         assert constant.code(width) - model.code(width) == pytest.approx(
             (injection(width) - injection(1200.0)) / 4.0, abs=0.01)
@@ -176,8 +176,8 @@ def test_injection_shrink_follows_the_input_width():
     # between the entry inputs the interpolation misses by little
     for width in (400.0, 600.0, 800.0, 1000.0):
         exact = ring(input_ps=width, injection_ps=injection(width))
-        assert model.code(width) == pytest.approx(exact.passes + 0.5, abs=1.0)
-        expected = reference.passes + 0.5 + (injection(1200.0) - injection(width) + width - 1200.0) / 4.0
+        assert model.code(width) == pytest.approx(exact.passes, abs=1.0)
+        expected = reference.passes + (injection(1200.0) - injection(width) + width - 1200.0) / 4.0
         assert model.code(width) == pytest.approx(expected, abs=0.1)
 
 
@@ -188,3 +188,20 @@ def test_entry_runs_need_one_width_each():
         shrink.Entry([300.0, 300.0], [314.0, 315.0])
     with pytest.raises(shrink.ModelError):
         shrink.Entry([300.0, 450.0], [314.0, float("nan")])
+
+
+def test_codes_carry_no_offset_against_the_converter():
+    # The converter counts whole elements, and a reference dies anywhere
+    # within its last one. The model gives each reference's own code, stays
+    # within one code of every input and is off by nothing on average.
+    widths = 700.0 + np.arange(0.0, 40.0, 0.5)
+    exact = np.array([ring(input_ps=width).passes for width in widths])
+    errors = []
+    for reference_ps in 1200.0 + np.arange(0.0, 4.0, 0.25):
+        reference = ring(input_ps=reference_ps)
+        model = shrink.RingModel(reference)
+        assert model.code(reference_ps) == pytest.approx(reference.passes, abs=1e-9)
+        errors.append(model.code(widths) - exact)
+    errors = np.array(errors)
+    assert np.max(np.abs(errors)) < 1.0
+    assert abs(errors.mean()) < 0.05
