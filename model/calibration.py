@@ -7,7 +7,7 @@ from model import engine, measure, runs, shrink, spice
 FIT_CODES = (16, 32, 48, 63)
 REFERENCE_PS = 1200.0
 # closer at short inputs, where the injection shrink changes fastest
-ENTRY_PS = (300.0, 450.0, 650.0, 900.0)
+ENTRY_PS = (300.0, 350.0, 450.0, 650.0, 900.0)
 RING_STOP_NS = 60.0
 TARGET_PS = 4.0
 
