@@ -168,8 +168,12 @@ the pulse faster. An overflow or an invalid code counts as more than 100.
 The final code is whichever of the last kept trial and the next code up
 lies nearer 100. In simulation the calibrate bench builds the model of the
 ring from block runs at trim codes 16, 32, 48 and 63 at its corner, and the
-engine searches that model in Icarus. The converter is then simulated at
-the code that the engine chose.
+engine searches that model in Icarus. Each code has a 1.2 ns reference that
+runs until it dies and five entry runs (300 to 900 ps) that stop once the
+pulse has left tap 31, and every block run carries the lap counter as the
+converter does. The converter is then simulated at the code that the
+engine chose, beside the block runs of that code when it is none of the
+four.
 
 Results
 -------

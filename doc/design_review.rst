@@ -6,7 +6,7 @@ first review found R1 to R11, the second S1 to S3. Faults found while the
 first cut was built are listed as B1 to B4. The measurements of the first cut
 were reviewed once more before the ring element was revised, which gave C1
 to C8; their figures name the study runs and benches that made them. C9 to
-C12 were found while the revised element, drawn ring and latches were
+C13 were found while the revised element, drawn ring and latches were
 simulated in development runs of the calibrate and sampler benches, with
 the extracted ring. The last column says which test or run covers each
 case, or which part will once it is built. Rows R1 to C8 are simulated on
@@ -301,3 +301,16 @@ on commit b8ee5ea.
      - The engine waits 160 cycles (1.6 us). Calibration takes 12 to 15 us.
      - Bias bench in development runs and at the crossings; the engine
        bench checks the wait after every trim step.
+   * - C13
+     - The model read 0.9 to 1.6 codes above the converter at every width at
+       typical (model_agreement, 1.56 LSB in the CI run of a04c788). It took
+       the 1.2 ns reference's injection shrink for every input, although a
+       400 ps pulse leaves tap 31 2.3 ps narrower. It gave the reference
+       half a code more than its count. Its block runs lacked the lap
+       counter, which makes a 1.2 ns pulse 1.1 ps narrower in its eighth lap.
+     - medium
+     - Entry runs at 300 to 900 ps give the injection shrink of every input
+       width, the model gives the reference its own code, and the block runs
+       carry the counter. In development runs the largest difference fell to
+       0.82, 0.83 and 0.41 LSB at typical, slow and fast.
+     - Calibrate bench at every corner, test_shrink and test_runs.

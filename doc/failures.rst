@@ -517,3 +517,84 @@ only the tap and counter hints. At ff, 1.08 V, 105 C the convert deck found
 no DC operating point with either set of hints. Hints on the bench current's
 node and the bias lines solved it there, and the convert deck at fast then
 found its operating point without stepping (see the crossings record).
+
+Model codes one above the converter
+-----------------------------------
+
+In the CI run of a04c788 the model read 0.9 to 1.6 codes above the
+converter at all five widths at typical (59.2 against 58 at 400 ps, 258.5
+against 257 at 1.2 ns). Development runs of the calibrate bench with the
+drawn ring, with decks beside it that record every tap of the block run and
+of the converter at trim 50, showed that the block run and the converter
+agree within 0.4 ps at 400 ps and both give 58, so the model was off and not
+the block deck. Three causes were found.
+
+The model took the injection shrink of the 1.2 ns reference for every
+input. Block runs that stop once the pulse has left tap 31 give a widening
+of 14.6 ps at 300 ps, 15.8 ps at 400 ps and 18.1 ps at 1.2 ns at typical, so
+a 400 ps pulse left tap 31 2.3 ps narrower than the model assumed, which
+is about 0.6 codes. While start_n is low, element 31's foot node charges
+from the rising output through the input switch, to 0.31 V after 300 ps
+and 0.36 V after 1.2 ns, and the trailing edge at tap 31 comes 77.5 to
+80.9 ps after start_n rises. At slow a 300 ps input also ends before tap 31 has settled,
+and the injection shrink falls from 12.9 ps at 300 ps to 9.2 ps at 400 ps
+and 6.4 ps at 1.2 ns. The model now interpolates the injection shrink
+between the reference and entry runs at 300, 350, 450, 650 and 900 ps, at
+every trim code that it models.
+
+The model gave the reference half a code more than its count, as though the
+reference had died half way through its last element, and compared that
+with the converter's count of whole elements. This put every input half a
+code high on average. The model now gives the reference its own code.
+
+The block run had no lap counter. The counter's load on latches 31 and 15
+made the converter's 1.2 ns pulse 1.1 ps narrower in its eighth lap, so
+its last runt at tap 1 (53 ps) was not caught where the block run's (66 ps)
+was, and the converter read 257 where the block run read 258. With the
+counter and its clock wires the block run follows the converter within
+0.05 ps up to lap 7 and reads 257. The block runs of the calibrate bench now
+carry the counter and start from the converter's operating-point hints,
+with which their DC solution needs gmin stepping only instead of source
+stepping.
+
+Development runs of the calibrate bench on 03fc27d and with these changes
+gave the codes below (model before, model now and converter) at the trim
+codes that the engine chose, 50, 40 and 48 at typical, slow and fast, which
+the changes did not move. The largest difference fell from 1.56, 1.13 and
+1.30 LSB to 0.82, 0.83 and 0.41 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - typical
+     - slow
+     - fast
+   * - 400 ps
+     - 59.21, 57.31, 58
+     - 37.13, 35.85, 36
+     - 68.30, 67.34, 67
+   * - 600 ps
+     - 108.95, 107.18, 108
+     - 86.43, 85.57, 86
+     - 118.31, 117.59, 118
+   * - 800 ps
+     - 158.88, 157.18, 158
+     - 137.08, 136.35, 137
+     - 168.36, 167.77, 168
+   * - 1.0 ns
+     - 208.56, 206.99, 207
+     - 187.85, 187.18, 188
+     - 218.41, 217.88, 218
+   * - 1.2 ns
+     - 258.50, 257.00, 257
+     - 238.50, 238.00, 238
+     - 268.50, 268.00, 268
+
+The model cannot tell where within its last element the reference died, so
+a difference of up to one code remains even where its steps are exact. At
+typical the reference's last runt was 50 ps and not caught, so it died
+close to passing one element more, and the model reads 0.7 to 0.8 codes low
+at 400 to 800 ps. At slow the difference grows from 0.15 to 0.82 codes low
+between 400 ps and 1.0 ns, so the model's step there is about 0.4% larger
+than the converter's.
