@@ -11,6 +11,7 @@ CLEAR_END_NS = 5.0
 START_NS = 6.0
 EDGE_PS = 40.0
 COUNTER_LAPS = 15
+ENTRY_AFTER_NS = 0.5
 IBIAS_UA = 10.0
 
 ODD_TAPS = tuple(range(1, TAPS, 2))
@@ -58,15 +59,15 @@ def operating_point_hints(prefix):
     return f".nodeset {taps}\n.nodeset {latches}"
 
 
-def cleared_hints():
+def cleared_hints(prefix="xcore."):
     """Counter stages at zero and latches cleared, as a clear leaves them, and
     the bias lines near their levels. Without the latch hints the converter's
     operating point failed at fast with the revised latches, and without the
     bias hints gmin and source stepping failed at ff, 1.08 V, 105 C."""
     outputs = " ".join(f"v({name})=0" for name in ("cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"))
-    stages = " ".join(f"v(xcore.xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
-    latches = " ".join(f"v(xcore.xsampler.xl{k}.y)=0 v(xcore.xsampler.xl{k}.qn)={{vdd}}" for k in range(TAPS))
-    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n{bias_hints('xcore.')}"
+    stages = " ".join(f"v({prefix}xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
+    latches = " ".join(f"v({prefix}xsampler.xl{k}.y)=0 v({prefix}xsampler.xl{k}.qn)={{vdd}}" for k in range(TAPS))
+    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n{bias_hints(prefix)}"
 
 
 def bias_hints(prefix):
@@ -127,12 +128,23 @@ def split_core():
     return "\n".join(lines), f"xcore {' '.join(nodes)} digit_core_split"
 
 
+def counter_load():
+    """The lap counter and its clock wires, as the top level places them."""
+    return core_lines(("counter",), wires=True)
+
+
+def loaded_ring_block(code, width_ps):
+    """The ring block with the lap counter on latches 31 and 15, started from
+    the hints of a cleared converter. Without the counter a 1.2 ns reference
+    left its eighth lap 1 ps wider than in the converter at typical and
+    passed one element more."""
+    return "\n".join([ring_block(code, width_ps), counter_load(), operating_point_hints(""), cleared_hints("")])
+
+
 def ring_deck(code, width_ps, stop_ns, header, netlist):
-    """Ring with bias, trim DAC and sampler as load."""
+    """Ring with bias, trim DAC, sampler and lap counter, odd taps recorded."""
     body = "\n".join([
-        ring_block(code, width_ps),
-        operating_point_hints(""),
-        bias_hints(""),
+        loaded_ring_block(code, width_ps),
         ".control",
         "save " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " " + " ".join(f"v(q{k})" for k in range(TAPS)),
         f"tran 10p {stop_ns}n 0 50p",
@@ -141,6 +153,31 @@ def ring_deck(code, width_ps, stop_ns, header, netlist):
         ".endc",
     ])
     return spice.deck(f"ring block run at trim {code}", body, header, netlist)
+
+
+def entry_deck(code, width_ps, header, netlist):
+    """The same block run, stopped once a fresh pulse has left tap 31."""
+    stop_ns = START_NS + (2 * EDGE_PS + width_ps) * 1e-3 + ENTRY_AFTER_NS
+    body = "\n".join([
+        loaded_ring_block(code, width_ps),
+        ".control",
+        "save v(tap31)",
+        f"tran 10p {stop_ns:.3f}n 0 50p",
+        "wrdata entry.txt v(tap31)",
+        ".endc",
+    ])
+    return spice.deck(f"entry of {width_ps:.0f} ps at trim {code}", body, header, netlist)
+
+
+def entry_width(code, width_ps, folder, vdd):
+    """Width at tap 31 of the pulse of one entry run, read as the reference's
+    widths are read."""
+    time, (signal,) = measure.read_wrdata(folder / "entry.txt", 1)
+    starts, widths = measure.pulse_widths(time, signal, vdd / 2, high=True)
+    found = widths[starts > START_NS * 1e-9]
+    if found.size != 1:
+        raise measure.MeasureError(f"trim {code}: {found.size} pulses left tap 31 for a {width_ps:.0f} ps input")
+    return float(found[0] * 1e12)
 
 
 def core_block(code, width_ps, read_ns=None, hints=None):

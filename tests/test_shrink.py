@@ -46,7 +46,7 @@ def test_offsets_of_the_coupling_tile_are_found():
     assert model.offsets_ps == pytest.approx(offsets, abs=0.01)
     # a fresh pulse enters at tap 31, so its code follows the offsets from there
     exact = ring(input_ps=700.0, offsets=offsets)
-    assert model.code(700.0) == pytest.approx(exact.passes + 0.5, abs=1.0)
+    assert model.code(700.0) == pytest.approx(exact.passes, abs=1.0)
 
 
 def test_coupling_tile_near_the_runt_leaves_the_offsets_alone():
@@ -69,7 +69,7 @@ def test_lap_model_without_places_is_off_but_this_one_is_not():
     offsets -= offsets.mean()
     model = shrink.RingModel(ring(offsets=offsets))
     for width in (450.0, 650.0, 900.0):
-        assert model.code(width) == pytest.approx(ring(input_ps=width, offsets=offsets).passes + 0.5, abs=1.0)
+        assert model.code(width) == pytest.approx(ring(input_ps=width, offsets=offsets).passes, abs=1.0)
 
 
 def test_width_dependent_shrink_is_followed():
@@ -82,7 +82,7 @@ def test_width_dependent_shrink_is_followed():
     trajectory = shrink.Trajectory(32, 1200.0, elements, widths, int(elements[-1]) + 6)
     model = shrink.RingModel(trajectory)
     assert model.mean_shrink_ps(300.0) > model.mean_shrink_ps(1000.0)
-    assert model.code(1200.0) == pytest.approx(elements[-1] + 6.5, abs=0.01)
+    assert model.code(1200.0) == pytest.approx(elements[-1] + 6, abs=0.01)
 
 
 def test_trajectory_that_does_not_shrink_fails():
@@ -102,7 +102,7 @@ def test_slight_widening_next_to_the_injection_is_accepted():
     trajectory = ring(offsets=offsets)
     assert trajectory.widths_ps[1] > trajectory.widths_ps[0]
     model = shrink.RingModel(trajectory)
-    assert model.code(1200.0) == pytest.approx(trajectory.passes + 0.5, abs=0.01)
+    assert model.code(1200.0) == pytest.approx(trajectory.passes, abs=0.01)
 
 
 def test_model_needs_full_laps():
@@ -144,3 +144,64 @@ def test_first_lap_term_stops_where_the_input_ends():
     without = shrink.RingModel(shrink.Trajectory(32, 1200.0, trajectory.elements, widths, trajectory.passes))
     assert without._first_pairs(400.0) == PAIRS
     assert model.code(400.0) == pytest.approx(without.code(400.0) - 2.0, abs=0.05)
+
+
+def injection(input_ps):
+    """Injection shrink of a coupling tile whose pull-down stack charges
+    while start_n is low, so that longer inputs lose less."""
+    return 20.0 - 4.0 * (1.0 - np.exp(-(input_ps - 300.0) / 300.0))
+
+
+def test_injection_shrink_follows_the_input_width():
+    reference = ring(injection_ps=injection(1200.0))
+    entry_inputs = np.array([300.0, 450.0, 650.0, 900.0])
+    entry = shrink.Entry(entry_inputs, entry_inputs - injection(entry_inputs))
+    model = shrink.RingModel(reference, entry)
+    constant = shrink.RingModel(reference)
+    recorded = np.append(entry_inputs, 1200.0)
+    assert model.injection_ps(recorded) == pytest.approx(injection(recorded))
+    assert model.injection_ps(250.0) == pytest.approx(injection(300.0))
+
+    # On an even ring of 4 ps elements a pulse that leaves tap 31 4 ps wider
+    # passes one element more. The reference fixes where codes fall, so the
+    # model is exact at the entry inputs, and without them it reads
+    # (s(W) - s(1200)) / 4 codes high.
+    for width in entry_inputs:
+        expected = reference.passes + (injection(1200.0) - injection(width) + width - 1200.0) / 4.0
+        assert model.code(width) == pytest.approx(expected, abs=0.01)
+        assert constant.code(width) - model.code(width) == pytest.approx(
+            (injection(width) - injection(1200.0)) / 4.0, abs=0.01)
+    assert constant.code(450.0) - model.code(450.0) > 0.5
+
+    # between the entry inputs the interpolation misses by little
+    for width in (400.0, 600.0, 800.0, 1000.0):
+        exact = ring(input_ps=width, injection_ps=injection(width))
+        assert model.code(width) == pytest.approx(exact.passes, abs=1.0)
+        expected = reference.passes + (injection(1200.0) - injection(width) + width - 1200.0) / 4.0
+        assert model.code(width) == pytest.approx(expected, abs=0.1)
+
+
+def test_entry_runs_need_one_width_each():
+    with pytest.raises(shrink.ModelError):
+        shrink.Entry([300.0, 450.0], [314.0])
+    with pytest.raises(shrink.ModelError):
+        shrink.Entry([300.0, 300.0], [314.0, 315.0])
+    with pytest.raises(shrink.ModelError):
+        shrink.Entry([300.0, 450.0], [314.0, float("nan")])
+
+
+def test_codes_carry_no_offset_against_the_converter():
+    # The converter counts whole elements, and a reference dies anywhere
+    # within its last one. The model gives each reference's own code, stays
+    # within one code of every input and is off by nothing on average.
+    widths = 700.0 + np.arange(0.0, 40.0, 0.5)
+    exact = np.array([ring(input_ps=width).passes for width in widths])
+    errors = []
+    for reference_ps in 1200.0 + np.arange(0.0, 4.0, 0.25):
+        reference = ring(input_ps=reference_ps)
+        model = shrink.RingModel(reference)
+        assert model.code(reference_ps) == pytest.approx(reference.passes, abs=1e-9)
+        errors.append(model.code(widths) - exact)
+    errors = np.array(errors)
+    assert np.max(np.abs(errors)) < 1.0
+    assert abs(errors.mean()) < 0.05
