@@ -50,6 +50,13 @@ xb ibias_b start_b clr_b trim0 trim1 trim2 trim3 trim4 trim5
 .nodeset v(b_cnt0)=0 v(b_cnt1)=0 v(b_cnt2)=0 v(b_cnt3)=0 v(b_half)=0 v(b_ovf)=0
 .nodeset v(xb.xcounter.xs0.qn)={vdd} v(xb.xcounter.xs1.qn)={vdd} v(xb.xcounter.xs2.qn)={vdd} v(xb.xcounter.xs3.qn)={vdd} v(xb.xcounter.xhalf.qn)={vdd} v(xb.xcounter.xovf.qn)={vdd}
 
+* Start the bias lines near their levels. Without them gmin and source
+* stepping failed at slow with the stretcher in the coupling tile.
+.nodeset v(ibias_a)=0.33 v(xa.vbn)=0.64 v(xa.vbnx)=0.51 v(xa.vref)=0.26
+.nodeset v(xa.vbp)={vdd-0.72} v(xa.vbpx)={vdd-0.56} v(xa.ix)={vdd-0.56}
+.nodeset v(ibias_b)=0.33 v(xb.vbn)=0.64 v(xb.vbnx)=0.51 v(xb.vref)=0.26
+.nodeset v(xb.vbp)={vdd-0.72} v(xb.vbpx)={vdd-0.56} v(xb.ix)={vdd-0.56}
+
 * Shunt every node with 3 Gohm. With the global 1 Gohm the DC operating
 * point fell back to a transient one at typical, and with 10 Gohm or more it
 * did so at fast, where 1 Tohm stopped the run.

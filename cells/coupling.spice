@@ -11,12 +11,16 @@ xcip clr_n clr vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcin clr_n clr vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Start stretcher. The weak pull-up of the second inverter delays the end
-* of the low pulse on start_n, so every input enters the ring about 50 ps
-* wider at slow and 30 ps at typical, above the widths at which a pulse
-* shrinks faster as it nears its death.
-xsp1 start_a start_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+* of the low pulse on start_n, and the first inverter's pull-up, starved
+* from vbp like the ring, delays its start. The first delay grows at slow
+* and the second does not, so an input enters the ring about 60 ps wider at
+* slow, above the widths at which a pulse shrinks faster as it nears its
+* death, and about as wide as it came at typical, where wider pulses would
+* only cost energy.
+xsp0 start_s vbp vdd vdd sg13_lv_pmos w=1.6u l=0.2u
+xsp1 start_a start_n start_s vdd sg13_lv_pmos w=1u l=0.13u
 xsn1 start_a start_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsp2 start_b start_a vdd vdd sg13_lv_pmos w=1.35u l=0.13u
+xsp2 start_b start_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xsn2 start_b start_a vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * elements 30 and 31

@@ -34,8 +34,8 @@ When p lies within eight taps of tap 31, the half-lap bit decides whether a
 runt at tap 31 was counted, and the encoder corrects the count by one lap.
 
 The shrink per element follows the ratio of a trimmed excess current to the
-edge current of the elements. Both come from the 20 uA bench current. The
-6-bit trim adds 0 to 63 units of about 0.1 uA to a base of 4 units, and
+edge current of the elements. Both come from the 10 uA bench current. The
+6-bit trim adds 0 to 63 units of about 0.1 uA to a base of 2 units, and
 each element carries about 7 times the DAC current. A larger code gives a
 larger shrink and so a smaller code for a given input.
 
@@ -54,7 +54,7 @@ Macro
      - function
    * - ``ibias``
      - in
-     - bench current, 20 uA into the macro
+     - bench current, 10 uA into the macro
    * - ``start_n``
      - in
      - input pulse, active low, 0.3 to 1.2 ns
@@ -134,7 +134,7 @@ active low and asynchronous, and it holds ``clr`` high while asserted.
 Using the macro
 ---------------
 
-1. Power the macro and supply 20 uA into ``ibias``. Hold ``rst_n`` low for
+1. Power the macro and supply 10 uA into ``ibias``. Hold ``rst_n`` low for
    at least 1 us, so that the bias lines settle.
 2. Release ``rst_n``. The engine calibrates on its own. It asks for
    reference pulses through ``pulse_req`` and ``pulse_sel``, and each

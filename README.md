@@ -12,7 +12,7 @@ latches mark the tap where it died and a lap counter counts its laps. The
 code is the lap count times 32 plus the last tap reached.
 
 Both edges of every element are starved from bias lines mirrored from one
-20 uA bench current. A trimmed excess current speeds the edge that ends the
+10 uA bench current. A trimmed excess current speeds the edge that ends the
 pulse (the pull-up of even elements and the pull-down of odd ones), so the
 shrink per element follows a current ratio. A 6-bit DAC sets that excess,
 and the calibration engine `digit_engine` picks the code for which 400 ps
@@ -20,7 +20,7 @@ and 800 ps inputs lie 100 codes apart. `doc/datasheet.rst` tells you how to
 use the macro and the engine.
 
 ```
-               ibias 20 uA        trim[5:0]
+               ibias 10 uA        trim[5:0]
                    |                  |
                    v                  v
                 [bias] <---- ix ---- [trim_dac]
@@ -136,7 +136,7 @@ it. Magic, netgen and KLayout draw and check the ring.
 
 | port | direction | function |
 |---|---|---|
-| `ibias` | input | bench current, 20 uA into the pin |
+| `ibias` | input | bench current, 10 uA into the pin |
 | `start_n` | input | pulse to convert, active low |
 | `clr` | input | clears the ring, latches and counter while high |
 | `trim0`..`trim5` | input | trim code, `trim0` is the LSB |
