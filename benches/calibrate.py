@@ -17,10 +17,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # model calibration
-    fit, code, models = calibration.calibrate(header, netlist, folder, vdd)
+    fit, code, models, entry = calibration.calibrate(header, netlist, folder, vdd)
 
     # converter and model at the chosen code
-    model, results = calibration.model_and_conversions(code, models, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
+    model, results = calibration.model_and_conversions(code, models, entry, WIDTHS_PS, READ_NS, header, netlist, folder, vdd)
     by_width = dict(zip(WIDTHS_PS, results))
     predicted = [model.code(width) for width in WIDTHS_PS]
     for width, model_code, result in zip(WIDTHS_PS, predicted, results):

@@ -17,10 +17,10 @@ xcin clr_n clr vss vss sg13_lv_nmos w=0.5u l=0.13u
 * slow, above the widths at which a pulse shrinks faster as it nears its
 * death, and about as wide as it came at typical, where wider pulses would
 * only cost energy.
-xsp0 start_s vbp vdd vdd sg13_lv_pmos w=1.6u l=0.2u
+xsp0 start_s vbp vdd vdd sg13_lv_pmos w=1.15u l=0.2u
 xsp1 start_a start_n start_s vdd sg13_lv_pmos w=1u l=0.13u
 xsn1 start_a start_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsp2 start_b start_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xsp2 start_b start_a vdd vdd sg13_lv_pmos w=0.44u l=0.13u
 xsn2 start_b start_a vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * elements 30 and 31

@@ -8,12 +8,15 @@ FIT_CODES = (16, 32, 48, 63)
 REFERENCE_PS = 1200.0
 # closer at short inputs, where the injection shrink changes fastest
 ENTRY_PS = (300.0, 350.0, 450.0, 650.0, 900.0)
+# The injection shrink's change with input width moves by about 0.1 ps from
+# trim 16 to 63, so the entry runs are made at one code only.
+ENTRY_CODE = 32
 RING_STOP_NS = 60.0
 TARGET_PS = 4.0
 
 
-def ring_job(code, header, netlist, folder):
-    return runs.ring_deck(code, REFERENCE_PS, RING_STOP_NS, header, netlist), folder / f"ring{code}", f"ring{code}"
+def ring_job(code, header, netlist, folder, vdd):
+    return runs.ring_deck(code, REFERENCE_PS, RING_STOP_NS, header, netlist, vdd), folder / f"ring{code}", f"ring{code}"
 
 
 def entry_name(code, width_ps):
@@ -25,11 +28,21 @@ def entry_jobs(code, header, netlist, folder):
             for width in ENTRY_PS]
 
 
-def ring_model(code, log, folder, vdd):
-    """Ring model of one trim code from its reference and entry runs."""
-    trajectory = runs.ring_trajectory(code, REFERENCE_PS, folder / f"ring{code}", log, vdd)
-    widths = [runs.entry_width(code, width, folder / entry_name(code, width), vdd) for width in ENTRY_PS]
-    model = shrink.RingModel(trajectory, shrink.Entry(ENTRY_PS, widths))
+def entry_at_code(folder, vdd):
+    """The entry runs at ENTRY_CODE and that code's reference injection shrink."""
+    widths = [runs.entry_width(ENTRY_CODE, width, folder / entry_name(ENTRY_CODE, width), vdd) for width in ENTRY_PS]
+    return shrink.Entry(ENTRY_PS, widths)
+
+
+def trajectory(code, log, folder, vdd):
+    return runs.ring_trajectory(code, REFERENCE_PS, folder / f"ring{code}", log, vdd)
+
+
+def ring_model(trajectory, entry, entry_injection_ps):
+    """Ring model of one trim code from its reference run and the entry runs,
+    moved by the difference of the two codes' reference injection shrinks."""
+    code = trajectory.trim_code
+    model = shrink.RingModel(trajectory, entry.moved(trajectory.injection_shrink_ps - entry_injection_ps))
     shown = ", ".join(f"{shrink_ps:.2f} ps at {width:.0f} ps"
                       for width, shrink_ps in zip(model.entry_inputs_ps, model.entry_shrinks_ps))
     print(f"trim {code}: {trajectory.passes} elements passed, injection shrink {shown}", flush=True)
@@ -40,10 +53,15 @@ def calibrate(header, netlist, folder, vdd):
     """Fit shrink against trim and pick the code for the target step; return
     the fit, the code and the ring models of the fit codes."""
     # One worker more than references takes the entry runs, which are short.
-    jobs = [ring_job(code, header, netlist, folder) for code in FIT_CODES]
-    jobs += [job for code in FIT_CODES for job in entry_jobs(code, header, netlist, folder)]
+    if ENTRY_CODE not in FIT_CODES:
+        raise measure.MeasureError(f"the entry runs' code {ENTRY_CODE} is not a fit code")
+    jobs = [ring_job(code, header, netlist, folder, vdd) for code in FIT_CODES]
+    jobs += entry_jobs(ENTRY_CODE, header, netlist, folder)
     logs = spice.run_all(jobs, workers=len(FIT_CODES) + 1)
-    models = {code: ring_model(code, log, folder, vdd) for code, log in zip(FIT_CODES, logs)}
+    entry = entry_at_code(folder, vdd)
+    trajectories = {code: trajectory(code, log, folder, vdd) for code, log in zip(FIT_CODES, logs)}
+    entry_injection_ps = trajectories[ENTRY_CODE].injection_shrink_ps
+    models = {code: ring_model(found, entry, entry_injection_ps) for code, found in trajectories.items()}
     shrinks = [model.window_shrink_ps() for model in models.values()]
     for code, value in zip(FIT_CODES, shrinks):
         print(f"trim {code}: window shrink {value:.3f} ps", flush=True)
@@ -58,7 +76,7 @@ def calibrate(header, netlist, folder, vdd):
         raise measure.MeasureError(f"the engine's search failed, ending at trim {chosen}")
     print(f"engine search: trim {chosen}, model difference {codes_800[chosen] - codes_400[chosen]:.1f} codes",
           flush=True)
-    return fit, chosen, models
+    return fit, chosen, models, (entry, entry_injection_ps)
 
 
 def model_codes(fit, models):
@@ -91,14 +109,13 @@ def conversion_result(width_ps, log, folder, vdd, read_ns):
     return result
 
 
-def model_and_conversions(code, models, widths_ps, read_ns, header, netlist, folder, vdd):
-    """The ring model at the code, with its block runs beside the converter
-    runs when the fit did not make them, and the converter results."""
+def model_and_conversions(code, models, entry, widths_ps, read_ns, header, netlist, folder, vdd):
+    """The ring model at the code, with its reference run beside the
+    converter runs when the fit did not make it, and the converter results."""
     jobs = [conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps]
     if code not in models:
-        jobs.append(ring_job(code, header, netlist, folder))
-        jobs += entry_jobs(code, header, netlist, folder)
-    logs = spice.run_all(jobs, workers=len(widths_ps) + 1)
+        jobs.append(ring_job(code, header, netlist, folder, vdd))
+    logs = spice.run_all(jobs, workers=len(jobs))
     results = [conversion_result(width, log, folder, vdd, read_ns) for width, log in zip(widths_ps, logs)]
-    model = models[code] if code in models else ring_model(code, logs[len(widths_ps)], folder, vdd)
+    model = models[code] if code in models else ring_model(trajectory(code, logs[len(widths_ps)], folder, vdd), *entry)
     return model, results

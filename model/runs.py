@@ -141,15 +141,43 @@ def loaded_ring_block(code, width_ps):
     return "\n".join([ring_block(code, width_ps), counter_load(), operating_point_hints(""), cleared_hints("")])
 
 
-def ring_deck(code, width_ps, stop_ns, header, netlist):
-    """Ring with bias, trim DAC, sampler and lap counter, odd taps recorded."""
+def idle_stop(activity, most_ns, idle_ns, vdd):
+    """Control lines of a transient that halts every nanosecond and stops once
+    the activity has stayed below half the supply for idle_ns, or at most_ns,
+    since the reference's life varies threefold over trim and corners."""
+    return [
+        f"let checked = {CHECK_FROM_NS}e-9",
+        "stop when time > $&checked",
+        f"tran 10p {most_ns}n 0 50p",
+        f"while checked < {most_ns - 1}e-9",
+        f"  let active = {activity}",
+        f"  meas tran active_until when active={vdd / 2} cross=LAST",
+        "  let now = length(time) - 1",
+        f"  let idle = (active[now] lt {vdd / 2}) * (time[now] - active_until)",
+        f"  if idle > {idle_ns}e-9",
+        "    break",
+        "  end",
+        "  let checked = checked + 1e-9",
+        "  delete all",
+        "  stop when time > $&checked",
+        "  resume",
+        "end",
+        "delete all",
+    ]
+
+
+def ring_deck(code, width_ps, most_ns, header, netlist, vdd):
+    """Ring with bias, trim DAC, sampler and lap counter, odd taps recorded,
+    stopped once the odd taps have been idle for RING_IDLE_NS."""
+    activity = " + ".join(f"abs(v(tap{k}))" for k in ODD_TAPS)
     body = "\n".join([
         loaded_ring_block(code, width_ps),
         ".control",
         "save " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " " + " ".join(f"v(q{k})" for k in range(TAPS)),
-        f"tran 10p {stop_ns}n 0 50p",
+        *idle_stop(activity, most_ns, RING_IDLE_NS, vdd),
         "wrdata taps.txt " + " ".join(f"v(tap{k})" for k in ODD_TAPS),
-        *(f"meas tran q{k}_end find v(q{k}) at={stop_ns}n" for k in range(TAPS)),
+        "let final = time[length(time) - 1] - 10e-12",
+        *(f"meas tran q{k}_end find v(q{k}) at=$&final" for k in range(TAPS)),
         ".endc",
     ])
     return spice.deck(f"ring block run at trim {code}", body, header, netlist)
@@ -303,6 +331,8 @@ REPLICA_PORTS = "{node} vdd {node} vbn vbp vbnx vbpx vdd 0"
 REPLICAS = 4
 CHECK_FROM_NS = 12.0
 IDLE_NS = 1.5
+# past the 3 ns that the trajectory needs after the last leading edge
+RING_IDLE_NS = 3.5
 
 
 def replica_lines():
@@ -336,25 +366,7 @@ def tap_deck(code, width_ps, most_ns, header, netlist, vdd):
         ".control",
         "save " + " ".join(f"v({node})" for node in replicas) + " " + " ".join(f"v(tap{k})" for k in range(TAPS)),
 
-        # Halt every nanosecond and stop once no tap has moved for a while,
-        # since the reference's life varies threefold over trim and corners.
-        f"let checked = {CHECK_FROM_NS}e-9",
-        "stop when time > $&checked",
-        f"tran 10p {most_ns}n 0 50p",
-        f"while checked < {most_ns - 1}e-9",
-        f"  let active = {activity}",
-        f"  meas tran active_until when active={vdd / 2} cross=LAST",
-        "  let now = length(time) - 1",
-        f"  let idle = (active[now] lt {vdd / 2}) * (time[now] - active_until)",
-        f"  if idle > {IDLE_NS}e-9",
-        "    break",
-        "  end",
-        "  let checked = checked + 1e-9",
-        "  delete all",
-        "  stop when time > $&checked",
-        "  resume",
-        "end",
-        "delete all",
+        *idle_stop(activity, most_ns, IDLE_NS, vdd),
         *(f"meas tran {node} find v({node}) at=1n" for node in replicas),
         "wrdata taps.txt " + " ".join(f"v(tap{k})" for k in range(TAPS)),
         ".endc",

@@ -106,6 +106,11 @@ class Entry:
         order = np.argsort(inputs)
         self.inputs_ps, self.widths_ps = inputs[order], widths[order]
 
+    def moved(self, by_ps):
+        """The same entry with every injection shrink larger by by_ps, for a
+        trim code whose reference lost that much more at injection."""
+        return Entry(self.inputs_ps, self.widths_ps - by_ps)
+
 
 class RingModel:
     """Pair-by-pair shrink of a pulse entering at tap 31."""

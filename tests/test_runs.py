@@ -66,7 +66,7 @@ def test_block_runs_carry_the_counter_as_the_converter_does():
     assert "xcounter lap_clk half_clk clr cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 counter" in load
     assert any(line.startswith("cwclk lap_clk 0 ") for line in load)
     assert any(line.startswith("cwhalf half_clk 0 ") for line in load)
-    decks = [runs.ring_deck(50, 1200.0, 60.0, "header", "netlist"), runs.entry_deck(50, 300.0, "header", "netlist")]
+    decks = [runs.ring_deck(50, 1200.0, 60.0, "header", "netlist", 1.2), runs.entry_deck(50, 300.0, "header", "netlist")]
     for deck in decks:
         lines = deck.splitlines()
         assert all(line in lines for line in load)
@@ -106,3 +106,10 @@ def test_entry_run_without_one_pulse_fails(tmp_path):
     (tmp_path / "entry.txt").unlink()
     with pytest.raises(measure.MeasureError):
         runs.entry_width(50, 300.0, tmp_path, VDD)
+
+
+def test_block_run_stops_once_idle_and_reads_the_latches_at_its_end():
+    deck = runs.ring_deck(50, 1200.0, 60.0, "header", "netlist", 1.2).splitlines()
+    assert any(line.strip().startswith(f"if idle > {runs.RING_IDLE_NS}e-9") for line in deck)
+    assert "meas tran q31_end find v(q31) at=$&final" in deck
+    assert not any("tap0)" in line for line in deck if line.strip().startswith("let active"))

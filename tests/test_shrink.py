@@ -205,3 +205,11 @@ def test_codes_carry_no_offset_against_the_converter():
     errors = np.array(errors)
     assert np.max(np.abs(errors)) < 1.0
     assert abs(errors.mean()) < 0.05
+
+
+def test_moved_entry_adds_to_every_injection_shrink():
+    entry = shrink.Entry([450.0, 300.0], [460.0, 312.0])
+    moved = entry.moved(2.5)
+    assert list(moved.inputs_ps) == [300.0, 450.0]
+    assert list(moved.inputs_ps - moved.widths_ps) == pytest.approx([-9.5, -7.5])
+    assert list(entry.widths_ps) == [312.0, 460.0]
