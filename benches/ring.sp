@@ -51,6 +51,8 @@ cload_odd load_odd 0 15f
 * Guide the operating point to the idle ring. A bistable loop otherwise
 * leaves the solver a metastable point to wander into at some corners.
 .nodeset v(tap0)={vdd} v(tap1)=0 v(tap2)={vdd} v(tap3)=0 v(tap4)={vdd} v(tap5)=0 v(tap6)={vdd} v(tap7)=0 v(tap8)={vdd} v(tap9)=0 v(tap10)={vdd} v(tap11)=0 v(tap12)={vdd} v(tap13)=0 v(tap14)={vdd} v(tap15)=0 v(tap16)={vdd} v(tap17)=0 v(tap18)={vdd} v(tap19)=0 v(tap20)={vdd} v(tap21)=0 v(tap22)={vdd} v(tap23)=0 v(tap24)={vdd} v(tap25)=0 v(tap26)={vdd} v(tap27)=0 v(tap28)={vdd} v(tap29)=0 v(tap30)={vdd} v(tap31)=0
+* bias lines near their levels, for gmin and source stepping
+.nodeset v(ibias)=0.33 v(vbn)=0.64 v(vbnx)=0.51 v(vref)=0.26 v(vbp)={vdd-0.72} v(vbpx)={vdd-0.56} v(ix)={vdd-0.56}
 
 .control
 save v(vdd) v(replica_in) v(replica_even) v(replica_odd) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)

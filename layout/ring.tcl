@@ -11,10 +11,10 @@ set switch_n_w 2.0;  set switch_n_l 0.13; set switch_n_nf 1
 set foot_n_w 6.0;    set foot_n_l 0.13;   set foot_n_nf 2
 set clear_p_w 1.0;   set clear_p_l 0.13;  set clear_p_nf 1
 set clear_n_w 0.5;   set clear_n_l 0.13;  set clear_n_nf 1
-set start_starve_p_w 1.6; set start_starve_p_l 0.2; set start_starve_p_nf 1
+set start_starve_p_w 1.15; set start_starve_p_l 0.2; set start_starve_p_nf 1
 set start_a_p_w 1.0; set start_a_p_l 0.13; set start_a_p_nf 1
 set start_a_n_w 0.5; set start_a_n_l 0.13; set start_a_n_nf 1
-set start_b_p_w 0.5;  set start_b_p_l 0.13; set start_b_p_nf 1
+set start_b_p_w 0.44; set start_b_p_l 0.13; set start_b_p_nf 1
 set start_b_n_w 1.5; set start_b_n_l 0.13; set start_b_n_nf 1
 
 set output build/layout/ring.gds
