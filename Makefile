@@ -93,7 +93,7 @@ mismatch:
 # delay, switch-width test, narrow-pulse shrink and energy of the element in a chain, outside CI; record in doc/budget.rst
 element:
 	mkdir -p build
-	$(SIGNOFF) sim sweeps/element.toml element --corner $(CORNER) | tee build/element_$(CORNER).txt
+	$(SIGNOFF) sim sweeps/element.toml element --corner $(CORNER) --out build/signoff/element_$(CORNER) | tee build/element_$(CORNER).txt
 
 # sampler energy of a 1 ns conversion from its switched capacitance, outside CI
 sampler-energy: layout

@@ -87,8 +87,8 @@ def chain_deck(header, netlist_path, wide):
         f"ibias_source vdd ibias_drive {runs.IBIAS_UA}u",
         "ribias ibias_drive ibias 1k",
         runs.trim_sources(TRIM_CODE),
-        "xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias",
-        f"xdac vref {runs.TRIM_NODES} ix vdd 0 trim_dac",
+        runs.core_lines(("bias", "trim_dac")),
+        runs.bias_hints(""),
         f"vin in_drive 0 pwl({' '.join(points)})",
         "rin in_drive in 1k",
     ]
