@@ -15,6 +15,11 @@ REFERENCE_PS = 1200.0
 LOW_CODE, HIGH_CODE = 24, 56
 MOST_NS = 60.0
 STEP_PS = 0.05
+# Entry runs at the low code: fresh inputs whose width at tap 31 gives the
+# injection shrink against input width, closest where it changes fastest.
+# They use the references' ring block, without the lap counter, whose
+# operating point failed at slow with mismatch.
+ENTRY_PS = (300.0, 350.0, 450.0, 650.0)
 RINGS = 1000
 SEED = 1
 DNL_LIMIT_LSB = 0.8
@@ -25,10 +30,18 @@ def main():
     header, netlist, folder = spice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # reference pulse at two trim codes
+    # reference pulse at two trim codes, and the entry runs
     trims = (LOW_CODE, HIGH_CODE)
-    logs = spice.run_all(runs.reference_jobs(trims, REFERENCE_PS, MOST_NS, header, netlist, folder, vdd))
-    measured = runs.reference_rings(trims, REFERENCE_PS, logs, folder, vdd)
+    jobs = runs.reference_jobs(trims, REFERENCE_PS, MOST_NS, header, netlist, folder, vdd)
+    names = [f"entry{LOW_CODE}_{width:.0f}" for width in ENTRY_PS]
+    jobs += [(runs.entry_deck(LOW_CODE, width, header, netlist, loaded=False), folder / name, name)
+             for width, name in zip(ENTRY_PS, names)]
+    logs = spice.run_all(jobs, workers=len(trims) + 1)
+    entered = [runs.entry_width(LOW_CODE, width, folder / name, vdd) for width, name in zip(ENTRY_PS, names)]
+    print("entry at trim {}: {}".format(LOW_CODE, ", ".join(
+        f"{width:.0f} ps leaves tap 31 at {found:.1f} ps" for width, found in zip(ENTRY_PS, entered))), flush=True)
+    measured = runs.reference_rings(trims, REFERENCE_PS, logs[:len(trims)], folder, vdd,
+                                    entry=(LOW_CODE, ENTRY_PS, entered))
 
     # calibrated ring
     code, ring = linearity.calibrated(measured[0], LOW_CODE, measured[1], HIGH_CODE)

@@ -15,23 +15,28 @@ TRIM_CODE = 32
 REFERENCE_PS = 1200.0
 MOST_NS = 60.0
 WIDE_PS = (400.0, 1000.0)
-WORKERS = 2
+WORKERS = 3
 
 # Device groups whose mismatch each run turns off, by instance name in the
 # element subcircuits. The switches set the trip point and, at slow, the edge
-# itself; the starving and excess devices set the edge currents.
+# itself; the starving and excess devices (with their dummies) set the edge
+# currents; the side devices load the starving nodes. What none of the groups
+# explains alone is printed as the rest: the groups' interaction, through the
+# charge that the starving nodes share with the tap when a switch closes.
 GROUPS = {
     "all": (),
     "without_switches": ("xsp", "xsn"),
     "without_nmos_switch": ("xsn",),
     "without_pmos_switch": ("xsp",),
+    "without_starving": ("xps", "xns", "xpx", "xnx", "xpd", "xnd"),
+    "without_side": ("xss", "xsf"),
 }
 
 
 def without_mismatch(netlist, names):
     """The netlist with the kit's mismatch turned off for the named devices
     of both element subcircuits."""
-    lines, inside, found = [], False, 0
+    lines, inside, found = [], False, set()
     for line in netlist.splitlines():
         if re.match(r"(?i)^\.subckt\s+ring_(even|odd)\b", line):
             inside = True
@@ -39,10 +44,10 @@ def without_mismatch(netlist, names):
             inside = False
         elif inside and line.split() and line.split()[0].lower() in names:
             line += " mm_ok=0"
-            found += 1
+            found.add(line.split()[0].lower())
         lines.append(line)
-    if found != 2 * len(names):
-        raise measure.MeasureError(f"found {found} of the {2 * len(names)} devices named {names} in the elements")
+    if found != set(names):
+        raise measure.MeasureError(f"found {sorted(found)} of the devices named {names} in the elements")
     return "\n".join(lines) + "\n"
 
 
@@ -90,6 +95,10 @@ def main():
     print(f"switch_part_ps = {part('without_switches'):.4f}")
     print(f"nmos_switch_part_ps = {part('without_nmos_switch'):.4f}")
     print(f"pmos_switch_part_ps = {part('without_pmos_switch'):.4f}")
+    print(f"starving_part_ps = {part('without_starving'):.4f}")
+    print(f"side_part_ps = {part('without_side'):.4f}")
+    shares = sum(part(name) ** 2 for name in ("without_switches", "without_starving", "without_side"))
+    print(f"rest_part_ps = {np.sqrt(max(sigma['all'] ** 2 - shares, 0.0)):.4f}")
 
 
 if __name__ == "__main__":

@@ -50,17 +50,13 @@ xb ibias_b start_b clr_b trim0 trim1 trim2 trim3 trim4 trim5
 .nodeset v(b_cnt0)=0 v(b_cnt1)=0 v(b_cnt2)=0 v(b_cnt3)=0 v(b_half)=0 v(b_ovf)=0
 .nodeset v(xb.xcounter.xs0.qn)={vdd} v(xb.xcounter.xs1.qn)={vdd} v(xb.xcounter.xs2.qn)={vdd} v(xb.xcounter.xs3.qn)={vdd} v(xb.xcounter.xhalf.qn)={vdd} v(xb.xcounter.xovf.qn)={vdd}
 
-* Start the bias lines near their levels. Without them gmin and source
-* stepping failed at slow with the stretcher in the coupling tile.
-.nodeset v(ibias_a)=0.33 v(xa.vbn)=0.64 v(xa.vbnx)=0.51 v(xa.vref)=0.26
-.nodeset v(xa.vbp)={vdd-0.72} v(xa.vbpx)={vdd-0.56} v(xa.ix)={vdd-0.56}
-.nodeset v(ibias_b)=0.33 v(xb.vbn)=0.64 v(xb.vbnx)=0.51 v(xb.vref)=0.26
-.nodeset v(xb.vbp)={vdd-0.72} v(xb.vbpx)={vdd-0.56} v(xb.ix)={vdd-0.56}
-
-* Shunt every node with 3 Gohm. With the global 1 Gohm the DC operating
-* point fell back to a transient one at typical, and with 10 Gohm or more it
-* did so at fast, where 1 Tohm stopped the run.
-.options rshunt=3e9
+* Shunt every node with 2 Gohm. With the global 1 Gohm the DC operating
+* point fell back to a transient one at typical, with 3 Gohm it did so at
+* slow once the bias generators were built from series segments, and with
+* 10 Gohm or more it did so at fast. Bias line hints made for slow were
+* dropped: the lines sit 0.1 to 0.3 V apart across the corners, and the
+* solver converges at all three without them (source stepping).
+.options rshunt=2e9
 
 .control
 save v(vdd) v(xa.tap0) v(xa.tap1) v(xa.tap2) v(xa.tap3) v(xa.tap4) v(xa.tap5) v(xa.tap6) v(xa.tap7) v(xa.tap8) v(xa.tap9) v(xa.tap10) v(xa.tap11) v(xa.tap12) v(xa.tap13) v(xa.tap14) v(xa.tap15) v(xa.tap16) v(xa.tap17) v(xa.tap18) v(xa.tap19) v(xa.tap20) v(xa.tap21) v(xa.tap22) v(xa.tap23) v(xa.tap24) v(xa.tap25) v(xa.tap26) v(xa.tap27) v(xa.tap28) v(xa.tap29) v(xa.tap30) v(xa.tap31)

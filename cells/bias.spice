@@ -1,11 +1,13 @@
 * Bias generators
 
-* Sixty-four devices in series stand for one long device. Each segment keeps
-* the ring's starving L of 0.2 um, so the generators follow the ring's
+* Thirty-two devices in series stand for one long device. Each segment
+* keeps the ring's starving L of 0.2 um, so the generators follow the ring's
 * short-channel threshold across corners. Single long devices moved the
 * NMOS to PMOS edge-current ratio by 15 to 50% at slow and fast. Sixteen
-* segments of a quarter the width gave the same ratio but only a sixteenth of
-* the gate area, and their mismatch split even and odd shrinks by up to 4 ps.
+* segments gave the same ratio, but their mismatch split even and odd
+* shrinks by up to 4 ps; thirty-two of twice the width have four times the
+* gate area. Sixty-four of four times the width left the slow operating
+* point of the converter decks without a solution (singular matrix).
 .subckt bias_group_p d g s b w=1u
 x0 d g n1 b sg13_lv_pmos w={w} l=0.2u
 x1 n1 g n2 b sg13_lv_pmos w={w} l=0.2u
@@ -27,9 +29,7 @@ x15 n15 g s b sg13_lv_pmos w={w} l=0.2u
 
 .subckt bias_stack_p d g s b w=1u
 x0 d g m1 b bias_group_p w={w}
-x1 m1 g m2 b bias_group_p w={w}
-x2 m2 g m3 b bias_group_p w={w}
-x3 m3 g s b bias_group_p w={w}
+x1 m1 g s b bias_group_p w={w}
 .ends bias_stack_p
 
 .subckt bias_group_n d g s b w=1u
@@ -53,9 +53,7 @@ x15 n15 g s b sg13_lv_nmos w={w} l=0.2u
 
 .subckt bias_stack_n d g s b w=1u
 x0 d g m1 b bias_group_n w={w}
-x1 m1 g m2 b bias_group_n w={w}
-x2 m2 g m3 b bias_group_n w={w}
-x3 m3 g s b bias_group_n w={w}
+x1 m1 g s b bias_group_n w={w}
 .ends bias_stack_n
 
 * Four segments in series for the excess generators, whose single small
@@ -92,16 +90,16 @@ xmn1a vbp ibias mn1 vss sg13_lv_nmos w=5u l=10u
 xmn1b mn1 ibias vss vss sg13_lv_nmos w=5u l=10u
 
 * vbp generator, 1 uA for 300 uA in the ring's 16u/0.2u starving PMOS
-xgp vbp vbp vdd vdd bias_stack_p w=3.2u
+xgp vbp vbp vdd vdd bias_stack_p w=1.6u
 
 * copy of the vbp generator current into the vbn generator
-xmp2 vbn vbp vdd vdd bias_stack_p w=3.2u
+xmp2 vbn vbp vdd vdd bias_stack_p w=1.6u
 
 * vbn generator, 1 uA for 300 uA in the ring's 6u/0.2u starving NMOS
-xgn vbn vbn vss vss bias_stack_n w=1.8u
+xgn vbn vbn vss vss bias_stack_n w=0.9u
 
 * 0.8 uA into the DAC reference
-xmp3 vref vbp vdd vdd bias_stack_p w=2.56u
+xmp3 vref vbp vdd vdd bias_stack_p w=1.28u
 
 * DAC reference, eight DAC unit devices at 0.1 uA each
 xur0 vref vref vss vss sg13_lv_nmos w=0.7u l=7u

@@ -696,3 +696,129 @@ close to passing one element more, and the model reads 0.7 to 0.8 codes low
 at 400 to 800 ps. At slow the difference grows from 0.15 to 0.82 codes low
 between 400 ps and 1.0 ns, so the model's step there is about 0.4% larger
 than the converter's.
+
+Switches on the rail side
+-------------------------
+
+At slow the input switches, not the starved current, set the element's
+edges, so the element was first studied with the switches moved to the
+rails and the starving and excess devices next to the tap, where each
+switch has the full gate drive. In an element chain with the kit's bias
+references (typical, trim 32, development study deck) the node between a
+switch and its starving device floats to within a threshold of the starving
+gate while the switch is off. The NMOS-side node rested at 0.77 V, and every
+leading edge first had to discharge it before the starving device could
+conduct. The PMOS-side node also followed the tap down and fed charge
+against the opposite edge. The leading edge of an even element took 165 ps
+instead of 58 ps, the chain shrank a pulse by 22 ps an element, and a 340 ps
+pulse died in the chain. The placement was given up, and the switches stay
+between the starving devices and the tap. This is the fourth attempt at the
+rows dnl and inl at slow.
+
+In the tap-side placement the slow edge cannot be made much faster either.
+In the same chain study, 1.5 times wider switches with 1.5 times the edge
+current gave td 58.6 / 78.6 ps (typical / slow) against 55.7 / 76.7 ps, and
+1.5 times the current alone gave 50.8 / 71.4 ps, at 44% and 0% more energy
+a pass. The gate and drain capacitance of a switch grows with its width as
+fast as the current it can pass at 1.08 V and -40 C, so td at slow sits
+near 75 to 80 ps on the schematic whatever the switch width.
+
+Pull-down slower than pull-up
+-----------------------------
+
+With 3 um PMOS and 2 um NMOS input switches the pull-down edge of the
+element bench was 2.4 ps slower than the pull-up at typical, 3.4 ps at
+slow and 5.0 ps at fast (element bench, schematic elements, development
+runs). A 2.75 um PMOS brings the two within 0.7 to 2.7 ps at every corner
+and takes 4% off the energy of a pass, because the tap carries less switch
+gate and drain. It lowers the shrink at trim 32 by 3.5%, which the larger excess generators
+below more than restore.
+
+Latches 31 and 15 under the counter load
+----------------------------------------
+
+The convert bench at slow on the schematic ring read codes 9 and 73 for
+400 ps and 800 ps instead of about 40 and 170 (development run, present and
+revised element alike). Latches 31 and 15 also drove the counter's clock
+inputs and their wires, 18.8 fF against 4.9 fF on every other latch output.
+At slow latch 31 rose only to 0.45 V before latch 1 reset it, so the counter
+missed laps. The drawn ring's wire load had slowed the ring just enough to
+hide the race. Two inverters in the sampler now drive each counter clock,
+so every latch output carries the same load, and the same bench read 41 and
+169.
+
+Injection through a narrower side pull-up
+-----------------------------------------
+
+A 0.5 um side pull-up would have taken 6% off the energy of a pass. In the
+ring block at trim 32 (schematic, development run) it made an injected pulse
+lose 297 ps at slow and 166 ps at typical, which the offset row cannot
+carry. The side pull-up stays at 2 um.
+
+Narrow pulses that shrank faster at slow
+----------------------------------------
+
+At slow a pulse under about 370 ps shrinks faster as it nears its death,
+1.10 times the shrink of a wide pulse at 320 to 370 ps in the schematic ring
+block, because a tap has not settled when the trailing edge begins. Every
+input passes through these widths on its way to death, but only the part of
+the range that a conversion spends there bends the transfer. In the model,
+built from the slow ring block runs of the present ring without mismatch,
+widening every input by 60 ps before it enters the ring took the peak INL
+from 3.57 to 1.45 LSB and the peak DNL from 0.81 to 0.45 LSB.
+
+A stretcher of two inverters on start_n in the coupling tile now delays the
+end of the low input pulse. A plain skewed pair widened inputs by 59 ps at
+slow but also by 37 ps at typical, where each extra code costs about 53 fJ,
+and the energy of a 1 ns conversion rose to 12.33 pJ (sign-off run of
+4617e46 with the drawn ring). The first inverter's pull-up is now starved
+from vbp like the ring, which delays the start of the pulse by a time that
+hardly moves with the corner, while the weak pull-up of the second inverter
+delays its end by a time that grows at slow. In the ring block at trim 32
+(schematic, development runs) the widening is 61 ps at slow, -9 ps at
+typical and -42 ps at fast. This is the fifth attempt at the rows dnl and
+inl at slow.
+
+Generators that split the parities
+----------------------------------
+
+In the linearity bench at slow the model's bins alternated between 5.8 ps
+on even codes and 2.1 ps on odd ones in sample 1, and the split changed sign
+from sample to sample (sign-off run of 4617e46). Turning off the mismatch of
+the bias block alone brought sample 1 to 4.24 and 3.77 ps and its peak DNL
+from 0.93 to 0.53 LSB (development run). The generators were 16 segments
+of 0.45 to 0.8 um at L = 0.2 um, 1.4 to 2.6 um^2 in all, at a current
+density that puts them near weak inversion, and the excess generators were
+single devices of 0.06 to 0.1 um^2. Their spread moves every NMOS edge
+against every PMOS edge, and every even element's excess against every odd
+one's. The starving generators were first made 64 segments of four times
+the width, the excess generators four segments of four times their width,
+so that the ratios stay and the gate areas grow sixteenfold. On the
+schematic the shrink at trim 32 rose by 7 to 10% and trim_high at slow from
+1.48 to 1.53 with the new excess generators (ring bench, development runs).
+With 64 segments the DC operating point of the ring, start-up and
+calibrate decks found no solution at slow (singular matrix, then a
+transient operating point, in a development sign-off run of the whole converter), so the starving
+generators are now 32 segments of twice the width, four times the first
+gate area; the excess generators keep their four segments.
+
+Operating points after the revision
+-----------------------------------
+
+With the revised bias and the stretcher the DC operating point of the ring
+block and of the start-up deck fell back to a transient one at slow, and the
+ring bench's at typical. The bias lines now start near their levels in every
+ring block, start-up and ring deck, as they already did in the converter
+decks, and every operating point is found by gmin or source stepping.
+
+Sign-off run longer than 30 minutes
+-----------------------------------
+
+The sign-off run of 4617e46 took 34 minutes and 217 core-minutes, without
+the unit tests and the drawn ring's own run. Three calibrate benches set its
+length, each with four 60 ns block runs, twenty entry runs and six
+conversions, and they started only after the first eight benches. The
+calibrate bench's block runs now stop 3.5 ns after the ring has gone idle,
+the entry runs are made at trim 32 only, since the width dependence of the
+injection moves by about 0.1 ps from trim 16 to 63, and the calibrate and
+linearity benches are listed first.

@@ -1,7 +1,11 @@
 """Per-element linearity model of the DIGIT ring.
 
-A pulse injected with width W leaves the coupling tile at w_0 = W - s, where
-s is the injection shrink. Position n >= 1 of its path is element
+A pulse injected with width W leaves the coupling tile at w_0 = W - s(W),
+where s is the injection shrink. s depends on W: the start stretcher and
+element 31 have not settled when a short input ends. It is interpolated
+between the reference and entry runs, block runs that stop once a fresh
+pulse of another width has left tap 31, and held flat beyond them.
+Position n >= 1 of its path is element
 k = (n - 1) mod 32, which hands it on as
 
     w_n = w_(n-1) - delta_k(w_(n-1)) - e_n    (e_n for n = 1, 2 only)
@@ -74,11 +78,32 @@ class Ring:
     shrink_ps: np.ndarray
     parity_ps: np.ndarray
     entry_ps: np.ndarray
-    injection_ps: float
+    # a number, or the injection shrink against input width on GRID_PS
+    injection_ps: object
     death_ps: float
 
     def shrink(self, element, width_ps):
         return np.interp(width_ps, GRID_PS, self.shrink_ps[element])
+
+    def injection(self, inputs_ps):
+        """Injection shrink s(W) of each input."""
+        inputs = np.asarray(inputs_ps, float)
+        if np.ndim(self.injection_ps) == 0:
+            return np.full(inputs.shape, float(self.injection_ps))
+        return np.interp(inputs, GRID_PS, self.injection_ps)
+
+    def inputs_for(self, widths_ps):
+        """Input W that leaves the coupling tile at each width w_0 = W - s(W)."""
+        widths = np.asarray(widths_ps, float)
+        if np.ndim(self.injection_ps) == 0:
+            return widths + float(self.injection_ps)
+        entered = GRID_PS - self.injection_ps
+        if np.any(np.diff(entered) <= 0):
+            raise ModelError("a wider input leaves the coupling tile narrower")
+        # beyond the grid the injection shrink is flat
+        inside = np.interp(widths, entered, GRID_PS)
+        return np.where(widths > entered[-1], GRID_PS[-1] + widths - entered[-1],
+                        np.where(widths < entered[0], GRID_PS[0] + widths - entered[0], inside))
 
 
 def running_median(values, half, centred=False):
@@ -91,9 +116,26 @@ def running_median(values, half, centred=False):
     return np.array([np.median(values[start:stop + 1]) for start, stop in windows])
 
 
-def ring_from_record(record):
+def injection_table(record, entry_inputs_ps=(), entry_widths_ps=()):
+    """Injection shrink on GRID_PS from the reference and the entry runs
+    (input widths and the widths that they left tap 31 with), or the
+    reference's alone as a number."""
+    reference = record.input_ps - record.widths_ps[0]
+    inputs, widths = np.asarray(entry_inputs_ps, float), np.asarray(entry_widths_ps, float)
+    if inputs.size == 0:
+        return reference
+    if inputs.shape != widths.shape or np.unique(inputs).size != inputs.size or record.input_ps in inputs:
+        raise ModelError("entry runs need distinct inputs other than the reference's, with one width each")
+    if not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+        raise ModelError(f"entry runs need positive widths: {np.round(widths, 1)}")
+    inputs, shrinks = np.append(inputs, record.input_ps), np.append(inputs - widths, reference)
+    order = np.argsort(inputs)
+    return np.interp(GRID_PS, inputs[order], shrinks[order])
+
+
+def ring_from_record(record, entry_inputs_ps=(), entry_widths_ps=()):
     """Element shrink curves, entry extras, injection shrink and death width
-    of one reference run."""
+    of one reference run, with the entry runs of the same ring if given."""
     element, width, shrink, lap = record.samples()
     entry = (lap == 0) & (element < ENTRY_ELEMENTS)
     regular = ~entry
@@ -132,7 +174,7 @@ def ring_from_record(record):
     # The injected edges come from start_n rather than from tap 30, so the
     # elements right after the injection shrink differently in the first lap.
     extra = shrink[entry] - [np.interp(w, GRID_PS, table[k]) for k, w in zip(element[entry], width[entry])]
-    return Ring(table, parity, extra, record.input_ps - record.widths_ps[0], record.widths_ps[-1])
+    return Ring(table, parity, extra, injection_table(record, entry_inputs_ps, entry_widths_ps), record.widths_ps[-1])
 
 
 def between(low, high, fraction):
@@ -146,7 +188,7 @@ def between(low, high, fraction):
 
 def codes(ring, inputs_ps):
     """Code of every input: the elements that its pulse passes."""
-    width = np.asarray(inputs_ps, float) - ring.injection_ps
+    width = np.asarray(inputs_ps, float) - ring.injection(inputs_ps)
     alive = width >= ring.death_ps
     passed = np.zeros(width.shape, int)
     for position in range(1, MOST_ELEMENTS + 1):
@@ -177,7 +219,7 @@ def transitions(ring, count):
         inside = np.interp(target, carried[k], grid)
         past = target > carried[k, -1]
         width[position - 1:] = np.where(past, grid[-1] + target - carried[k, -1], inside)
-    return np.maximum.accumulate(width + ring.injection_ps)
+    return np.maximum.accumulate(ring.inputs_for(width))
 
 
 def grid_transitions(inputs_ps, found):

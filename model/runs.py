@@ -183,11 +183,14 @@ def ring_deck(code, width_ps, most_ns, header, netlist, vdd):
     return spice.deck(f"ring block run at trim {code}", body, header, netlist)
 
 
-def entry_deck(code, width_ps, header, netlist):
-    """The same block run, stopped once a fresh pulse has left tap 31."""
+def entry_deck(code, width_ps, header, netlist, loaded=True):
+    """The same block run, stopped once a fresh pulse has left tap 31; with
+    loaded=False the ring block of tap_deck, without the lap counter."""
     stop_ns = START_NS + (2 * EDGE_PS + width_ps) * 1e-3 + ENTRY_AFTER_NS
+    block = (loaded_ring_block(code, width_ps) if loaded else
+             "\n".join([ring_block(code, width_ps), operating_point_hints(""), bias_hints("")]))
     body = "\n".join([
-        loaded_ring_block(code, width_ps),
+        block,
         ".control",
         "save v(tap31)",
         f"tran 10p {stop_ns:.3f}n 0 50p",
@@ -434,12 +437,26 @@ def reference_jobs(codes, width_ps, most_ns, header, netlist, folder, vdd):
             for code in codes]
 
 
-def reference_rings(codes, width_ps, logs, folder, vdd):
-    """Element model of each reference run, with a line of progress each."""
-    rings = []
+def reference_rings(codes, width_ps, logs, folder, vdd, entry=None):
+    """Element model of each reference run, with a line of progress each.
+    entry, if given, is (code, input widths, widths at tap 31) of entry runs
+    at one of the codes; the other code's entry widths are moved by the
+    difference of the two references' injection shrinks."""
+    records, trip_points = [], []
     for code, log in zip(codes, logs):
         widths, trips = tap_widths(folder / f"ring{code}", log, vdd)
-        rings.append(linearity.ring_from_record(linearity.Record(code, width_ps, widths)))
+        records.append(linearity.Record(code, width_ps, widths))
+        trip_points.append(trips)
+    rings = []
+    for record, trips in zip(records, trip_points):
+        inputs, entered = (), ()
+        if entry is not None:
+            entry_code, inputs, entered = entry
+            base = next(found for found in records if found.trim_code == entry_code)
+            entered = np.asarray(entered, float) - (base.widths_ps[0] - record.widths_ps[0])
+        rings.append(linearity.ring_from_record(record, inputs, entered))
+        widths = record.widths_ps
+        code = record.trim_code
         print(f"trim {code}: {widths.size - 1} elements passed, narrowest width {widths[-1]:.1f} ps, "
               f"trip points {trips['even']:.4f} V even and {trips['odd']:.4f} V odd", flush=True)
     return rings

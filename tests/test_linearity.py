@@ -272,3 +272,32 @@ def test_replicas_fit_the_element_ports():
         # input and output are the same node, the side input is held high
         wiring = dict(zip(ports, instances[0]))
         assert wiring["in"] == wiring["out"] and wiring.get("side", "vdd") == "vdd"
+
+
+def test_width_dependent_injection_bends_the_transfer():
+    # an injection shrink that falls by 60 ps from 300 to 450 ps and is flat above
+    table = np.interp(GRID, [300.0, 450.0], [20.0, -40.0])
+    ring = make_ring(4.0, injection=table)
+    assert ring.injection([300.0, 1000.0]) == pytest.approx([20.0, -40.0])
+    assert ring.inputs_for(ring.injection([375.0]) * -1 + 375.0) == pytest.approx([375.0])
+    edges, _ = stepped(ring)
+    exact = linearity.exact_transitions(ring)
+    inside = (exact > 300.0) & (exact <= 1200.0)
+    assert exact[inside] == pytest.approx(edges, abs=0.06)
+    # bins are 4 ps / 1.4 between 300 and 450 ps and 4 ps above
+    bins = np.diff(edges)
+    assert np.median(bins[edges[1:] < 440.0]) == pytest.approx(4.0 / 1.4, abs=0.1)
+    assert np.median(bins[edges[:-1] > 460.0]) == pytest.approx(4.0, abs=0.02)
+    assert linearity.peaks(edges)[1] > 5.0
+
+
+def test_entry_runs_set_the_injection_table():
+    truth = make_ring(4.0, injection=-40.0)
+    record = record_of(truth)
+    ring = linearity.ring_from_record(record, [300.0, 450.0], [280.0, 490.0])
+    assert ring.injection([300.0, 375.0, 450.0, 1200.0, 1500.0]) == pytest.approx([20.0, -10.0, -40.0, -40.0, -40.0])
+    assert ring.injection([200.0]) == pytest.approx([20.0])
+    with pytest.raises(linearity.ModelError):
+        linearity.ring_from_record(record, [300.0, 1200.0], [280.0, 1240.0])
+    with pytest.raises(linearity.ModelError):
+        linearity.ring_from_record(record, [300.0], [-5.0])

@@ -57,3 +57,9 @@ def test_element_shrinks_of_a_uniform_ring():
 def test_element_that_never_sees_a_wide_pulse_raises():
     with pytest.raises(measure.MeasureError):
         bench.element_shrinks(1200.0 - 40.0 * np.arange(40))
+
+
+def test_device_of_one_element_type_is_enough():
+    edited = bench.without_mismatch(NETLIST, ("xps", "xsp")).splitlines()
+    marked = [line.split()[0] for line in edited if line.endswith("mm_ok=0")]
+    assert marked == ["xps", "xsp", "xsp"]
