@@ -4,10 +4,14 @@ import numpy as np
 
 from model import engine, measure, runs, shrink, spice
 
-FIT_CODES = (16, 32, 48, 63)
+# Three codes fix the three terms of the trim fit. With 48 as a fourth, the
+# fit at the three corners chose the same code and put 48 within 0.015 ps
+# of its block run (development runs of the four-code bench), so that run was dropped
+# to shorten the bench.
+FIT_CODES = (16, 32, 63)
 REFERENCE_PS = 1200.0
 # closer at short inputs, where the injection shrink changes fastest
-ENTRY_PS = (300.0, 350.0, 450.0, 650.0, 900.0)
+ENTRY_PS = (300.0, 350.0, 400.0, 450.0, 650.0, 900.0)
 # The injection shrink's change with input width moves by about 0.1 ps from
 # trim 16 to 63, so the entry runs are made at one code only.
 ENTRY_CODE = 32

@@ -38,10 +38,11 @@ at every odd tap. d comes from the full laps that stay above twice the
 cut-off width.
 """
 
+import warnings
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import OptimizeWarning, curve_fit
 
 TAPS = 32
 BASE_UNITS = 2
@@ -264,7 +265,10 @@ def fit_trim(codes, shrinks_ps):
         raise ModelError(f"shrink does not rise with trim code: {np.round(shrinks_ps, 3)}")
     start = (2 * shrinks_ps.max(), units(codes).mean(), 0.0)
     try:
-        values, _ = curve_fit(saturating, units(codes), shrinks_ps, p0=start, maxfev=20000)
+        with warnings.catch_warnings():
+            # three codes fix the three terms exactly, so no covariance is left
+            warnings.simplefilter("ignore", OptimizeWarning)
+            values, _ = curve_fit(saturating, units(codes), shrinks_ps, p0=start, maxfev=20000)
     except RuntimeError as problem:
         raise ModelError(f"trim fit failed: {problem}") from None
     return TrimFit(*map(float, values))
