@@ -8,7 +8,9 @@ were reviewed once more before the ring element was revised, which gave C1
 to C8; their figures name the study runs and benches that made them. C9 to
 C13 were found while the revised element, drawn ring and latches were
 simulated in development runs of the calibrate and sampler benches, with
-the extracted ring. The last column says which test or run covers each
+the extracted ring. D1 to D13 come from a review of the plan's second
+element revision, whose figures name the runs that made them, and from the
+runs of that revision. The last column says which test or run covers each
 case, or which part will once it is built. Rows R1 to C8 are simulated on
 the schematic and, unless a row names another run (the bias bench, the
 crossing runs or an earlier sizing), come from the local run of ``.ci/run``
@@ -314,3 +316,134 @@ on commit b8ee5ea.
        carry the counter. In development runs the largest difference fell to
        0.82, 0.83 and 0.41 LSB at typical, slow and fast.
      - Calibrate bench at every corner, test_shrink and test_runs.
+   * - D1
+     - At slow the input switches, not the starved current, set the
+       element's edges: td at trim 32 was 63 / 86 / 53 ps (typical / slow /
+       fast) on the drawn ring, where an edge set by the bench current
+       would be no longer at 1.08 V than at 1.32 V. The one cause gives the
+       slow tail, most of the slow mismatch and a spread 1.7 to 1.9 times
+       that of typical.
+     - high
+     - Not fixed. The revised element (2.75 um PMOS switch, 10 uA bench
+       current) gives td 58.0 / 80.0 / 48.2 ps and moves td by -1.86 /
+       -2.38 / -0.46% for a 20% wider switch with the starving bias held
+       (element bench, schematic elements), so the slow edge is still
+       partly switch-limited and td at slow is 1.38 times typical against
+       1.1. Open in the row inl.
+     - Element bench (make element CORNER=slow), outside CI.
+   * - D2
+     - With the switch between the starving device and the tap, its
+       overdrive at ss, 1.08 V, -40 C is at most about 0.28 V, and widening
+       it while td is held leaves a drop of about 0.13 V, so it never
+       reaches deep triode.
+     - high
+     - The rail-side placement was studied first and dropped (fourth
+       attempt at the linearity rows): the node between the switch and the
+       starving device floats within a threshold of the starving gate, and
+       the even element's leading edge took 165 ps instead of 58 ps in an
+       element chain at typical. In the tap-side placement 1.5 times wider
+       switches moved td at slow from 76.7 to 78.6 ps.
+     - Element chain study deck, development runs, recorded in Design
+       failures, section Switches on the rail side.
+   * - D3
+     - Once the edge is starved, the starving devices' current spread
+       passes into td one to one (about 2% for the 6u/0.2u NMOS), so
+       sigma of the shrink does not fall by itself.
+     - medium
+     - The mismatch bench now splits the spread into switches, starving
+       and excess devices, side devices and the rest; see Budgets for its
+       figures at slow. The starving devices keep L = 0.2 um, so
+       their spread stays in the budget.
+     - Mismatch bench (make mismatch CORNER=slow), outside CI.
+   * - D4
+     - A starved edge settles near the rail with a time constant of about
+       td·Vov/VDD while its current spread goes as 2·sigma(Vt)/Vov, so the
+       tail and the mismatch pull the starving overdrive in opposite
+       directions.
+     - medium
+     - Not resized: the starving overdrive stays near 0.3 V. The shrink of
+       a 320 to 370 ps pulse is 1.034 / 1.107 / 1.024 times that of a wide
+       one (element bench), over the 5% aim at slow.
+     - Element bench.
+   * - D5
+     - A weak device on each tap driven from a later tap, to finish the
+       edge, opposes the next edge by several ps (about 20 ps at ff,
+       1.32 V, -40 C), which can keep a pulse alive, and at an even
+       distance closes a short oscillating loop.
+     - high
+     - Rejected, not built.
+     - None needed.
+   * - D6
+     - The sampler takes three to four times its 1.2 pJ line, mostly the
+       switched capacitance of latches that set and clear once a lap, so
+       the element cannot be paid for out of it.
+     - medium
+     - Budgeted from the switched capacitance (make sampler-energy, in Design
+       failures, section Converter energy after the element revision, and
+       in Budgets); the calibrate bench prints
+       the ring, sampler and bias parts of the energy.
+     - Calibrate bench at every corner (ring_energy_pj, sampler_energy_pj,
+       bias_energy_pj).
+   * - D7
+     - A starved edge grows with the supply, so the shortest lap at trim 63
+       can move to ff, 1.08 V, -40 C, which no crossing ran.
+     - medium
+     - The crossing fast_cold_low was added to the crossing set. It was not
+       run on the revised element (pending).
+     - make crossing BENCH=ring CORNER=fast_cold_low, outside CI.
+   * - D8
+     - trim_high was 1.495 at ss, 1.08 V, 105 C and the step at trim 32
+       2.42 ps at ff, 1.32 V, -40 C, both under their rows' bars at those
+       crossings.
+     - medium
+     - Excess generators of four segments of four times the width raised
+       trim_high at slow from 1.48 to 1.53 and then 1.563 (ring bench,
+       drawn ring, development run on 6c9f170). The crossings were not run
+       again on the revised element (pending).
+     - Ring and convert benches at the crossings, outside CI.
+   * - D9
+     - The model read about 5 ps (0.9 to 1.6 codes) above the converter at
+       every width at typical.
+     - medium
+     - C13. At slow the injection shrink changes by 41 ps between 300 and
+       350 ps inputs with the start stretcher, and the model read 2.0 codes
+       low at 400 ps; an entry run at 400 ps brings it to 0.8 codes
+       (development run).
+     - Calibrate bench at every corner (code_error_lsb).
+   * - D10
+     - The agreement bench repeated the whole calibrate bench at typical.
+     - low
+     - Removed; the locked row model_agreement reads the calibrate bench's
+       code_error_lsb at typical.
+     - signoff lock.
+   * - D11
+     - The bias generators' mismatch moved every NMOS edge against every
+       PMOS edge and every even excess against every odd one, which split
+       the model's bins into 5.8 and 2.1 ps at slow in one sample.
+     - high
+     - Starving generators of 32 segments of twice the width and excess
+       generators of four segments of four times the width. With 64
+       segments the slow operating point failed.
+     - Linearity bench at every corner, with its samples.
+   * - D12
+     - Latches 31 and 15 drove the counter's clocks and wires, 18.8 fF
+       against 4.9 fF, and at slow latch 31 was reset before it had risen,
+       so the counter missed laps (codes 9 and 73 for 400 and 800 ps).
+     - high
+     - Two inverters in the sampler drive each counter clock, so every
+       latch output carries the same load.
+     - Convert and calibrate benches at every corner.
+   * - D13
+     - The linearity model took the 1.2 ns reference's injection shrink for
+       every input, but with the start stretcher the injection shrink at
+       slow falls from +18 ps at 300 ps to -57 ps at 1.2 ns, so the model
+       read 1.0 to 1.7 LSB peak INL where the width dependence gives 6.5 to
+       7.4 LSB. On transistors a 300 ps input at slow reads code 2.
+     - high
+     - The linearity bench makes entry runs at 300 to 650 ps in each sample
+       and its model follows the injection shrink against width
+       (test_linearity). The stretcher's widening depends on the input
+       width because its first inverter settles only after about 450 ps at
+       slow; a width-independent widening costs about 0.8 pJ at typical.
+       Open in the row inl.
+     - Linearity bench at every corner, with its samples.

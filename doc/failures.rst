@@ -808,8 +808,13 @@ Operating points after the revision
 With the revised bias and the stretcher the DC operating point of the ring
 block and of the start-up deck fell back to a transient one at slow, and the
 ring bench's at typical. The bias lines now start near their levels in every
-ring block, start-up and ring deck, as they already did in the converter
-decks, and every operating point is found by gmin or source stepping.
+ring block and ring deck, as they already did in the converter decks, and
+every operating point is found by gmin or source stepping. In the start-up
+deck, whose two converters hold different states, hints made at slow were
+wrong by 0.1 to 0.3 V at typical and fast, and its operating point still
+fell back at slow with the 3 Gohm node shunt. It converges at typical, slow
+and fast by source stepping with a 2 Gohm shunt and no bias hints (op-only
+decks and the start-up bench at slow, development runs on 6c9f170).
 
 Sign-off run longer than 30 minutes
 -----------------------------------
@@ -822,3 +827,53 @@ calibrate bench's block runs now stop 3.5 ns after the ring has gone idle,
 the entry runs are made at trim 32 only, since the width dependence of the
 injection moves by about 0.1 ps from trim 16 to 63, and the calibrate and
 linearity benches are listed first.
+
+A stretcher whose widening depends on the input
+-----------------------------------------------
+
+The start stretcher was meant to widen every input by about 60 ps at slow.
+Its first inverter's pull-up, starved from vbp, charges start_a for about
+450 ps at slow before it settles, and an input that ends earlier is widened
+less. In the calibrate bench at slow (development run on 6c9f170, drawn
+ring, trim 32) a fresh pulse left tap 31 18 ps narrower than a 300 ps input
+and 57 ps wider than a 1.2 ns one, with most of the change below 450 ps
+(281.6, 322.9, 357.5, 386.7, 414.2 and 440.0 ps at tap 31 for 300 to 400 ps
+inputs in 20 ps steps). On transistors a 300 ps input read code 2, 325 ps
+code 21, 350 ps code 32, 375 ps code 40 and 400 ps code 48 (convert decks at
+trim 42, drawn ring, development run), so the shortest inputs read low by
+about ten codes. The linearity model gives 6.49 to 7.42 LSB of peak INL at
+slow once it follows the injection shrink against width, against 1.00 to
+1.70 LSB with the reference's alone. The fifth attempt at the row inl
+therefore fails.
+
+A widening that does not depend on the input needs a first inverter that
+settles well within 300 ps. In entry runs of the schematic ring at trim 32
+a 4.6 um starving PMOS and a 0.7 um second pull-up widened inputs of 300 to
+900 ps by 59 to 70 ps at slow but also by 47 to 51 ps at typical (against
+-35 to -18 ps with today's sizes on the same schematic), about 12 codes and
+0.6 to 0.8 pJ more at typical, over the energy row's margin. Stronger
+second pull-ups narrow inputs at every corner (1.5 to 3 um: 35 to 92 ps at
+slow). The stretcher keeps its sizes.
+
+Linearity model with one injection shrink
+-----------------------------------------
+
+The linearity model took the 1.2 ns reference's injection shrink for every
+input, so it could not see an injection shrink that changes with the input
+width. At slow that hid the stretcher's bend above: the three slow samples
+read 1.00 to 1.70 LSB of peak INL (development run on 6c9f170). Each
+linearity sample now makes entry runs at 300, 350, 450 and 650 ps at its
+low trim code, in the references' ring block without the lap counter,
+whose operating point failed at slow with mismatch, and the model
+interpolates the injection shrink between them and the reference.
+
+Model low at 400 ps at slow
+---------------------------
+
+With the 32-segment generators the calibrate bench at slow read 48 at
+400 ps against the model's 46.0 (code_error_lsb 2.04, over the 2 LSB of the
+project's row for slow and fast), while the other judged widths agreed
+within 0.6 codes (development run on 6c9f170). The model interpolated the
+injection shrink linearly between the entry runs at 350 and 450 ps, where
+it changes by 24 ps. An entry run at 400 ps gives the model 47.2 on the
+same records.
