@@ -15,6 +15,7 @@ READ_NS = 46.0
 def main():
     header, netlist, folder = spice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    runs.measure_bias_levels(header, netlist, folder)
 
     # model calibration
     fit, code, models, entry = calibration.calibrate(header, netlist, folder, vdd)

@@ -29,6 +29,7 @@ INL_LIMIT_LSB = 2.5
 def main():
     header, netlist, folder = spice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    runs.measure_bias_levels(header, netlist, folder)
 
     # reference pulse at two trim codes, and the entry runs
     trims = (LOW_CODE, HIGH_CODE)

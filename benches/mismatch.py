@@ -66,6 +66,7 @@ def element_shrinks(widths):
 def main():
     header, netlist, folder = spice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    runs.measure_bias_levels(header, netlist, folder)
     text = netlist.read_text()
     print(f"reference of {REFERENCE_PS:.0f} ps at trim {TRIM_CODE}, {len(GROUPS)} runs", flush=True)
 

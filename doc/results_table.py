@@ -14,7 +14,6 @@ SOURCES = {
     "ring": "transistors, extracted ring",
     "startup": "transistors, extracted ring",
     "calibrate": "transistors, extracted ring",
-    "agreement": "model against transistors",
     "linearity": "model, block runs of the extracted ring",
     "sampler": "transistors, schematic",
     "jitter": "estimate, schematic",

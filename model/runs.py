@@ -59,7 +59,7 @@ def operating_point_hints(prefix):
     return f".nodeset {taps}\n.nodeset {latches}"
 
 
-def cleared_hints(prefix="xcore."):
+def cleared_hints(prefix="xcore.", code=None):
     """Counter stages at zero and latches cleared, as a clear leaves them, and
     the bias lines near their levels. Without the latch hints the converter's
     operating point failed at fast with the revised latches, and without the
@@ -67,13 +67,68 @@ def cleared_hints(prefix="xcore."):
     outputs = " ".join(f"v({name})=0" for name in ("cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"))
     stages = " ".join(f"v({prefix}xcounter.{stage}.qn)={{vdd}}" for stage in ("xs0", "xs1", "xs2", "xs3", "xhalf", "xovf"))
     latches = " ".join(f"v({prefix}xsampler.xl{k}.y)=0 v({prefix}xsampler.xl{k}.qn)={{vdd}}" for k in range(TAPS))
-    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n{bias_hints(prefix)}"
+    return f".nodeset {outputs}\n.nodeset {stages}\n.nodeset {latches}\n{bias_hints(prefix, code)}"
 
 
-def bias_hints(prefix):
+BIAS_LINES = ("vbn", "vbp", "vbnx", "vbpx", "vref", "ix")
+
+# Where a bench measures the bias lines at its corner (measure_bias_levels),
+# and their levels by trim code; until a bench asks, the hints are fixed
+# levels near those at slow.
+_bias_source = {}
+_bias_levels = {}
+
+
+def bias_hints(prefix, code=None):
     """Bias lines near their levels, for gmin and source stepping."""
+    if code is not None and _bias_source:
+        levels = bias_levels(code)
+        return ".nodeset " + " ".join([f"v(ibias)={levels['ibias']:.4f}"]
+                                      + [f"v({prefix}{line})={levels[line]:.4f}" for line in BIAS_LINES])
     return (f".nodeset v(ibias)=0.33 v({prefix}vbn)=0.64 v({prefix}vbnx)=0.51 v({prefix}vref)=0.26 "
             f"v({prefix}vbp)={{vdd-0.72}} v({prefix}vbpx)={{vdd-0.56}} v({prefix}ix)={{vdd-0.56}}")
+
+
+def bias_deck(code, header, netlist):
+    """Operating point of the bias block and trim DAC alone at one code."""
+    body = "\n".join([
+        supply_sources(["vdd"]),
+        f"ibias_source vdd ibias_drive {IBIAS_UA}u",
+        "ribias ibias_drive ibias 1k",
+        trim_sources(code),
+        core_lines(("bias", "trim_dac")),
+        ".control",
+        "op",
+        *(f"print v({line})" for line in ("ibias",) + BIAS_LINES),
+        ".endc",
+    ])
+    return spice.deck(f"bias levels at trim {code}", body, header, netlist)
+
+
+def measure_bias_levels(header, netlist, folder):
+    """From now on, start the bias lines of every deck at their levels at
+    this bench's corner, measured once a trim code from the bias block and
+    trim DAC alone. Fixed hints made at slow were 0.1 to 0.3 V off at fast,
+    where the ring block's operating point then fell back to a transient
+    one."""
+    _bias_source.update(header=header, netlist=netlist, folder=folder)
+    _bias_levels.clear()
+
+
+def bias_levels(code):
+    """Levels of the bias lines at one trim code, measured on first use."""
+    if code not in _bias_levels:
+        folder = _bias_source["folder"] / f"bias{code}"
+        log = spice.run(bias_deck(code, _bias_source["header"], _bias_source["netlist"]), folder, f"bias{code}",
+                        minutes=5)
+        values = {}
+        for line in ("ibias",) + BIAS_LINES:
+            match = re.search(rf"^v\({line}\) = ([-+0-9.eE]+)", log, re.MULTILINE)
+            if match is None:
+                raise spice.SimulationError(f"bias{code}: no level of {line} in the log")
+            values[line] = float(match[1])
+        _bias_levels[code] = values
+    return _bias_levels[code]
 
 
 # Blocks of digit_core by the supply that the converter deck gives them.
@@ -138,7 +193,7 @@ def loaded_ring_block(code, width_ps):
     the hints of a cleared converter. Without the counter a 1.2 ns reference
     left its eighth lap 1 ps wider than in the converter at typical and
     passed one element more."""
-    return "\n".join([ring_block(code, width_ps), counter_load(), operating_point_hints(""), cleared_hints("")])
+    return "\n".join([ring_block(code, width_ps), counter_load(), operating_point_hints(""), cleared_hints("", code)])
 
 
 def idle_stop(activity, most_ns, idle_ns, vdd):
@@ -188,7 +243,7 @@ def entry_deck(code, width_ps, header, netlist, loaded=True):
     loaded=False the ring block of tap_deck, without the lap counter."""
     stop_ns = START_NS + (2 * EDGE_PS + width_ps) * 1e-3 + ENTRY_AFTER_NS
     block = (loaded_ring_block(code, width_ps) if loaded else
-             "\n".join([ring_block(code, width_ps), operating_point_hints(""), bias_hints("")]))
+             "\n".join([ring_block(code, width_ps), operating_point_hints(""), bias_hints("", code)]))
     body = "\n".join([
         block,
         ".control",
@@ -222,7 +277,7 @@ def core_block(code, width_ps, read_ns=None, hints=None):
         trim_sources(code),
         instance,
         operating_point_hints("xcore."),
-        hints or cleared_hints(),
+        hints or cleared_hints(code=code),
     ])
 
 
@@ -365,7 +420,7 @@ def tap_deck(code, width_ps, most_ns, header, netlist, vdd):
         ring_block(code, width_ps),
         replica_lines(),
         operating_point_hints(""),
-        bias_hints(""),
+        bias_hints("", code),
         ".control",
         "save " + " ".join(f"v({node})" for node in replicas) + " " + " ".join(f"v(tap{k})" for k in range(TAPS)),
 
