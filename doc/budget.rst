@@ -4,11 +4,12 @@ Budgets
 This record holds every line of the plan's budget (DIGIT architecture,
 sections Budgets and Second revision: edges set by the starved current)
 beside what the present element reaches, with the run that gave each
-figure. CI@ stands for the local run of ``.ci/run`` on commit CICOMMIT
+figure. "CI run" stands for the local run of ``.ci/run`` on commit 74c3cba
 (drawn ring extracted with its capacitance, every other block from its
 schematic). Element bench figures come from ``make element CORNER=...``
 (a chain of schematic elements with the top level's bias and trim DAC,
-trim 32), development runs on 6c9f170; they are schematic figures.
+trim 32), development runs on eced8c6, whose bias generators had 64
+segments of the same ratios; they are schematic figures.
 
 Second revision
 ---------------
@@ -27,32 +28,32 @@ Second revision
      - element bench
    * - td at trim 32, slow over typical
      - at most 1.1
-     - 80.0 / 58.0 ps = 1.38 (element bench); RINGTD on the drawn ring
-     - element bench; CI@ ring bench (td_ps)
+     - 80.0 / 58.0 ps = 1.38 (element bench); 63.1 / 87.7 / 51.7 ps (1.39) on the drawn ring
+     - element bench; CI run ring bench (td_ps)
    * - lap at trim 63
      - at least 1.55 ns at ff, 1.08 V and 1.32 V, -40 C and 105 C,
        extracted ring
-     - FASTLAP ns at fast (ff, 1.32 V, 105 C); the three other ff
+     - 1.653 ns at fast (ff, 1.32 V, 105 C); the three other ff
        crossings were not run on this element
-     - CI@ ring bench (loop_delay_ns)
+     - CI run ring bench (loop_delay_ns)
    * - shrink of a 320 to 370 ps pulse over a wide pulse's
      - within 5% at every corner
      - 1.034 / 1.107 / 1.024; missed at slow
      - element bench
    * - sigma of the shrink from mismatch
      - about 1.0 ps at slow, shares budgeted
-     - SIGMASLOW ps at slow over the three samples, SIGMATYP ps at typical,
-       SIGMAFAST ps at fast; shares below
-     - CI@ linearity bench (shrink_sigma_ps); mismatch bench
+     - 1.67 to 1.90 ps at slow over the three samples, 1.24 to 1.32 ps at typical,
+       1.05 to 1.19 ps at fast; shares below
+     - CI run linearity bench (shrink_sigma_ps); mismatch bench
    * - energy of a 1 ns input at typical, with its split
      - within 12 pJ
-     - ENERGY pJ: ring RINGE, sampler with counter SAMPE, bias with the
-       trim DAC and the bench current BIASE pJ
-     - CI@ calibrate bench
+     - 11.386 pJ: ring 5.745, sampler with counter 4.859, bias with the
+       trim DAC and the bench current 0.782 pJ
+     - CI run calibrate bench
    * - trim_high at slow
      - at least 1.55
-     - TRIMHIGH
-     - CI@ ring bench
+     - 1.563
+     - CI run ring bench
    * - trim_high at ss, 1.08 V, 105 C
      - at least 1.5
      - not run on this element
@@ -66,7 +67,7 @@ Second revision
      - below the death width at every corner
      - at slow 73.9 ps (rising latch) and 84.2 ps (falling latch) against a
        narrowest recorded width of 162 ps before death (schematic sampler,
-       drawn ring, development runs on 6c9f170); LATCHES
+       drawn ring, development runs on 6c9f170); 52.3 and 57.8 ps at typical, 34.3 and 46.5 ps at fast (sampler bench, CI run), not compared with the death width there
      - sampler bench; calibrate bench (ring records)
 
 Shares of sigma of the shrink
@@ -141,9 +142,9 @@ First revision and plan lines
      - run
    * - element delay td at trim 32
      - 47 to 65 ps at every corner, about 55 ps typical
-     - 58.0 / 80.0 / 48.2 ps (element bench); TDALL ps on the drawn ring
+     - 58.0 / 80.0 / 48.2 ps (element bench); 63.1 / 87.7 / 51.7 ps on the drawn ring
        (typical / slow / fast); missed at slow
-     - element bench; CI@ ring bench
+     - element bench; CI run ring bench
    * - tap capacitance
      - about 20 fF, equal within 3% per parity
      - not measured for this element; every tap carries the same element
@@ -166,8 +167,8 @@ First revision and plan lines
      - cell netlists
    * - element shrink, trim reach
      - code 0 at most 0.45 and code 63 at least 1.55 times code 32
-     - TRIMLOW and TRIMHIGH at slow, REACH at typical and fast
-     - CI@ ring bench
+     - 0.104 and 1.563 at slow, 0.047 and 1.634 at typical, 0.055 and 1.634 at fast
+     - CI run ring bench
    * - each element's nominal shrink within 0.4 ps of its parity's mean
      - every element, 30, 31, 0 and 1 included
      - not measured on this element without mismatch; every element is the
@@ -175,9 +176,9 @@ First revision and plan lines
      - none
    * - parity asymmetry
      - at most 0.5 ps at every corner and at sf and fs
-     - PARITY (linearity bench, read at the DC trip points, which overstate
+     - 2.6 to 4.3 ps at typical, 8.3 to 8.5 ps at slow, 4.3 to 7.2 ps at fast (linearity bench, read at the DC trip points, which overstate
        the split; see signoff/pending, parity_reading)
-     - CI@ linearity bench
+     - CI run linearity bench
    * - shrink against pulse width
      - within 5% from 0.3 to 1.2 ns
      - tail above; the injection shrink at slow changes by 75 ps from 300
@@ -185,13 +186,13 @@ First revision and plan lines
      - element bench; calibrate bench
    * - offset
      - at most 200 ps
-     - OFFSETS ps (typical / slow / fast)
-     - CI@ calibrate bench
+     - 192 / 209.9 / 176; over the budget at slow, inside the 300 ps limit ps (typical / slow / fast)
+     - CI run calibrate bench
    * - static current
      - at most 40 uA with the 20 uA bench current
      - the bench current is now 10 uA; the bias part of a conversion is
-       BIASE pJ at typical
-     - CI@ calibrate bench
+       0.782 pJ at typical
+     - CI run calibrate bench
    * - bias lines
      - at least 1 pF each, 2 pF on vbpx and vbnx
      - MOS decoupling of 100 um² on vbp and vbn and 200 um² on vbpx and
@@ -203,10 +204,10 @@ First revision and plan lines
      - make hold CORNER=fast
    * - jitter estimate, 1 ns
      - at most 0.7 LSB rms
-     - JITTER LSB (estimate from .noise)
-     - CI@ jitter bench
+     - 0.971 / 0.905 / 0.839 (typical / slow / fast) LSB (estimate from .noise)
+     - CI run jitter bench
    * - CI
      - at most 30 minutes on 8 cores and 150 (plan) or 180 core-minutes
-     - CIWALL minutes wall and CICORE core-minutes (user time of the whole
+     - 49 minutes wall and 307 core-minutes (user time of the whole
        run)
-     - CI@
+     - CI run

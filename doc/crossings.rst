@@ -1,6 +1,10 @@
 Crossings
 =========
 
+These runs were made on the element before its second revision (2.75 um
+PMOS switch, 10 uA bench current, larger bias generators and the start
+stretcher), and were not made again on the present element.
+
 Each block's shortest bench was run once outside CI at the crossings of the
 specification's ranges that the three sign-off corners do not cover. The
 runs used ``sweeps/crossings.toml`` (``make crossing BENCH=ring

@@ -167,63 +167,66 @@ bit when the codes lie more than 100 apart, since a higher trim code shrinks
 the pulse faster. An overflow or an invalid code counts as more than 100.
 The final code is whichever of the last kept trial and the next code up
 lies nearer 100. In simulation the calibrate bench builds the model of the
-ring from block runs at trim codes 16, 32, 48 and 63 at its corner, and the
+ring from block runs at trim codes 16, 32 and 63 at its corner, and the
 engine searches that model in Icarus. Each code has a 1.2 ns reference that
-runs until it dies and five entry runs (300 to 900 ps) that stop once the
-pulse has left tap 31, and every block run carries the lap counter as the
-converter does. The converter is then simulated at the code that the
-engine chose, beside the block runs of that code when it is none of the
-four.
+runs until it dies, code 32 has six entry runs (300 to 900 ps) that stop
+once the pulse has left tap 31, and every block run carries the lap counter
+as the converter does. The converter is then simulated at the code that
+the engine chose, beside the block runs of that code when it is none of the
+three. Every block run starts its bias lines at their levels at the
+corner, measured first from the bias block and trim DAC alone.
 
 Results
 -------
 
-Figures from the local run of ``.ci/run`` on commit 62843db in a fresh clone with an empty HOME. The run of a04c788, whose circuits are the same, gave the same figures in every row. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of ``.ci/run`` on commit 74c3cba in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; the list of open items says why.
 
 .. code-block:: text
 
    | row | limit | unit | typical | slow | fast | simulated |
    |---|---|---|---|---|---|---|
-   | function_typical | at least 2.67 and at most 8 | ps | 2.837 | - | - | transistors, extracted ring |
-   | function | at least 2.67 and at most 8 | ps | 2.837 | 3.448 | 2.857 | transistors, extracted ring |
-   | uncalibrated_typical (stretch) | printed only | ps | 2.837 | - | - | transistors, extracted ring |
-   | uncalibrated_slow (stretch) | printed only | ps | - | 3.448 | - | transistors, extracted ring |
-   | uncalibrated_fast (stretch) | printed only | ps | - | - | 2.857 | transistors, extracted ring |
-   | loop_delay | at least 1.5 | ns | 2.02 | 2.762 | 1.697 | transistors, extracted ring |
-   | trim_low | at most 0.5 |  | 0.02574 | 0.1131 | 0.03025 | transistors, extracted ring |
-   | trim_high | at least 1.5 |  | 1.652 | 1.527 | 1.686 | transistors, extracted ring |
+   | function_typical | at least 2.67 and at most 8 | ps | 2.941 | - | - | transistors, extracted ring |
+   | function | at least 2.67 and at most 8 | ps | 2.941 | 3.361 | 3.03 | transistors, extracted ring |
+   | uncalibrated_typical (stretch) | printed only | ps | 2.941 | - | - | transistors, extracted ring |
+   | uncalibrated_slow (stretch) | printed only | ps | - | 3.361 | - | transistors, extracted ring |
+   | uncalibrated_fast (stretch) | printed only | ps | - | - | 3.03 | transistors, extracted ring |
+   | loop_delay | at least 1.5 | ns | 2.018 | 2.805 | 1.653 | transistors, extracted ring |
+   | trim_low | at most 0.5 |  | 0.04692 | 0.1039 | 0.05472 | transistors, extracted ring |
+   | trim_high | at least 1.5 |  | 1.634 | 1.563 | 1.634 | transistors, extracted ring |
    | stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
    | startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
-   | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 3.96 | transistors, extracted ring |
-   | offset | at most 300 | ps | 168 | 257.4 | 134.7 | transistors, extracted ring |
-   | conversion_time | at most 40 | ns | 16.68 | 21.75 | 14.54 | transistors, extracted ring |
+   | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 4 | transistors, extracted ring |
+   | offset | at most 300 | ps | 192 | 209.9 | 176 | transistors, extracted ring |
+   | conversion_time | at most 40 | ns | 16.46 | 22.57 | 13.78 | transistors, extracted ring |
    | no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
-   | energy | at most 12 | pJ | 11.86 | - | - | transistors, extracted ring |
-   | dnl | at most 0.8 | LSB | 0.5284 | 1.836 | 0.4364 | model, block runs of the extracted ring |
-   | inl | at most 2.5 | LSB | 1.251 | 4.156 | 1.502 | model, block runs of the extracted ring |
-   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.5284 | 1.836 | 0.4364 | model, block runs of the extracted ring |
-   | jitter (stretch) | at most 1 | LSB | 1.009 | 0.8444 | 0.9301 | estimate, schematic |
-   | model_agreement | at most 2 | LSB | 1.561 | - | - | model against transistors |
+   | energy | at most 12 | pJ | 11.39 | - | - | transistors, extracted ring |
+   | dnl | at most 0.8 | LSB | 0.4392 | 0.6054 | 0.5289 | model, block runs of the extracted ring |
+   | inl | at most 2.5 | LSB | 1.741 | 7.396 | 1.42 | model, block runs of the extracted ring |
+   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.4392 | 0.6054 | 0.5289 | model, block runs of the extracted ring |
+   | jitter (stretch) | at most 1 | LSB | 0.9707 | 0.9047 | 0.8385 | estimate, schematic |
+   | model_agreement | at most 2 | LSB | 0.464 | - | - | model against transistors |
    | engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
    | engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
    | flow_route | at most 0 |  | 0 | - | - | routed logic |
    | slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
    | slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
    | sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
-   | model_agreement_corners | at most 2 | LSB | - | 1.131 | 1.304 | model against transistors |
+   | model_agreement_corners | at most 2 | LSB | - | 0.294 | 0.888 | model against transistors |
 
 Plots
 -----
 
-The plots below come from the same run (commit 62843db) and were drawn by
+The plots below come from the same run (commit 74c3cba) and were drawn by
 ``doc/plots.py`` from its sign-off folder. The engine picture comes from
 that run's flow, and the ring picture from ``make doc/ring_layout.png``.
 
 .. image:: linearity.png
 
 DNL and INL of the three judged rings at each corner, each from the model
-with the per-element shrinks of one mismatch sample of the drawn ring.
+with the per-element shrinks and the entry runs of one mismatch sample of
+the drawn ring. At slow the transfer bends below 400 ps, where the start
+stretcher widens short inputs less (Limitations).
 
 .. image:: trim.png
 
@@ -260,7 +263,7 @@ the noise charge collected during its delay, over the about 250 elements
 that a 1 ns input passes. The bias part integrates the noise of the four
 bias lines from 1 MHz over the conversion, weighted by each line's measured
 effect on the shrink. Both are schematic figures from the jitter bench in the
-run of 62843db named under Results.
+run of 74c3cba named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -272,30 +275,29 @@ run of 62843db named under Results.
      - bias line part (LSB rms)
      - total (LSB rms)
    * - typical
-     - 3.24
-     - 126
-     - 0.96
-     - 0.30
-     - 1.01
+     - 3.23
+     - 123
+     - 0.95
+     - 0.19
+     - 0.97
    * - slow
-     - 3.89
-     - 141
-     - 0.82
-     - 0.20
-     - 0.84
+     - 3.75
+     - 145
+     - 0.89
+     - 0.14
+     - 0.90
    * - fast
-     - 3.50
-     - 130
-     - 0.88
-     - 0.29
-     - 0.93
+     - 3.53
+     - 122
+     - 0.82
+     - 0.18
+     - 0.84
 
-The stretch limit is 1 LSB rms. This estimate meets it at slow and fast and
-misses it by 1% at typical, where the narrower input switches let about 310
-elements take part in a 1 ns conversion. The element part assumes every
-element that the jitter bench counts for a 1 ns input, which overstates it
-by about a tenth, since the injection and the dying pulse take part of the
-width.
+The stretch limit is 1 LSB rms, which the estimate meets at every corner.
+At typical about 310 elements take part in a 1 ns conversion. The element
+part assumes every element that the jitter bench counts for a 1 ns input,
+which overstates it somewhat, since the injection and the dying pulse take
+part of the width.
 
 Limitations
 -----------
@@ -303,51 +305,38 @@ Limitations
 The rows below are not met, or parts of the design are not finished. Each
 figure names the run it comes from.
 
-* Peak INL at slow is 3.07 to 4.16 LSB against 2.5 LSB (CI run above, model
-  with block-run shrinks). At slow a tap has not settled when the trailing
-  edge of a pulse under about 370 ps begins, so those pulses lose more per
-  element and the transfer bends below 0.4 ns. Three attempts are recorded
-  in the design failures: the revised element, narrower input switches, and
-  a wider foot device, which made it worse and was dropped.
-* Peak DNL at slow is 1.21 and 1.84 LSB in two of three samples against
-  0.8 LSB (CI run above). The element-to-element spread of the shrink at
-  slow is 1.6 to 1.9 ps, almost all from the input switches' thresholds
-  (mismatch bench, schematic ring), against the plan's 1.0 ps, so three
-  samples fall either side of the limit. A 1.25 times
-  larger bench current did not reduce the spread. With the trim DAC as it
-  was before the run above, the row was met at every corner (CI run of
-  b4ff51e), but the uncalibrated step at trim 32 was then under the
-  function row.
-* The calibrated trim is 50 at typical, 40 at slow and 48 at fast
-  (calibrate bench, CI run above), 13 codes below the top of the range at
-  typical. The linearity bench calibrates its mismatch samples at 27 to 41
-  in the same run, because those samples shrink 26 to 35% more at trim 24
-  than the ring without mismatch, which the same model calibrates at 50 at
-  typical and 41 at slow (records of the fine sweeps). The mismatch of the
-  bias and the trim DAC raises the shrink, and the elements' own mismatch
-  adds to it (development runs on the schematic ring). The engine
-  calibrates each part at its own code. At the slow and hot crossing
-  trim_high is 1.495, and at the fast and cold crossing the uncalibrated
-  step at trim 32 is 2.42 ps, under the function row's 2.67 ps (crossings
-  record).
-* The element delay at trim 32 is 63, 86 and 53 ps at typical, slow and
-  fast (ring bench on the drawn ring, CI run above) against the plan's 47
-  to 65 ps. The input switches limit the slow edge.
+* Peak INL at slow is 6.36 to 7.40 LSB against 2.5 LSB (CI run above, model
+  with block-run shrinks and entry runs of each sample). The start
+  stretcher in the coupling tile widens an input at slow only once its
+  first inverter, starved from vbp, has settled, which takes about 450 ps,
+  so the injection shrink falls from +18 ps for a 300 ps input to -57 ps for
+  a 1.2 ns one, and short inputs read low. On transistors a 300 ps input at
+  slow reads code 2, where the codes of 325 to 400 ps inputs put about 12
+  (convert decks at trim 42, drawn ring, development run). At slow do not
+  rely on inputs under about 325 ps. Five attempts are recorded in the
+  design failures.
+* The element's edges are still partly set by its input switches at slow:
+  td at trim 32 is 58.0 / 80.0 / 48.2 ps (typical / slow / fast, element
+  bench, schematic, development runs), 1.38 times typical at slow against
+  the plan's 1.1, and a 320 to 370 ps pulse loses 1.107 times the shrink of
+  a wide one at slow. The element-to-element spread of the shrink at slow
+  is 1.67 to 1.90 ps (CI run above), most of it from the input switches'
+  thresholds (Budgets).
+* The ring, convert and hold benches were not run again at the crossings
+  of supply and temperature on this element, and the fine transistor sweep
+  was not run again at slow. The crossings record and the fine sweep record
+  describe the element before it.
+* The calibrated trim is 48, 41 and 46 at typical, slow and fast (calibrate
+  bench, CI run above). The linearity bench calibrates its mismatch
+  samples at codes of their own, since mismatch of the bias and the trim
+  DAC moves the shrink.
 * The rising ``start_n`` at the end of an input kicks the bias lines, so
   the elements that the leading edge had passed before it shrink the pulse
   about 0.5 ps less (ring block runs at typical with the extracted ring,
   development runs). The model carries this, the circuit does not remove it.
 * Even and odd elements are not trimmed apart. A parity split from an
   edge-current ratio at sf or fs stays in the DNL.
-* The outputs' hold for 5 us with ``clr`` low after a conversion was run
-  at fast on the ring with the narrower switches and at fast_hot_low on the
-  ring before them (hold bench, see the crossings record). A cleared latch
-  with its tap held active was simulated only in a development deck of one
-  latch of each type.
-* The fine sweep of the whole converter (``make fine-sweep``) at trim 30
-  gives even and odd bins of 3.72 and 2.05 ps at typical and 4.17 and
-  2.78 ps at slow, a split of 0.58 and 0.40 LSB that no trim removes
-  (extracted ring, runs on c29c873 and 04b9c8d, see Fine transistor sweep).
-  The model gives 4.02 and 1.83 ps at typical and 3.55 and 3.31 ps at slow,
-  so its DNL can read about 0.1 LSB high at typical and about 0.16 LSB low
-  at slow. The fast corner was not swept on the present ring.
+* A cleared latch with its tap held active was simulated only in a
+  development deck of one latch of each type.
+* A CI run takes 49 minutes and 307 core-minutes on 8 cores (CI run
+  above), above the 30 minutes and 180 core-minutes aimed at.

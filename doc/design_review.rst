@@ -407,8 +407,9 @@ on commit b8ee5ea.
      - medium
      - C13. At slow the injection shrink changes by 41 ps between 300 and
        350 ps inputs with the start stretcher, and the model read 2.0 codes
-       low at 400 ps; an entry run at 400 ps brings it to 0.8 codes
-       (development run).
+       low at 400 ps; an entry run at 400 ps was added. The largest
+       difference is 0.46 / 0.29 / 0.89 LSB at typical / slow / fast (CI
+       run of 74c3cba).
      - Calibrate bench at every corner (code_error_lsb).
    * - D10
      - The agreement bench repeated the whole calibrate bench at typical.

@@ -828,6 +828,14 @@ the entry runs are made at trim 32 only, since the width dependence of the
 injection moves by about 0.1 ps from trim 16 to 63, and the calibrate and
 linearity benches are listed first.
 
+It did not get shorter. The local CI run of 74c3cba took 49 minutes and 307
+core-minutes: its calibrate bench now runs three block-run codes instead of
+four, but the calibrate and linearity benches first measure their bias
+lines, the calibrate bench
+makes an entry run at 400 ps more, and every linearity sample makes four
+entry runs, which its model needs at slow. The aims of 30 minutes and 180
+core-minutes stay open.
+
 A stretcher whose widening depends on the input
 -----------------------------------------------
 

@@ -1,6 +1,10 @@
 Fine transistor sweep
 =====================
 
+These runs were made on the element before its second revision (2.75 um
+PMOS switch, 10 uA bench current, larger bias generators and the start
+stretcher), and were not made again on the present element.
+
 The fine sweep checks the per-element linearity model against the whole
 converter, code by code. It converts inputs in 1 ps steps across one lap at
 a fixed trim code and compares the bin of every code with the bin that the
