@@ -6,8 +6,8 @@ from model import engine, measure, runs, shrink, spice
 
 # Three codes fix the three terms of the trim fit. With 48 as a fourth, the
 # fit at the three corners chose the same code and put 48 within 0.015 ps
-# of its block run (development runs of the four-code bench), so that run was dropped
-# to shorten the bench.
+# of its block run (development runs of the four-code bench), so that run
+# was dropped to shorten the bench.
 FIT_CODES = (16, 32, 63)
 REFERENCE_PS = 1200.0
 # closer at short inputs, where the injection shrink changes fastest

@@ -511,7 +511,6 @@ def reference_rings(codes, width_ps, logs, folder, vdd, entry=None):
             entered = np.asarray(entered, float) - (base.widths_ps[0] - record.widths_ps[0])
         rings.append(linearity.ring_from_record(record, inputs, entered))
         widths = record.widths_ps
-        code = record.trim_code
-        print(f"trim {code}: {widths.size - 1} elements passed, narrowest width {widths[-1]:.1f} ps, "
+        print(f"trim {record.trim_code}: {widths.size - 1} elements passed, narrowest width {widths[-1]:.1f} ps, "
               f"trip points {trips['even']:.4f} V even and {trips['odd']:.4f} V odd", flush=True)
     return rings
