@@ -885,3 +885,19 @@ within 0.6 codes (development run on 6c9f170). The model interpolated the
 injection shrink linearly between the entry runs at 350 and 450 ps, where
 it changes by 24 ps. An entry run at 400 ps gives the model 47.2 on the
 same records.
+
+Fixed bias hints at fast
+------------------------
+
+In the local CI run of 90e0cfa the calibrate bench at fast stopped: the
+operating point of its ring block at trim 16 fell back to a transient one.
+The block runs started the bias lines at fixed levels near those at slow,
+which were 0.1 to 0.3 V off at fast once the generators had 32 segments
+(vbnx 0.51 V against 0.39 V, vbpx 0.76 V against 0.87 V). With the levels
+that the bias block and trim DAC take alone at that corner and code, the
+same deck found its operating point directly (no stepping) at fast, and by
+gmin stepping at slow (development runs). The calibrate, linearity and
+mismatch benches now measure those levels first, once a trim code, and
+every block run starts its bias lines there. In the mismatch bench two of
+three slow samples still stopped on a run whose operating point fell back,
+which is listed among the open items.
