@@ -21,9 +21,9 @@ rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 0
 rtrim0 trim0_drive trim0 1k
 
-* 400 ps at 6 ns, 800 ps at 41 ns, 40 ps edges
-vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 6.44n 0 6.48n {vdd}
-+ 41n {vdd} 41.04n 0 41.84n 0 41.88n {vdd})
+* 400 ps at 6 ns, 800 ps at 41 ns, between the half-supply crossings of 40 ps edges
+vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 6.40n 0 6.44n {vdd}
++ 41n {vdd} 41.04n 0 41.80n 0 41.84n {vdd})
 rstart start_drive start_n 1k
 
 * clear from power-up and between the conversions
@@ -59,8 +59,9 @@ cload_ovf ovf 0 2f
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
-+ v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(half) v(ovf)
++ v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(half) v(ovf) v(start_n)
 tran 10p 75n 0 50p
+wrdata pin.txt v(start_n)
 
 * read each conversion twice, 3 ns apart, to show it has settled
 let k = 0

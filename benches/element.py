@@ -17,7 +17,7 @@ MEASURED = slice(2, ELEMENTS - 2)
 WIDENED = (5, 10)
 WIDER = 1.2
 WIDE_PS = 1000.0
-NARROW_PS = (290.0, 330.0)
+NARROW_PS = (330.0, 370.0)
 TAIL_PS = (320.0, 370.0)
 FIRST_NS = 1.0
 GAP_NS = 3.0
@@ -79,7 +79,7 @@ def chain_deck(header, netlist_path, wide):
     edge = EDGE_PS * 1e-12
     points = ["0 0"]
     for start, width in pulses():
-        begin, end = start * 1e-9, start * 1e-9 + edge + width * 1e-12
+        begin, end = start * 1e-9, start * 1e-9 + width * 1e-12
         points.append(f"{begin:.6e} 0 {begin + edge:.6e} {{vdd}} {end:.6e} {{vdd}} {end + edge:.6e} 0")
     lines = [
         "vdd vdd 0 {vdd}",

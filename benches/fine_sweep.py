@@ -36,7 +36,7 @@ def conversion_results(inputs, logs, folder, vdd, tag):
     for index, (width, log) in enumerate(zip(inputs, logs)):
         if spice.fell_back(log):
             raise spice.SimulationError(f"{tag}{index}: the operating point fell back to a transient one")
-        result = runs.core_result(folder / f"{tag}{index}", log, vdd, READ_NS)
+        result = runs.core_result(width, folder / f"{tag}{index}", log, vdd, READ_NS)
         print(f"{width:8.2f} ps: code {result['code']:3d} valid {int(result['valid'])} "
               f"count {result['count']} half {result['half']} q {''.join(map(str, result['q']))}", flush=True)
         results.append(result)

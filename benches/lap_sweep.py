@@ -24,7 +24,7 @@ def convert(widths, header, netlist, folder, vdd, tag):
     logs = spice.run_all(jobs, workers=3)
     results = []
     for index, (width, log) in enumerate(zip(widths, logs)):
-        result = runs.core_result(folder / f"{tag}{index}", log, vdd, READ_NS)
+        result = runs.core_result(width, folder / f"{tag}{index}", log, vdd, READ_NS)
         print(f"{width:8.2f} ps: code {result['code']:3d} valid {int(result['valid'])} "
               f"count {result['count']} half {result['half']} q {''.join(map(str, result['q']))}", flush=True)
         results.append(result)

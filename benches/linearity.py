@@ -38,11 +38,12 @@ def main():
     jobs += [(runs.entry_deck(LOW_CODE, width, header, netlist, loaded=False), folder / name, name)
              for width, name in zip(ENTRY_PS, names)]
     logs = spice.run_all(jobs, workers=len(trims) + 1)
-    entered = [runs.entry_width(LOW_CODE, width, folder / name, vdd) for width, name in zip(ENTRY_PS, names)]
+    inputs, entered = zip(*[runs.entry_width(LOW_CODE, width, folder / name, vdd) for width, name in zip(ENTRY_PS, names)])
     print("entry at trim {}: {}".format(LOW_CODE, ", ".join(
-        f"{width:.0f} ps leaves tap 31 at {found:.1f} ps" for width, found in zip(ENTRY_PS, entered))), flush=True)
+        f"{width:.1f} ps at start_n leaves tap 31 at {found:.1f} ps" for width, found in zip(inputs, entered))),
+        flush=True)
     measured = runs.reference_rings(trims, REFERENCE_PS, logs[:len(trims)], folder, vdd,
-                                    entry=(LOW_CODE, ENTRY_PS, entered))
+                                    entry=(LOW_CODE, inputs, entered))
 
     # calibrated ring
     code, ring = linearity.calibrated(measured[0], LOW_CODE, measured[1], HIGH_CODE)

@@ -25,10 +25,10 @@ rtrim4 trim4_drive trim4 1k
 vtrim5 trim5_drive 0 {vdd*bit5}
 rtrim5 trim5_drive trim5 1k
 
-* clear until 5 ns, then one 1.2 ns input at 6 ns
+* clear until 5 ns, then one 1.2 ns input at 6 ns, between its half-supply crossings
 vclear clear_drive 0 pwl(0 {vdd} 5n {vdd} 5.04n 0)
 rclear clear_drive clr 1k
-vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 7.24n 0 7.28n {vdd})
+vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 7.20n 0 7.24n {vdd})
 rstart start_drive start_n 1k
 
 xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias

@@ -18,10 +18,10 @@ rtrim3 trim_drive trim3 1k
 rtrim4 trim_drive trim4 1k
 rtrim5 trim_drive trim5 1k
 
-* clear until 5 ns, then one 1.2 ns input at 6 ns
+* clear until 5 ns, then one 1.2 ns input at 6 ns, between its half-supply crossings
 vclear clear_drive 0 pwl(0 {vdd} 5n {vdd} 5.04n 0)
 rclear clear_drive clr 1k
-vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 7.24n 0 7.28n {vdd})
+vstart start_drive 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 7.20n 0 7.24n {vdd})
 rstart start_drive start_n 1k
 
 xbias ibias ix vbp vbn vbpx vbnx vref vdd 0 bias

@@ -234,7 +234,7 @@ def main():
     print(f"converting {WIDTH_PS:.0f} ps at trim {TRIM_CODE}", flush=True)
     deck = runs.core_deck(TRIM_CODE, WIDTH_PS, READ_NS, header, netlist, record=[node["core_net"] for node in nodes])
     log = spice.run(deck, folder / "convert", "convert")
-    result = runs.core_result(folder / "convert", log, vdd, READ_NS)
+    result = runs.core_result(WIDTH_PS, folder / "convert", log, vdd, READ_NS)
     if not result["valid"]:
         raise measure.MeasureError(f"the conversion gave an invalid code {result['code']}")
     start = runs.START_NS * 1e-9

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model import engine, measure, runs, shrink, spice
+from model import engine, linearity, measure, runs, shrink, spice
 
 # Three codes fix the three terms of the trim fit. With 48 as a fourth, the
 # fit at the three corners chose the same code and put 48 within 0.015 ps
@@ -34,8 +34,9 @@ def entry_jobs(code, header, netlist, folder):
 
 def entry_at_code(folder, vdd):
     """The entry runs at ENTRY_CODE and that code's reference injection shrink."""
-    widths = [runs.entry_width(ENTRY_CODE, width, folder / entry_name(ENTRY_CODE, width), vdd) for width in ENTRY_PS]
-    return shrink.Entry(ENTRY_PS, widths)
+    found = [runs.entry_width(ENTRY_CODE, width, folder / entry_name(ENTRY_CODE, width), vdd) for width in ENTRY_PS]
+    inputs, widths = zip(*found)
+    return shrink.Entry(inputs, widths)
 
 
 def trajectory(code, log, folder, vdd):
@@ -104,22 +105,48 @@ def conversion_job(code, width_ps, read_ns, header, netlist, folder):
     return runs.core_deck(code, width_ps, read_ns, header, netlist), folder / name, name
 
 
-def conversion_result(width_ps, log, folder, vdd, read_ns):
-    result = runs.core_result(folder / f"core{width_ps:.0f}", log, vdd, read_ns)
-    print(f"{width_ps:.0f} ps: code {result['code']} valid {result['valid']} count {result['count']} "
-          f"settled {result['settled_s'] * 1e9:.2f} ns", flush=True)
-    if not result["valid"]:
+def conversion_result(width_ps, log, folder, vdd, read_ns, must_be_valid=True):
+    result = runs.core_result(width_ps, folder / f"core{width_ps:.0f}", log, vdd, read_ns)
+    print(f"{width_ps:.0f} ps ({result['input_ps']:.1f} ps at start_n): code {result['code']} "
+          f"valid {result['valid']} count {result['count']} settled {result['settled_s'] * 1e9:.2f} ns", flush=True)
+    if must_be_valid and not result["valid"]:
         raise measure.MeasureError(f"{width_ps:.0f} ps gave an invalid code")
     return result
 
 
-def model_and_conversions(code, models, entry, widths_ps, read_ns, header, netlist, folder, vdd):
+def model_and_conversions(code, models, entry, widths_ps, read_ns, header, netlist, folder, vdd, may_fail_ps=()):
     """The ring model at the code, with its reference run beside the
-    converter runs when the fit did not make it, and the converter results."""
+    converter runs when the fit did not make it, and the converter results.
+    Only the inputs in may_fail_ps may give an invalid code."""
     jobs = [conversion_job(code, width, read_ns, header, netlist, folder) for width in widths_ps]
     if code not in models:
         jobs.append(ring_job(code, header, netlist, folder, vdd))
     logs = spice.run_all(jobs, workers=len(jobs))
-    results = [conversion_result(width, log, folder, vdd, read_ns) for width, log in zip(widths_ps, logs)]
+    results = [conversion_result(width, log, folder, vdd, read_ns, width not in may_fail_ps)
+               for width, log in zip(widths_ps, logs)]
     model = models[code] if code in models else ring_model(trajectory(code, logs[len(widths_ps)], folder, vdd), *entry)
     return model, results
+
+
+def transfer_inl(model, inputs_ps, codes, low_ps=linearity.RANGE_PS[0], high_ps=linearity.RANGE_PS[1]):
+    """Peak INL of the model's transfer over the range, and the INL of each
+    converter code against that transfer's line, in LSB.
+
+    The model's code is the code expected on average, so its transitions
+    lie where it passes whole numbers. The line is the least-squares line
+    through them, input against code, as for the linearity rows."""
+    inputs, codes = np.asarray(inputs_ps, float), np.asarray(codes, float)
+    if inputs.shape != codes.shape or inputs.size == 0 or not np.all(np.isfinite(codes)):
+        raise measure.MeasureError("converter inputs and codes differ in length, are empty or not numbers")
+    grid = np.arange(low_ps, high_ps + 0.5, 1.0)
+    expected = np.asarray(model.code(grid), float)
+    if np.any(np.diff(expected) <= 0):
+        raise measure.MeasureError("the model's code does not rise with the input")
+    whole = np.arange(np.ceil(expected[0]), np.floor(expected[-1]) + 1)
+    if whole.size < 3:
+        raise measure.MeasureError(f"only {whole.size} transitions lie between {low_ps:.0f} and {high_ps:.0f} ps")
+    edges = np.interp(whole, expected, grid)
+    slope, offset = np.polyfit(whole, edges, 1)
+    model_inl = (edges - (offset + slope * whole)) / slope
+    converter_inl = codes - (inputs - offset) / slope
+    return float(np.max(np.abs(model_inl))), converter_inl

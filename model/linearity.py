@@ -1,12 +1,12 @@
 """Per-element linearity model of the DIGIT ring.
 
-A pulse injected with width W leaves the coupling tile at w_0 = W - s(W),
-where s is the injection shrink. s depends on W: the start stretcher and
-element 31 have not settled when a short input ends. It is interpolated
-between the reference and entry runs, block runs that stop once a fresh
-pulse of another width has left tap 31, and held flat beyond them.
-Position n >= 1 of its path is element
-k = (n - 1) mod 32, which hands it on as
+An input W wide at the start_n pin leaves the coupling tile at
+w_0 = W - s(W), where s is the injection shrink. s depends on W a little,
+since element 31 has not settled when a short input ends. It is
+interpolated between the reference and entry runs, block runs that stop
+once a fresh pulse of another width has left tap 31, and held flat beyond
+them. Position n >= 1 of its path is element k = (n - 1) mod 32, which
+hands it on as
 
     w_n = w_(n-1) - delta_k(w_(n-1)) - e_n    (e_n for n = 1, 2 only)
 

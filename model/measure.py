@@ -52,6 +52,21 @@ def pulse_widths(time, signal, level, high):
     return np.array(starts), np.array(widths)
 
 
+def input_widths(time, signal, level, expected_ps, tolerance_ps):
+    """Widths in ps of the low input pulses between their crossings of the
+    level, one for each expected width and each within the tolerance of it."""
+    _, widths = pulse_widths(time, signal, level, high=False)
+    widths = widths * 1e12
+    expected = np.asarray(expected_ps, float)
+    if widths.size != expected.size:
+        raise MeasureError(f"{widths.size} input pulses where {expected.size} were sent")
+    off = np.abs(widths - expected) > tolerance_ps
+    if off.any():
+        at = int(np.argmax(off))
+        raise MeasureError(f"a {expected[at]:.0f} ps input is {widths[at]:.1f} ps wide at its pin")
+    return widths
+
+
 def logic_bits(levels, vdd, margin=0.2):
     """0 or 1 for each voltage; a level within margin*vdd of mid-supply fails."""
     levels = np.asarray(levels, float)

@@ -33,10 +33,14 @@ def supply_sources(nodes):
 
 def stimulus(width_ps, read_ns=None, bench_supply="vdd"):
     """Bench current, clear from power-up, one start_n pulse and an optional
-    clear after the read, all through driver resistance with real edges."""
+    clear after the read, all through driver resistance with real edges.
+    The pulse is width_ps wide between the half-supply crossings of its
+    edges, as the pin sees it."""
+    if width_ps <= EDGE_PS:
+        raise spice.SimulationError(f"a {width_ps:.0f} ps input is no wider than its {EDGE_PS:.0f} ps edges")
     edge = EDGE_PS * 1e-12
     start = START_NS * 1e-9
-    stop = start + edge + width_ps * 1e-12
+    stop = start + width_ps * 1e-12
     clear = f"0 {{vdd}} {CLEAR_END_NS}n {{vdd}} {CLEAR_END_NS * 1e-9 + edge:.6e} 0"
     if read_ns is not None:
         clear += f" {read_ns}n 0 {read_ns * 1e-9 + edge:.6e} {{vdd}}"
@@ -228,9 +232,11 @@ def ring_deck(code, width_ps, most_ns, header, netlist, vdd):
     body = "\n".join([
         loaded_ring_block(code, width_ps),
         ".control",
-        "save " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " " + " ".join(f"v(q{k})" for k in range(TAPS)),
+        "save v(start_n) " + " ".join(f"v(tap{k})" for k in ODD_TAPS) + " "
+        + " ".join(f"v(q{k})" for k in range(TAPS)),
         *idle_stop(activity, most_ns, RING_IDLE_NS, vdd),
         "wrdata taps.txt " + " ".join(f"v(tap{k})" for k in ODD_TAPS),
+        f"wrdata {PIN_RECORD} v(start_n)",
         "let final = time[length(time) - 1] - 10e-12",
         *(f"meas tran q{k}_end find v(q{k}) at=$&final" for k in range(TAPS)),
         ".endc",
@@ -241,29 +247,43 @@ def ring_deck(code, width_ps, most_ns, header, netlist, vdd):
 def entry_deck(code, width_ps, header, netlist, loaded=True):
     """The same block run, stopped once a fresh pulse has left tap 31; with
     loaded=False the ring block of tap_deck, without the lap counter."""
-    stop_ns = START_NS + (2 * EDGE_PS + width_ps) * 1e-3 + ENTRY_AFTER_NS
+    stop_ns = START_NS + (EDGE_PS + width_ps) * 1e-3 + ENTRY_AFTER_NS
     block = (loaded_ring_block(code, width_ps) if loaded else
              "\n".join([ring_block(code, width_ps), operating_point_hints(""), bias_hints("", code)]))
     body = "\n".join([
         block,
         ".control",
-        "save v(tap31)",
+        "save v(tap31) v(start_n)",
         f"tran 10p {stop_ns:.3f}n 0 50p",
         "wrdata entry.txt v(tap31)",
+        f"wrdata {PIN_RECORD} v(start_n)",
         ".endc",
     ])
     return spice.deck(f"entry of {width_ps:.0f} ps at trim {code}", body, header, netlist)
 
 
 def entry_width(code, width_ps, folder, vdd):
-    """Width at tap 31 of the pulse of one entry run, read as the reference's
-    widths are read."""
+    """Width of the input at start_n and of its pulse at tap 31 in one entry
+    run, the latter read as the reference's widths are read."""
     time, (signal,) = measure.read_wrdata(folder / "entry.txt", 1)
     starts, widths = measure.pulse_widths(time, signal, vdd / 2, high=True)
     found = widths[starts > START_NS * 1e-9]
     if found.size != 1:
         raise measure.MeasureError(f"trim {code}: {found.size} pulses left tap 31 for a {width_ps:.0f} ps input")
-    return float(found[0] * 1e12)
+    return pin_width(width_ps, folder, vdd), float(found[0] * 1e12)
+
+
+# The driver's resistance and the pin's load may move an edge, but never by
+# more than this.
+PIN_TOLERANCE_PS = 1.0
+PIN_RECORD = "pin.txt"
+
+
+def pin_width(width_ps, folder, vdd):
+    """Width of the input at the start_n pin between its half-supply
+    crossings, which must lie close to the width asked for."""
+    time, (signal,) = measure.read_wrdata(folder / PIN_RECORD, 1)
+    return float(measure.input_widths(time, signal, vdd / 2, [width_ps], PIN_TOLERANCE_PS)[0])
 
 
 def core_block(code, width_ps, read_ns=None, hints=None):
@@ -290,11 +310,12 @@ def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True, record
     body = "\n".join([
         core_block(code, width_ps, read_ns if clear_after else None),
         ".control",
-        f"save {currents} " + " ".join(f"v({bit})" for bit in bits),
+        f"save {currents} v(start_n) " + " ".join(f"v({bit})" for bit in bits),
         *("save " + " ".join(f"v({node})" for node in recorded[at:at + 16]) for at in range(0, len(recorded), 16)),
         f"tran 10p {read_ns + 10.5 if clear_after else read_ns}n 0 50p",
         *(f"meas tran {bit}_end find v({bit}) at={read_ns - 0.2}n" for bit in bits),
         f"wrdata bits.txt {currents} " + " ".join(f"v({bit})" for bit in bits),
+        f"wrdata {PIN_RECORD} v(start_n)",
         *(["set filetype=binary", "write activity.raw"] if record else []),
         ".endc",
     ])
@@ -353,7 +374,7 @@ def ring_trajectory(code, width_ps, folder, log, vdd):
     if not valid:
         raise measure.MeasureError(f"trim {code}: invalid pattern {''.join(map(str, q))} after {laps} laps")
     delay = float(np.median(np.diff(starts31))) / TAPS * 1e12
-    return shrink.Trajectory(code, width_ps, elements, widths, code_value, delay)
+    return shrink.Trajectory(code, pin_width(width_ps, folder, vdd), elements, widths, code_value, delay)
 
 
 def elements_passed(q, laps):
@@ -365,9 +386,9 @@ def elements_passed(q, laps):
     return TAPS * (laps - 1) + (ends[0] + 1) % TAPS, True
 
 
-def core_result(folder, log, vdd, read_ns):
-    """Code, settle time, overflow and supply current record of one
-    conversion, the current in total and by part."""
+def core_result(width_ps, folder, log, vdd, read_ns):
+    """Code, input width at start_n, settle time, overflow and supply current
+    record of one conversion, the current in total and by part."""
     names = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
     bits = final_bits(log, names, vdd)
     q, count, half, ovf = bits[:TAPS], int(bits[32] + 2 * bits[33] + 4 * bits[34] + 8 * bits[35]), int(bits[36]), int(bits[37])
@@ -378,6 +399,7 @@ def core_result(folder, log, vdd, read_ns):
     before_read = time < (read_ns - 0.2) * 1e-9
     settled = measure.settled_time(time[before_read], [signal[before_read] for signal in signals], vdd / 2)
     return {"code": code_value, "valid": bool(valid), "ovf": ovf, "settled_s": settled,
+            "input_ps": pin_width(width_ps, folder, vdd),
             "time": time, "supply_a": sum(parts.values()), "parts_a": parts, "q": q, "count": count, "half": half}
 
 
@@ -422,11 +444,12 @@ def tap_deck(code, width_ps, most_ns, header, netlist, vdd):
         operating_point_hints(""),
         bias_hints("", code),
         ".control",
-        "save " + " ".join(f"v({node})" for node in replicas) + " " + " ".join(f"v(tap{k})" for k in range(TAPS)),
-
+        "save v(start_n) " + " ".join(f"v({node})" for node in replicas) + " "
+        + " ".join(f"v(tap{k})" for k in range(TAPS)),
         *idle_stop(activity, most_ns, IDLE_NS, vdd),
         *(f"meas tran {node} find v({node}) at=1n" for node in replicas),
         "wrdata taps.txt " + " ".join(f"v(tap{k})" for k in range(TAPS)),
+        f"wrdata {PIN_RECORD} v(start_n)",
         ".endc",
     ])
     return spice.deck(f"ring block run at trim {code}, every tap", body, header, netlist)
@@ -500,7 +523,7 @@ def reference_rings(codes, width_ps, logs, folder, vdd, entry=None):
     records, trip_points = [], []
     for code, log in zip(codes, logs):
         widths, trips = tap_widths(folder / f"ring{code}", log, vdd)
-        records.append(linearity.Record(code, width_ps, widths))
+        records.append(linearity.Record(code, pin_width(width_ps, folder / f"ring{code}", vdd), widths))
         trip_points.append(trips)
     rings = []
     for record, trips in zip(records, trip_points):

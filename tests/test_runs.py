@@ -81,22 +81,51 @@ def test_entry_run_ends_after_the_pulse_leaves_tap_31():
         assert start_n_rises_ns + 0.3 < stop_ns < runs.START_NS + 2.0
 
 
-def write_tap31(folder, pulses):
-    """entry.txt with high pulses (start ns, width ps) on 10 ps steps."""
-    time = np.arange(0.0, 8e-9, 10e-12)
-    level = np.zeros(time.size)
+def source_points(deck):
+    """Times in ns and levels of the start_n source, with vdd as 1.2 V."""
+    line = next(line for line in deck.splitlines() if line.startswith("vstart"))
+    values = line[line.index("pwl(") + 4:line.rindex(")")].replace("{vdd}", str(VDD)).split()
+    return [float(value) * 1e9 for value in values[0::2]], [float(value) for value in values[1::2]]
+
+
+def test_input_width_lies_between_the_half_supply_crossings():
+    for width in (300.0, 1200.0):
+        times, levels = source_points(runs.stimulus(width))
+        falling = next(index for index in range(1, len(levels)) if levels[index] < levels[index - 1])
+        rising = next(index for index in range(falling + 1, len(levels)) if levels[index] > levels[index - 1])
+        half_down = (times[falling - 1] + times[falling]) / 2
+        half_up = (times[rising - 1] + times[rising]) / 2
+        assert (half_up - half_down) * 1e3 == pytest.approx(width, abs=1e-6)
+    with pytest.raises(spice.SimulationError):
+        runs.stimulus(runs.EDGE_PS)
+
+
+def write_signal(path, pulses, high, step_ps=10.0):
+    """A wrdata file of one signal with pulses (start ns, width ps) whose
+    40 ps edges cross half supply at start and at start plus width."""
+    time = np.arange(0.0, 8e-9, step_ps * 1e-12)
+    active = np.zeros(time.size)
     for start, width in pulses:
-        level = np.maximum(level, np.clip(np.minimum(time - start * 1e-9, start * 1e-9 + width * 1e-12 - time)
-                                          / 20e-12 + 0.5, 0, 1) * VDD)
-    np.savetxt(folder / "entry.txt", np.column_stack([time, level]))
+        active = np.maximum(active, np.clip(np.minimum(time - start * 1e-9, start * 1e-9 + width * 1e-12 - time)
+                                            / 40e-12 + 0.5, 0, 1))
+    level = active * VDD if high else (1 - active) * VDD
+    np.savetxt(path, np.column_stack([time, level]))
 
 
-def test_entry_width_reads_the_one_pulse(tmp_path):
+def write_tap31(folder, pulses):
+    write_signal(folder / "entry.txt", pulses, high=True)
+
+
+def test_entry_width_reads_the_one_pulse_and_its_input(tmp_path):
     write_tap31(tmp_path, [(6.1, 314.6)])
-    assert runs.entry_width(50, 300.0, tmp_path, VDD) == pytest.approx(314.6, abs=0.5)
+    write_signal(tmp_path / runs.PIN_RECORD, [(6.0, 299.6)], high=False)
+    found_input, found = runs.entry_width(50, 300.0, tmp_path, VDD)
+    assert found == pytest.approx(314.6, abs=0.5)
+    assert found_input == pytest.approx(299.6, abs=0.2)
 
 
 def test_entry_run_without_one_pulse_fails(tmp_path):
+    write_signal(tmp_path / runs.PIN_RECORD, [(6.0, 300.0)], high=False)
     write_tap31(tmp_path, [])
     with pytest.raises(measure.MeasureError):
         runs.entry_width(50, 300.0, tmp_path, VDD)
@@ -106,6 +135,39 @@ def test_entry_run_without_one_pulse_fails(tmp_path):
     (tmp_path / "entry.txt").unlink()
     with pytest.raises(measure.MeasureError):
         runs.entry_width(50, 300.0, tmp_path, VDD)
+
+
+def test_pin_width_is_the_low_pulse_at_start_n(tmp_path):
+    for width in (300.0, 1200.0):
+        write_signal(tmp_path / runs.PIN_RECORD, [(6.0, width)], high=False, step_ps=1.0)
+        assert runs.pin_width(width, tmp_path, VDD) == pytest.approx(width, abs=0.05)
+
+
+def test_pin_width_off_its_name_or_missing_fails(tmp_path):
+    # an input 40 ps wider than asked, as a source timed by its flat part gives
+    write_signal(tmp_path / runs.PIN_RECORD, [(6.0, 340.0)], high=False)
+    with pytest.raises(measure.MeasureError, match="340.0 ps wide at its pin"):
+        runs.pin_width(300.0, tmp_path, VDD)
+    # a high pulse where a low one belongs
+    write_signal(tmp_path / runs.PIN_RECORD, [(6.0, 300.0)], high=True)
+    with pytest.raises(measure.MeasureError):
+        runs.pin_width(300.0, tmp_path, VDD)
+    write_signal(tmp_path / runs.PIN_RECORD, [(6.0, 300.0), (7.0, 300.0)], high=False)
+    with pytest.raises(measure.MeasureError, match="2 input pulses"):
+        runs.pin_width(300.0, tmp_path, VDD)
+    (tmp_path / runs.PIN_RECORD).write_text("garbled\n")
+    with pytest.raises(measure.MeasureError):
+        runs.pin_width(300.0, tmp_path, VDD)
+    (tmp_path / runs.PIN_RECORD).unlink()
+    with pytest.raises(measure.MeasureError):
+        runs.pin_width(300.0, tmp_path, VDD)
+
+
+def test_every_run_records_start_n():
+    decks = [runs.ring_deck(50, 1200.0, 60.0, "header", "netlist", VDD), runs.entry_deck(50, 300.0, "header", "netlist"),
+             runs.tap_deck(50, 1200.0, 60.0, "header", "netlist", VDD), runs.core_deck(50, 1000.0, 46.0, "header", "netlist")]
+    for deck in decks:
+        assert f"wrdata {runs.PIN_RECORD} v(start_n)" in deck.splitlines()
 
 
 def test_block_run_stops_once_idle_and_reads_the_latches_at_its_end():
