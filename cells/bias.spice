@@ -95,8 +95,11 @@ xgp vbp vbp vdd vdd bias_stack_p w=1.6u
 * copy of the vbp generator current into the vbn generator
 xmp2 vbn vbp vdd vdd bias_stack_p w=1.6u
 
-* vbn generator, 1 uA for 300 uA in the ring's 6u/0.2u starving NMOS
-xgn vbn vbn vss vss bias_stack_n w=0.9u
+* vbn generator, 1 uA for 300 uA in the ring's 6u/0.2u starving NMOS.
+* Segments of 0.88 um put the NMOS edge current within 1% of the PMOS one
+* at typical and slow and 3.5% low at fast, where 0.9 um left it 2.8, 1.5
+* and 5.4% low, a parity split that no trim removes.
+xgn vbn vbn vss vss bias_stack_n w=0.88u
 
 * 0.8 uA into the DAC reference
 xmp3 vref vbp vdd vdd bias_stack_p w=1.28u

@@ -11,11 +11,10 @@ set switch_n_w 2.0;  set switch_n_l 0.13; set switch_n_nf 1
 set foot_n_w 6.0;    set foot_n_l 0.13;   set foot_n_nf 2
 set clear_p_w 1.0;   set clear_p_l 0.13;  set clear_p_nf 1
 set clear_n_w 0.5;   set clear_n_l 0.13;  set clear_n_nf 1
-set start_starve_p_w 1.15; set start_starve_p_l 0.2; set start_starve_p_nf 1
 set start_a_p_w 1.0; set start_a_p_l 0.13; set start_a_p_nf 1
 set start_a_n_w 0.5; set start_a_n_l 0.13; set start_a_n_nf 1
-set start_b_p_w 0.44; set start_b_p_l 0.13; set start_b_p_nf 1
-set start_b_n_w 1.5; set start_b_n_l 0.13; set start_b_n_nf 1
+set start_b_p_w 1.5; set start_b_p_l 0.13; set start_b_p_nf 1
+set start_b_n_w 1.0; set start_b_n_l 0.13; set start_b_n_nf 1
 
 set output build/layout/ring.gds
 
@@ -62,7 +61,6 @@ foreach {name kind contact bias vias} {
     starve_p pmos top 1 both  excess_p pmos top 1 both  switch_p pmos top 0 none  side_p pmos bottom 0 source
     starve_n nmos top 1 both  excess_n nmos top 1 both  switch_n nmos bottom 0 none  foot_n nmos bottom 0 both
     clear_p pmos top 0 source  clear_n nmos bottom 0 source
-    start_starve_p pmos top 1 none
     start_a_p pmos top 0 source  start_a_n nmos bottom 0 source
     start_b_p pmos top 0 source  start_b_n nmos bottom 0 source
 } {
@@ -124,7 +122,6 @@ set x(excess_p) [right_of starve_p $x(starve_p) 0.21 excess_p]
 set x(starve_n) [right_of foot_n $x(foot_n) 0.21 starve_n]
 set x(excess_n) [right_of starve_n $x(starve_n) 0.21 excess_n]
 foreach name {clear_p clear_n start_a_p start_a_n start_b_p start_b_n} {set x($name) 0.0}
-set x(start_starve_p) [right_of start_a_p 0.0 0.21 start_starve_p]
 set right [expr {max($x(excess_p) + [half $excess_p_l $excess_p_nf], $x(excess_n) + [half $excess_n_l $excess_n_nf])}]
 set pitch [expr {ceil(($right + 0.21 + [half $switch_p_l 1]) * 20) / 20.0}]
 set x_in -0.75
@@ -317,30 +314,13 @@ proc element {mode} {
 }
 
 # Draw an inverter in the frame of an element tile, its output on metal 3
-# at y_out. A starving PMOS, if given, stands right of the pull-up.
-proc inverter {name y_out {starve ""}} {
-    global x_drain y_pt y_pg y_vbp y_nb y_vss
+# at y_out
+proc inverter {name y_out} {
+    global x_drain y_pt y_pg y_nb y_vss
     load ring_inverter_$name
-    devices [concat ${name}_p ${name}_n $starve]
+    devices [list ${name}_p ${name}_n]
     to_rail ${name}_n 0 [expr {$y_vss - 0.35}]
-    if {$starve eq ""} {
-        to_rail ${name}_p 0 0.85
-    } else {
-        # Stack the starving PMOS on the pull-up. The link runs below both
-        # devices, clear of the output column.
-        set y_link [expr {min([bottom ${name}_p], [bottom $starve]) - 0.4}]
-        to_rail $starve 1 0.85
-        to_rail $starve 0 $y_link
-        to_rail ${name}_p 0 $y_link
-        rect m1 [expr {[lindex [columns ${name}_p] 0] - 0.13}] [expr {$y_link - 0.13}] \
-            [expr {[lindex [columns $starve] 0] + 0.13}] [expr {$y_link + 0.13}]
-
-        # Widen the gate pad to the metal 2 minimum area (M2.d), which one
-        # finger's via alone leaves short.
-        set x_gate [gate $starve]
-        rect m2 [expr {$x_gate - 0.13}] [expr {$y_vbp - 0.3}] [expr {$x_gate + 0.13}] [expr {$y_vbp + 0.3}]
-        via 2 $x_gate $y_vbp
-    }
+    to_rail ${name}_p 0 0.85
     rect m1 -0.13 $y_pg 0.13 [expr {$y_nb - 0.22}]
     rect m2 [expr {$x_drain - 0.1}] [expr {min($y_out - 0.145, $y_pt - 0.3)}] [expr {$x_drain + 0.1}] [expr {$y_nb + 0.2}]
     via 2 $x_drain $y_out
@@ -373,7 +353,7 @@ proc tie {name} {
 
 foreach mode {even odd dummy} {element $mode}
 inverter clear $y_clear
-inverter start_a $y_mid start_starve_p
+inverter start_a $y_mid
 inverter start_b $y_start
 foreach name {supply pass start clear} {tie $name}
 
@@ -412,8 +392,8 @@ put ring_inverter_start_b b -3
 put ring_inverter_start_a b -4
 
 # Leave room for the end straps
-set x_stretcher_end [expr {$x(start_starve_p) + [half $start_starve_p_l $start_starve_p_nf] + 0.1}]
-set first [expr {min([lindex [at a -1 -0.5 0] 0], [lindex [at b -4 $x_stretcher_end 0] 0]) - 0.5}]
+set x_buffer_end [expr {[half $start_a_p_l $start_a_p_nf] + 0.1}]
+set first [expr {min([lindex [at a -1 -0.5 0] 0], [lindex [at b -4 $x_buffer_end 0] 0]) - 0.5}]
 set last [expr {max([lindex [at a 16 $right 0] 0], [lindex [at b 16 -0.5 0] 0]) + 0.5}]
 set left_straps [expr {$first - 3.0}]
 set right_straps [expr {$last + 3.0}]
@@ -470,8 +450,8 @@ set y_clear_b [expr {2 * $y_vss - $y_clear}]
 set x_start [lindex [at b 0 [expr {$x_in + $offset + 0.15}] 0] 0]
 set x_clear [lindex [at b 1 [expr {$x_in + $offset + 0.15}] 0] 0]
 set x_inverter [lindex [at b -2 $x_drain 0] 0]
-set x_stretcher [lindex [at b -3 $x_drain 0] 0]
-rect m3 [expr {$x_stretcher - 0.145}] [expr {$y_start_b - 0.1}] $x_start [expr {$y_start_b + 0.1}]
+set x_buffer [lindex [at b -3 $x_drain 0] 0]
+rect m3 [expr {$x_buffer - 0.145}] [expr {$y_start_b - 0.1}] $x_start [expr {$y_start_b + 0.1}]
 rect m3 [expr {$x_inverter - 0.145}] [expr {$y_clear_b - 0.1}] $x_clear [expr {$y_clear_b + 0.1}]
 foreach {name column} {start_n -4 clr -2} {
     lassign [at b $column 0 $y_mid] xc yc
@@ -479,7 +459,7 @@ foreach {name column} {start_n -4 clr -2} {
     text $name $xc $yc m1
 }
 
-# Join the stretcher inverters. The line lands on the second gate beside its
+# Join the buffer inverters. The line lands on the second gate beside its
 # bar, since the drain stripe of metal 2 runs next to the bar.
 lassign [at b -4 $x_drain $y_mid] xa ya
 lassign [at b -3 -0.6 $y_mid] xb yb
