@@ -135,7 +135,7 @@ Using the macro
 ---------------
 
 1. Power the macro and supply 10 uA into ``ibias``. Hold ``rst_n`` low for
-   at least 1 us, so that the bias lines settle.
+   at least 1 us.
 2. Release ``rst_n``. The engine calibrates on its own. It asks for
    reference pulses through ``pulse_req`` and ``pulse_sel``, and each
    reference pulse must reach ``start_n`` within 20 ns (2 cycles) of the
@@ -154,9 +154,9 @@ Using the macro
    the code was taken.
 
 Between a trim step and the next conversion, the engine waits 160 cycles
-(1.6 us) for the bias lines to settle, which they do within 1.41 us after a
-full-scale step at every crossing (bias bench, schematic, development runs
-on c29c873). ``clr`` and a low ``start_n`` must never overlap.
+(1.6 us) for the bias lines to settle. That covers every step that the
+search makes, but a full-scale step down, from code 63 to 0, takes longer.
+``clr`` and a low ``start_n`` must never overlap.
 
 Calibration
 -----------
