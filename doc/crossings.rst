@@ -1,9 +1,11 @@
 Crossings
 =========
 
-These runs were made on the element before its second revision (2.75 um
-PMOS switch, 10 uA bench current, larger bias generators and the start
-stretcher), and were not made again on the present element.
+These runs were made on the element before its second revision (2.75 um PMOS
+switch, 10 uA bench current and larger bias generators), and were not made
+again since. Their inputs are named by the flat bottom of a source with 40
+ps edges, so every input was 40 ps wider at the ``start_n`` pin, between its
+half-supply crossings, than the widths given here.
 
 Each block's shortest bench was run once outside CI at the crossings of the
 specification's ranges that the three sign-off corners do not cover. The

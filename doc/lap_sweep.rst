@@ -17,6 +17,9 @@ the calibrated one), as committed with this record. That was the first
 element, before the ring was drawn and before its revision, and the sweep
 has not been rerun since. The fine sweep of ``doc/fine_sweep.rst`` covers
 the same boundary on a drawn ring.
+The inputs below are named by the flat bottom of a source with 40 ps
+edges, so each was 40 ps wider at the ``start_n`` pin, between its
+half-supply crossings.
 
 .. list-table::
    :header-rows: 1
