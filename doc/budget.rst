@@ -4,7 +4,7 @@ Budgets
 This record holds every line of the plan's budget (DIGIT architecture,
 sections Budgets and Second revision: edges set by the starved current)
 beside what the present element reaches, with the run that gave each
-figure. "CI run" stands for the local run of ``.ci/run`` on commit 74c3cba
+figure. "CI run" stands for the local run of ``.ci/run`` on commit 5a3c074
 (drawn ring extracted with its capacitance, every other block from its
 schematic). Element bench figures come from ``make element CORNER=...``
 (a chain of schematic elements with the top level's bias and trim DAC,
@@ -28,12 +28,12 @@ Second revision
      - element bench
    * - td at trim 32, slow over typical
      - at most 1.1
-     - 80.0 / 58.0 ps = 1.38 (element bench); 63.1 / 87.7 / 51.7 ps (1.39) on the drawn ring
+     - 80.0 / 58.0 ps = 1.38 (element bench); 62.7 / 87.3 / 51.3 ps (1.39) on the drawn ring
      - element bench; CI run ring bench (td_ps)
    * - lap at trim 63
      - at least 1.55 ns at ff, 1.08 V and 1.32 V, -40 C and 105 C,
        extracted ring
-     - 1.653 ns at fast (ff, 1.32 V, 105 C); the three other ff
+     - 1.641 ns at fast (ff, 1.32 V, 105 C); the three other ff
        crossings were not run on this element
      - CI run ring bench (loop_delay_ns)
    * - shrink of a 320 to 370 ps pulse over a wide pulse's
@@ -42,17 +42,17 @@ Second revision
      - element bench
    * - sigma of the shrink from mismatch
      - about 1.0 ps at slow, shares budgeted
-     - 1.67 to 1.90 ps at slow over the three samples, 1.24 to 1.32 ps at typical,
-       1.05 to 1.19 ps at fast; shares below
+     - 1.46 to 2.09 ps at slow over the three samples, 1.07 to 1.52 ps at typical,
+       0.94 to 1.31 ps at fast; shares below
      - CI run linearity bench (shrink_sigma_ps); mismatch bench
    * - energy of a 1 ns input at typical, with its split
      - within 12 pJ
-     - 11.386 pJ: ring 5.745, sampler with counter 4.859, bias with the
-       trim DAC and the bench current 0.782 pJ
+     - 11.397 pJ: ring 5.760, sampler with counter 4.860, bias with the
+       trim DAC and the bench current 0.778 pJ
      - CI run calibrate bench
    * - trim_high at slow
      - at least 1.55
-     - 1.563
+     - 1.554
      - CI run ring bench
    * - trim_high at ss, 1.08 V, 105 C
      - at least 1.5
@@ -142,7 +142,7 @@ First revision and plan lines
      - run
    * - element delay td at trim 32
      - 47 to 65 ps at every corner, about 55 ps typical
-     - 58.0 / 80.0 / 48.2 ps (element bench); 63.1 / 87.7 / 51.7 ps on the drawn ring
+     - 58.0 / 80.0 / 48.2 ps (element bench); 62.7 / 87.3 / 51.3 ps on the drawn ring
        (typical / slow / fast); missed at slow
      - element bench; CI run ring bench
    * - tap capacitance
@@ -167,7 +167,7 @@ First revision and plan lines
      - cell netlists
    * - element shrink, trim reach
      - code 0 at most 0.45 and code 63 at least 1.55 times code 32
-     - 0.104 and 1.563 at slow, 0.047 and 1.634 at typical, 0.055 and 1.634 at fast
+     - 0.101 and 1.554 at slow, 0.050 and 1.628 at typical, 0.047 and 1.631 at fast
      - CI run ring bench
    * - each element's nominal shrink within 0.4 ps of its parity's mean
      - every element, 30, 31, 0 and 1 included
@@ -176,22 +176,22 @@ First revision and plan lines
      - none
    * - parity asymmetry
      - at most 0.5 ps at every corner and at sf and fs
-     - 2.6 to 4.3 ps at typical, 8.3 to 8.5 ps at slow, 4.3 to 7.2 ps at fast (linearity bench, read at the DC trip points, which overstate
+     - 3.6 to 4.7 ps at typical, 7.8 to 9.8 ps at slow, 6.4 to 7.3 ps at fast (linearity bench, read at the DC trip points, which overstate
        the split; see signoff/pending, parity_reading)
      - CI run linearity bench
    * - shrink against pulse width
      - within 5% from 0.3 to 1.2 ns
-     - tail above; the injection shrink at slow changes by 75 ps from 300
-       ps to 1.2 ns with the start stretcher
-     - element bench; calibrate bench
+     - tail above; the injection shrink falls by 5.6 / 16.3 / 3.8 ps
+       (typical / slow / fast) from 0.3 to 1.2 ns at trim 32
+     - element bench; CI run calibrate bench
    * - offset
      - at most 200 ps
-     - 192 / 209.9 / 176; over the budget at slow, inside the 300 ps limit ps (typical / slow / fast)
+     - 192 / 273.3 / 156 ps (typical / slow / fast); over the budget at slow, inside the 300 ps limit
      - CI run calibrate bench
    * - static current
      - at most 40 uA with the 20 uA bench current
      - the bench current is now 10 uA; the bias part of a conversion is
-       0.782 pJ at typical
+       0.778 pJ at typical
      - CI run calibrate bench
    * - bias lines
      - at least 1 pF each, 2 pF on vbpx and vbnx
@@ -204,10 +204,10 @@ First revision and plan lines
      - make hold CORNER=fast
    * - jitter estimate, 1 ns
      - at most 0.7 LSB rms
-     - 0.971 / 0.905 / 0.839 (typical / slow / fast) LSB (estimate from .noise)
+     - 0.990 / 0.914 / 0.859 (typical / slow / fast) LSB (estimate from .noise)
      - CI run jitter bench
    * - CI
      - at most 30 minutes on 8 cores and 150 (plan) or 180 core-minutes
-     - 49 minutes wall and 307 core-minutes (user time of the whole
+     - 48 minutes wall and 291 core-minutes (user time of the whole
        run)
      - CI run

@@ -3,7 +3,9 @@ DIGIT datasheet
 
 DIGIT measures the width of a low pulse on ``start_n`` between 0.3 and
 1.2 ns and returns it as a 9-bit code. After calibration one code step is
-4.0 ps. The macro runs from 1.2 V in IHP SG13G2 and is built from sg13_lv
+4.0 ps. A width is always taken at the ``start_n`` pin, between the
+half-supply crossings of the pulse's two edges, and every width in this
+datasheet is meant so. The macro runs from 1.2 V in IHP SG13G2 and is built from sg13_lv
 transistors only. It is delivered with ``digit_engine``, a SystemVerilog
 block that calibrates the macro at start-up and then takes measurements on
 request.
@@ -14,7 +16,8 @@ How it converts
 The pulse enters a loop of 32 inverting elements at element 31 (output tap
 31). Every element is the same current-starved two-input gate. Elements 0 to
 29 have their second input tied high, element 30 takes the inverted clear
-and element 31 takes ``start_n``, so every tap sees the same load. Each
+and element 31 takes ``start_n`` through two inverters, so every tap sees
+the same load. Each
 element delays the edge that starts the pulse a little more than the edge
 that ends it, so the pulse is about 4 ps narrower after every element. It
 circulates until it is too narrow to pass an element, which takes up to
@@ -165,59 +168,61 @@ The engine runs a successive-approximation search over ``trim`` from the
 MSB. Each trial converts the 400 ps and the 800 ps reference and keeps the
 bit when the codes lie more than 100 apart, since a higher trim code shrinks
 the pulse faster. An overflow or an invalid code counts as more than 100.
-The final code is whichever of the last kept trial and the next code up
-lies nearer 100. In simulation the calibrate bench builds the model of the
-ring from block runs at trim codes 16, 32 and 63 at its corner, and the
-engine searches that model in Icarus. Each code has a 1.2 ns reference that
-runs until it dies, code 32 has six entry runs (300 to 900 ps) that stop
-once the pulse has left tap 31, and every block run carries the lap counter
-as the converter does. The converter is then simulated at the code that
-the engine chose, beside the block runs of that code when it is none of the
-three. Every block run starts its bias lines at their levels at the
-corner, measured first from the bias block and trim DAC alone.
+The final code is whichever of the last kept trial and the next code up lies
+nearer 100. In simulation the calibrate bench builds the model of the ring
+from block runs at trim codes 16, 32 and 63 at its corner, and the engine
+searches that model in Icarus. Each code has a 1.2 ns reference that runs
+until it dies, code 32 has six entry runs (300 to 900 ps) that stop once the
+pulse has left tap 31, and every block run carries the lap counter as the
+converter does. The converter then converts 0.3, 0.4, 0.6, 0.8, 1.0 and 1.2
+ns inputs at the code that the engine chose, beside the block runs of that
+code when it is none of the three. Every block run starts its bias lines at
+their levels at the corner, measured first from the bias block and trim DAC
+alone.
 
 Results
 -------
 
-Figures from the local run of ``.ci/run`` on commit 74c3cba in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of ``.ci/run`` on commit 5a3c074 in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; the list of open items says why.
 
 .. code-block:: text
 
    | row | limit | unit | typical | slow | fast | simulated |
    |---|---|---|---|---|---|---|
-   | function_typical | at least 2.67 and at most 8 | ps | 2.941 | - | - | transistors, extracted ring |
-   | function | at least 2.67 and at most 8 | ps | 2.941 | 3.361 | 3.03 | transistors, extracted ring |
-   | uncalibrated_typical (stretch) | printed only | ps | 2.941 | - | - | transistors, extracted ring |
-   | uncalibrated_slow (stretch) | printed only | ps | - | 3.361 | - | transistors, extracted ring |
-   | uncalibrated_fast (stretch) | printed only | ps | - | - | 3.03 | transistors, extracted ring |
-   | loop_delay | at least 1.5 | ns | 2.018 | 2.805 | 1.653 | transistors, extracted ring |
-   | trim_low | at most 0.5 |  | 0.04692 | 0.1039 | 0.05472 | transistors, extracted ring |
-   | trim_high | at least 1.5 |  | 1.634 | 1.563 | 1.634 | transistors, extracted ring |
+   | function_typical | at least 2.67 and at most 8 | ps | 2.898 | - | - | transistors, extracted ring |
+   | function | at least 2.67 and at most 8 | ps | 2.898 | 3.39 | 2.941 | transistors, extracted ring |
+   | uncalibrated_typical (stretch) | printed only | ps | 2.898 | - | - | transistors, extracted ring |
+   | uncalibrated_slow (stretch) | printed only | ps | - | 3.39 | - | transistors, extracted ring |
+   | uncalibrated_fast (stretch) | printed only | ps | - | - | 2.941 | transistors, extracted ring |
+   | loop_delay | at least 1.5 | ns | 2.005 | 2.792 | 1.641 | transistors, extracted ring |
+   | trim_low | at most 0.5 |  | 0.05025 | 0.1005 | 0.04695 | transistors, extracted ring |
+   | trim_high | at least 1.5 |  | 1.628 | 1.554 | 1.631 | transistors, extracted ring |
    | stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
    | startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
    | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 4 | transistors, extracted ring |
-   | offset | at most 300 | ps | 192 | 209.9 | 176 | transistors, extracted ring |
-   | conversion_time | at most 40 | ns | 16.46 | 22.57 | 13.78 | transistors, extracted ring |
+   | offset | at most 300 | ps | 192 | 273.3 | 156 | transistors, extracted ring |
+   | conversion_time | at most 40 | ns | 16.3 | 22.1 | 13.71 | transistors, extracted ring |
    | no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
-   | energy | at most 12 | pJ | 11.39 | - | - | transistors, extracted ring |
-   | dnl | at most 0.8 | LSB | 0.4392 | 0.6054 | 0.5289 | model, block runs of the extracted ring |
-   | inl | at most 2.5 | LSB | 1.741 | 7.396 | 1.42 | model, block runs of the extracted ring |
-   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.4392 | 0.6054 | 0.5289 | model, block runs of the extracted ring |
-   | jitter (stretch) | at most 1 | LSB | 0.9707 | 0.9047 | 0.8385 | estimate, schematic |
-   | model_agreement | at most 2 | LSB | 0.464 | - | - | model against transistors |
+   | energy | at most 12 | pJ | 11.4 | - | - | transistors, extracted ring |
+   | dnl | at most 0.8 | LSB | 0.5396 | 1.133 | 0.7913 | model, block runs of the extracted ring |
+   | inl | at most 2.5 | LSB | 1.122 | 4.979 | 1.369 | model, block runs of the extracted ring |
+   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.5396 | 1.133 | 0.7913 | model, block runs of the extracted ring |
+   | jitter (stretch) | at most 1 | LSB | 0.9903 | 0.9144 | 0.8592 | estimate, schematic |
+   | model_agreement | at most 2 | LSB | 0.261 | - | - | model against transistors |
    | engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
    | engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
    | flow_route | at most 0 |  | 0 | - | - | routed logic |
    | slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
    | slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
    | sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
-   | model_agreement_corners | at most 2 | LSB | - | 0.294 | 0.888 | model against transistors |
+   | model_agreement_corners | at most 2 | LSB | - | 1 | 0.842 | model against transistors |
+   | inl_converter | at most 2.5 | LSB | 0.526 | - | - | model with transistor conversions |
 
 Plots
 -----
 
-The plots below come from the same run (commit 74c3cba) and were drawn by
+The plots below come from the same run (commit 5a3c074) and were drawn by
 ``doc/plots.py`` from its sign-off folder. The engine picture comes from
 that run's flow, and the ring picture from ``make doc/ring_layout.png``.
 
@@ -225,8 +230,8 @@ that run's flow, and the ring picture from ``make doc/ring_layout.png``.
 
 DNL and INL of the three judged rings at each corner, each from the model
 with the per-element shrinks and the entry runs of one mismatch sample of
-the drawn ring. At slow the transfer bends below 400 ps, where the start
-stretcher widens short inputs less (Limitations).
+the drawn ring. At slow the transfer bends below about 400 ps, where the
+element shrink rises for narrow pulses (Limitations).
 
 .. image:: trim.png
 
@@ -241,7 +246,9 @@ lap, where the pulse nears the narrowest width that passes.
 
 .. image:: agreement.png
 
-Model code minus the converter's code at the calibrated trim.
+Model code minus the converter's code at the calibrated trim. The row
+model_agreement judges 0.4 to 1.2 ns. At 0.3 ns the model reads 2.7 codes
+above the converter at slow.
 
 .. image:: ring_layout.png
 
@@ -263,7 +270,7 @@ the noise charge collected during its delay, over the about 250 elements
 that a 1 ns input passes. The bias part integrates the noise of the four
 bias lines from 1 MHz over the conversion, weighted by each line's measured
 effect on the shrink. Both are schematic figures from the jitter bench in the
-run of 74c3cba named under Results.
+run of 5a3c074 named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -275,26 +282,26 @@ run of 74c3cba named under Results.
      - bias line part (LSB rms)
      - total (LSB rms)
    * - typical
-     - 3.23
-     - 123
-     - 0.95
-     - 0.19
-     - 0.97
-   * - slow
-     - 3.75
-     - 145
-     - 0.89
-     - 0.14
-     - 0.90
-   * - fast
-     - 3.53
+     - 3.17
      - 122
-     - 0.82
-     - 0.18
+     - 0.97
+     - 0.19
+     - 0.99
+   * - slow
+     - 3.70
+     - 144
+     - 0.90
+     - 0.14
+     - 0.91
+   * - fast
+     - 3.45
+     - 120
      - 0.84
+     - 0.18
+     - 0.86
 
 The stretch limit is 1 LSB rms, which the estimate meets at every corner.
-At typical about 310 elements take part in a 1 ns conversion. The element
+At typical about 316 elements take part in a 1 ns conversion. The element
 part assumes every element that the jitter bench counts for a 1 ns input,
 which overstates it somewhat, since the injection and the dying pulse take
 part of the width.
@@ -305,28 +312,27 @@ Limitations
 The rows below are not met, or parts of the design are not finished. Each
 figure names the run it comes from.
 
-* Peak INL at slow is 6.36 to 7.40 LSB against 2.5 LSB (CI run above, model
-  with block-run shrinks and entry runs of each sample). The start
-  stretcher in the coupling tile widens an input at slow only once its
-  first inverter, starved from vbp, has settled, which takes about 450 ps,
-  so the injection shrink falls from +18 ps for a 300 ps input to -57 ps for
-  a 1.2 ns one, and short inputs read low. On transistors a 300 ps input at
-  slow reads code 2, where the codes of 325 to 400 ps inputs put about 12
-  (convert decks at trim 42, drawn ring, development run). At slow do not
-  rely on inputs under about 325 ps. Five attempts are recorded in the
-  design failures.
+* Peak INL at slow is 2.16 to 4.98 LSB and peak DNL 0.73 to 1.13 LSB,
+  against 2.5 and 0.8 LSB (CI run above, model with block-run shrinks and
+  entry runs of each sample). At slow the element shrink rises for pulses
+  narrower than about 450 ps, and a 0.3 ns input leaves tap 31 only 255 to
+  275 ps wide, so the bins near 0.3 ns are up to 7 ps wide and short inputs
+  read high. On transistors a 0.3 ns input at slow reads code 10, 2.55 LSB
+  above the line of the model's transfer, whose own peak INL is 4.92 LSB
+  (calibrate bench, CI run above). The attempts are recorded in the design
+  failures.
 * The element's edges are still partly set by its input switches at slow:
   td at trim 32 is 58.0 / 80.0 / 48.2 ps (typical / slow / fast, element
   bench, schematic, development runs), 1.38 times typical at slow against
   the plan's 1.1, and a 320 to 370 ps pulse loses 1.107 times the shrink of
   a wide one at slow. The element-to-element spread of the shrink at slow
-  is 1.67 to 1.90 ps (CI run above), most of it from the input switches'
+  is 1.46 to 2.09 ps (CI run above), most of it from the input switches'
   thresholds (Budgets).
 * The ring, convert and hold benches were not run again at the crossings
   of supply and temperature on this element, and the fine transistor sweep
   was not run again at slow. The crossings record and the fine sweep record
   describe the element before it.
-* The calibrated trim is 48, 41 and 46 at typical, slow and fast (calibrate
+* The calibrated trim is 49, 40 and 48 at typical, slow and fast (calibrate
   bench, CI run above). The linearity bench calibrates its mismatch
   samples at codes of their own, since mismatch of the bias and the trim
   DAC moves the shrink.
@@ -334,9 +340,11 @@ figure names the run it comes from.
   the elements that the leading edge had passed before it shrink the pulse
   about 0.5 ps less (ring block runs at typical with the extracted ring,
   development runs). The model carries this, the circuit does not remove it.
-* Even and odd elements are not trimmed apart. A parity split from an
-  edge-current ratio at sf or fs stays in the DNL.
+* Even and odd elements are not trimmed apart. In one sample the even and
+  odd bins split by 3.5 ps at fast, and its peak DNL is 0.79 LSB against
+  the 0.8 LSB row (CI run above). A parity split from an edge-current ratio
+  at sf or fs also stays in the DNL.
 * A cleared latch with its tap held active was simulated only in a
   development deck of one latch of each type.
-* A CI run takes 49 minutes and 307 core-minutes on 8 cores (CI run
+* A CI run takes 48 minutes and 291 core-minutes on 8 cores (CI run
   above), above the 30 minutes and 180 core-minutes aimed at.

@@ -8,7 +8,7 @@ were reviewed once more before the ring element was revised, which gave C1
 to C8; their figures name the study runs and benches that made them. C9 to
 C13 were found while the revised element, drawn ring and latches were
 simulated in development runs of the calibrate and sampler benches, with
-the extracted ring. D1 to D13 come from a review of the plan's second
+the extracted ring. D1 to D14 come from a review of the plan's second
 element revision, whose figures name the runs that made them, and from the
 runs of that revision. The last column says which test or run covers each
 case, or which part will once it is built. Rows R1 to C8 are simulated on
@@ -448,3 +448,10 @@ on commit b8ee5ea.
        slow; a width-independent widening costs about 0.8 pJ at typical.
        Open in the row inl.
      - Linearity bench at every corner, with its samples.
+   * - D14
+     - Inputs were named by their source's flat part, 40 ps narrower than
+       at start_n, hiding 2.10 to 2.95 LSB INL at typical from the
+       stretcher's short-input loss.
+     - high
+     - Widths taken at the pin; unstarved input buffer.
+     - Linearity bench; row inl_converter.

@@ -901,3 +901,64 @@ mismatch benches now measure those levels first, once a trim code, and
 every block run starts its bias lines there. In the mismatch bench two of
 three slow samples still stopped on a run whose operating point fell back,
 which is listed among the open items.
+
+Inputs named by the flat part of the source
+-------------------------------------------
+
+The converter and block-run benches named an input by the flat bottom of a
+trapezoid with 40 ps edges, so every input was 40 ps wider at the
+``start_n`` pin, between its half-supply crossings, than its name. No bench
+converted a true 0.3 ns input, and the linearity range and its entry runs
+began at 340 ps, above the bend of the transfer. With the widths taken at
+the pin, the linearity bench gave 2.10 to 2.95 LSB of peak INL at typical
+over 0.3 to 1.2 ns in its three samples, and at slow it stopped, since no
+pulse left tap 31 for a 300 ps input at trim 24 (development runs on
+c559a74, drawn ring with the start stretcher). The source now puts its
+half-supply crossings the named width apart, every run records
+``start_n`` and fails when the width there is more than 1 ps off, and the
+models take their input widths from the pin. The calibrate bench also
+converts a 0.3 ns input, and the row inl_converter holds the INL at typical
+with those conversions beside the model.
+
+A stretcher that took more from short inputs
+--------------------------------------------
+
+In entry runs at typical and trim 47 (drawn ring, development runs) the
+start stretcher took 56 ps from a 300 ps input and 40 ps from a 1 ns one,
+and element 31 took 21 and 3.5 ps more. The first inverter's pull-up,
+starved from vbp, had charged ``start_a`` only to 0.97 V when a 300 ps
+input ended, and the slow edges of ``start_b`` left tap 31 below the rail,
+so a 300 ps input entered the ring at 223 ps, where the element shrink
+rises. Two unstarved inverters now drive element 31's side input. With a
+balanced second inverter an input left tap 31 22 to 27 ps narrower at
+typical. Ring block runs without mismatch, with the buffer put into the
+extracted netlist of the stretcher's layout, gave an INL over 0.3 to
+1.2 ns of 0.33 LSB at typical against 3.13 LSB with the stretcher, read
+from the element at which each pulse narrows through 150 ps, and 0.09 LSB
+at fast. At slow they gave 4.30 LSB, and on the drawn buffer the offset at
+slow rose to 297 ps, because inputs were no longer widened there. A
+second pull-up of 1.5 um instead of 2 um holds the end of the pulse back.
+With the generator change below it brought the offset at slow to 273 ps,
+and the energy at typical went from 11.237 to 11.397 pJ (calibrate bench,
+development runs, the later ones of ef1afcd). This is the first attempt at the row inl at
+typical, and it meets it.
+
+Mismatch drawn anew by a layout change
+--------------------------------------
+
+The drawn buffer changed which mismatch the judged samples drew: their
+trim codes at typical moved from 44 to 52 to 38 to 57. Removing the
+stretcher's starving PMOS changed the number of extracted devices, and a
+layout that kept the device but moved others changed their order and drew
+anew too, while resizing a device kept the order. In the sample at trim 57
+the even and odd bins split by 3.2 ps, and the peak DNL at typical read
+0.80 LSB against 0.53 LSB before (linearity bench, development runs).
+Without mismatch the bins already split by 1.1 ps, because the vbn
+generator put the NMOS edge current 2.8% below the PMOS one at typical
+(1.5% at slow, 5.4% at fast, bias block alone with its loads' drains at
+half supply). Its segments now have 0.88 um instead of 0.9 um, which puts
+that ratio within 1% at typical and slow and at 3.5% at fast, and with the
+1.5 um pull-up above the sample read 0.54 LSB. The split between even and
+odd bins stays the thin part of the row dnl, and a later change of the
+drawn ring may draw samples that miss it (see the parity items among the
+open items).

@@ -20,6 +20,7 @@ SOURCES = {
     "engine": "logic in Icarus",
     "flow": "routed logic",
     "calibrate.code_error_lsb": "model against transistors",
+    "calibrate.inl_lsb": "model with transistor conversions",
 }
 
 

@@ -19,13 +19,12 @@ kicks the bias lines, and only the elements whose leading edge passed before
 that kick carry the term.
 
 The injection shrink depends on W for two reasons. A short input ends
-before tap 31 has settled at the rail, which takes about 450 ps at slow, so
-the trailing edge starts lower and comes early. While start_n is low,
-element 31's pull-down stack floats and charges from the rising output
-through the input switch, so a longer input leaves more charge to remove
-and the trailing edge comes later. s(W) is interpolated between the
-reference and entry runs, block runs that stop once a fresh pulse of
-another width has left tap 31.
+before tap 31 has settled at the rail, so the trailing edge starts lower
+and comes early. While start_n is low, element 31's pull-down stack floats
+and charges from the rising output through the input switch, so a longer
+input leaves more charge to remove and the trailing edge comes later. s(W)
+is interpolated between the reference and entry runs, block runs that stop
+once a fresh pulse of another width has left tap 31.
 
 The code of an input W is the reference's code plus the elements that the
 pulse passes until it is w_cut wide, less those that the reference passes

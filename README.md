@@ -39,51 +39,52 @@ use the macro and the engine.
 
 ## Results
 
-Figures from the local run of `.ci/run` on commit 74c3cba in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of `.ci/run` on commit 5a3c074 in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; the list of open items says why.
 
 | row | limit | unit | typical | slow | fast | simulated |
 |---|---|---|---|---|---|---|
-| function_typical | at least 2.67 and at most 8 | ps | 2.941 | - | - | transistors, extracted ring |
-| function | at least 2.67 and at most 8 | ps | 2.941 | 3.361 | 3.03 | transistors, extracted ring |
-| uncalibrated_typical (stretch) | printed only | ps | 2.941 | - | - | transistors, extracted ring |
-| uncalibrated_slow (stretch) | printed only | ps | - | 3.361 | - | transistors, extracted ring |
-| uncalibrated_fast (stretch) | printed only | ps | - | - | 3.03 | transistors, extracted ring |
-| loop_delay | at least 1.5 | ns | 2.018 | 2.805 | 1.653 | transistors, extracted ring |
-| trim_low | at most 0.5 |  | 0.04692 | 0.1039 | 0.05472 | transistors, extracted ring |
-| trim_high | at least 1.5 |  | 1.634 | 1.563 | 1.634 | transistors, extracted ring |
+| function_typical | at least 2.67 and at most 8 | ps | 2.898 | - | - | transistors, extracted ring |
+| function | at least 2.67 and at most 8 | ps | 2.898 | 3.39 | 2.941 | transistors, extracted ring |
+| uncalibrated_typical (stretch) | printed only | ps | 2.898 | - | - | transistors, extracted ring |
+| uncalibrated_slow (stretch) | printed only | ps | - | 3.39 | - | transistors, extracted ring |
+| uncalibrated_fast (stretch) | printed only | ps | - | - | 2.941 | transistors, extracted ring |
+| loop_delay | at least 1.5 | ns | 2.005 | 2.792 | 1.641 | transistors, extracted ring |
+| trim_low | at most 0.5 |  | 0.05025 | 0.1005 | 0.04695 | transistors, extracted ring |
+| trim_high | at least 1.5 |  | 1.628 | 1.554 | 1.631 | transistors, extracted ring |
 | stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
 | startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
 | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 4 | transistors, extracted ring |
-| offset | at most 300 | ps | 192 | 209.9 | 176 | transistors, extracted ring |
-| conversion_time | at most 40 | ns | 16.46 | 22.57 | 13.78 | transistors, extracted ring |
+| offset | at most 300 | ps | 192 | 273.3 | 156 | transistors, extracted ring |
+| conversion_time | at most 40 | ns | 16.3 | 22.1 | 13.71 | transistors, extracted ring |
 | no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
-| energy | at most 12 | pJ | 11.39 | - | - | transistors, extracted ring |
-| dnl | at most 0.8 | LSB | 0.4392 | 0.6054 | 0.5289 | model, block runs of the extracted ring |
-| inl | at most 2.5 | LSB | 1.741 | 7.396 | 1.42 | model, block runs of the extracted ring |
-| dnl_stretch (stretch) | at most 0.5 | LSB | 0.4392 | 0.6054 | 0.5289 | model, block runs of the extracted ring |
-| jitter (stretch) | at most 1 | LSB | 0.9707 | 0.9047 | 0.8385 | estimate, schematic |
-| model_agreement | at most 2 | LSB | 0.464 | - | - | model against transistors |
+| energy | at most 12 | pJ | 11.4 | - | - | transistors, extracted ring |
+| dnl | at most 0.8 | LSB | 0.5396 | 1.133 | 0.7913 | model, block runs of the extracted ring |
+| inl | at most 2.5 | LSB | 1.122 | 4.979 | 1.369 | model, block runs of the extracted ring |
+| dnl_stretch (stretch) | at most 0.5 | LSB | 0.5396 | 1.133 | 0.7913 | model, block runs of the extracted ring |
+| jitter (stretch) | at most 1 | LSB | 0.9903 | 0.9144 | 0.8592 | estimate, schematic |
+| model_agreement | at most 2 | LSB | 0.261 | - | - | model against transistors |
 | engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
 | engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
 | flow_route | at most 0 |  | 0 | - | - | routed logic |
 | slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
 | slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
 | sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
-| model_agreement_corners | at most 2 | LSB | - | 0.294 | 0.888 | model against transistors |
+| model_agreement_corners | at most 2 | LSB | - | 1 | 0.842 | model against transistors |
+| inl_converter | at most 2.5 | LSB | 0.526 | - | - | model with transistor conversions |
 
-The stretch rows gate nothing. The open row (inl at slow) is listed with
-its cause and its five attempts in `signoff/pending` and in the datasheet's
-limitations.
+The stretch rows gate nothing. The open rows (inl and dnl at slow) are
+listed with their cause and the attempts at them in `signoff/pending` and
+in the datasheet's limitations.
 
-The local CI run of 74c3cba (fresh clone, empty HOME, otherwise idle
-8-core machine) took 49 minutes (2950 s of wall time) and 307 core-minutes
+The local CI run of 5a3c074 (fresh clone, empty HOME, otherwise idle
+8-core machine) took 48 minutes (2903 s of wall time) and 291 core-minutes
 (user time of the whole run), above the aims of 30 minutes and 180
-core-minutes. The benches of `signoff/digit.toml` took 36 minutes, its four
+core-minutes. The benches of `signoff/digit.toml` took 34 minutes, its four
 planted faults 12 minutes and `signoff/ring.toml` under 2 minutes. The
 calibrate bench is the longest at about 22 minutes a corner, and the
-linearity bench's entry runs, which its model now needs, add four short
-runs to each of its nine samples.
+linearity bench's entry runs, which its model needs, add four short runs to
+each of its nine samples.
 
 ## Sign-off
 
