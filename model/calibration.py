@@ -145,8 +145,6 @@ def transfer_inl(model, inputs_ps, codes, low_ps=linearity.RANGE_PS[0], high_ps=
     whole = np.arange(np.ceil(expected[0]), np.floor(expected[-1]) + 1)
     if whole.size < 3:
         raise measure.MeasureError(f"only {whole.size} transitions lie between {low_ps:.0f} and {high_ps:.0f} ps")
-    edges = np.interp(whole, expected, grid)
-    slope, offset = np.polyfit(whole, edges, 1)
-    model_inl = (edges - (offset + slope * whole)) / slope
-    converter_inl = codes - (inputs - offset) / slope
+    slope, offset, model_inl = linearity.fitted_line(np.interp(whole, expected, grid))
+    converter_inl = codes - whole[0] - (inputs - offset) / slope
     return float(np.max(np.abs(model_inl))), converter_inl

@@ -244,9 +244,18 @@ def linearity(edges_ps, low_ps=RANGE_PS[0], high_ps=RANGE_PS[1]):
     if edges.size < 3:
         raise ModelError(f"only {edges.size} transitions lie between {low_ps:.0f} and {high_ps:.0f} ps")
     bins = np.diff(edges)
+    _, _, inl = fitted_line(edges)
+    return bins / bins.mean() - 1, inl
+
+
+def fitted_line(edges_ps):
+    """Least-squares straight line through transitions against their index,
+    as slope and the input at index 0, and each transition's distance from
+    it in LSB."""
+    edges = np.asarray(edges_ps, float)
     index = np.arange(edges.size)
     slope, offset = np.polyfit(index, edges, 1)
-    return bins / bins.mean() - 1, (edges - (offset + slope * index)) / slope
+    return slope, offset, (edges - (offset + slope * index)) / slope
 
 
 def peaks(edges_ps, low_ps=RANGE_PS[0], high_ps=RANGE_PS[1]):
