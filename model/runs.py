@@ -15,6 +15,12 @@ ENTRY_AFTER_NS = 0.5
 IBIAS_UA = 10.0
 
 ODD_TAPS = tuple(range(1, TAPS, 2))
+OUTPUTS = tuple(f"q{k}" for k in range(TAPS)) + ("cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf")
+
+# The engine's flow buffers every input port with this cell, so each macro
+# output drives one before the synchroniser.
+ENGINE_INPUT = "sg13g2_buf_1"
+ENGINE_SUPPLY = "vdd_engine"
 
 
 def trim_sources(code):
@@ -286,13 +292,30 @@ def pin_width(width_ps, folder, vdd):
     return float(measure.input_widths(time, signal, vdd / 2, [width_ps], PIN_TOLERANCE_PS)[0])
 
 
+def engine_inputs():
+    """The engine's input buffer on every macro output. The buffers have a
+    supply of their own, so that only the charge of their inputs counts in
+    the macro's energy."""
+    ports, elements = spice.kit_cell(ENGINE_INPUT)
+    if sorted(port.upper() for port in ports) != ["A", "VDD", "VSS", "X"]:
+        raise spice.SimulationError(f"{ENGINE_INPUT} has ports {ports}")
+    lines = [f".subckt {ENGINE_INPUT} {' '.join(ports)}", *(" ".join(element) for element in elements), ".ends"]
+    for output in OUTPUTS:
+        nodes = {"A": output, "X": f"engine_{output}", "VDD": ENGINE_SUPPLY, "VSS": "0"}
+        lines.append(f"xengine_{output} {' '.join(nodes[port.upper()] for port in ports)} {ENGINE_INPUT}")
+    return "\n".join(lines)
+
+
 def core_block(code, width_ps, read_ns=None, hints=None):
     """Stimulus, trim inputs and the whole converter, a supply for each part,
-    with its operating-point hints, by default those of a cleared converter."""
+    the engine's input on every output, with its operating-point hints, by
+    default those of a cleared converter."""
     definition, instance = split_core()
     return "\n".join([
         definition,
         supply_sources(PARTS.values()),
+        supply_sources([ENGINE_SUPPLY]),
+        engine_inputs(),
         stimulus(width_ps, read_ns, bench_supply=PARTS["bias"]),
         trim_sources(code),
         instance,
@@ -304,7 +327,7 @@ def core_block(code, width_ps, read_ns=None, hints=None):
 def core_deck(code, width_ps, read_ns, header, netlist, clear_after=True, record=()):
     """Whole converter, one conversion, then a 10 ns clear unless told not to.
     Nodes to record are written with the outputs to activity.raw."""
-    bits = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
+    bits = list(OUTPUTS)
     currents = " ".join(f"i({source})" for source in PARTS.values())
     recorded = [node for node in record if node not in bits]
     body = "\n".join([
@@ -389,7 +412,7 @@ def elements_passed(q, laps):
 def core_result(width_ps, folder, log, vdd, read_ns):
     """Code, input width at start_n, settle time, overflow and supply current
     record of one conversion, the current in total and by part."""
-    names = [f"q{k}" for k in range(TAPS)] + ["cnt0", "cnt1", "cnt2", "cnt3", "half", "ovf"]
+    names = list(OUTPUTS)
     bits = final_bits(log, names, vdd)
     q, count, half, ovf = bits[:TAPS], int(bits[32] + 2 * bits[33] + 4 * bits[34] + 8 * bits[35]), int(bits[36]), int(bits[37])
     code_value, valid = encoder.encode(q, count, half, ovf)

@@ -72,6 +72,18 @@ def subcircuit(text, name):
     return ports, elements
 
 
+def kit_cell(name):
+    """Ports and elements of one cell of the kit's standard-cell library."""
+    try:
+        root = Path(os.environ["PDK_ROOT"])
+    except KeyError:
+        raise SimulationError("PDK_ROOT is not set") from None
+    path = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    return subcircuit(path.read_text(), name)
+
+
 def core_netlist():
     """Ports and elements of the top level, digit_core."""
     return subcircuit(CORE.read_text(), "digit_core")

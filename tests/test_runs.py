@@ -175,3 +175,22 @@ def test_block_run_stops_once_idle_and_reads_the_latches_at_its_end():
     assert any(line.strip().startswith(f"if idle > {runs.RING_IDLE_NS}e-9") for line in deck)
     assert "meas tran q31_end find v(q31) at=$&final" in deck
     assert not any("tap0)" in line for line in deck if line.strip().startswith("let active"))
+
+
+def test_every_output_of_a_conversion_drives_the_engine_input():
+    lines = runs.core_deck(50, 1000.0, 46.0, "header", "netlist").splitlines()
+    loads = [line.split() for line in lines if line.startswith("xengine_")]
+    assert sorted(load[2] for load in loads) == sorted(runs.OUTPUTS)
+    assert all(load[-1] == runs.ENGINE_INPUT and load[3] == runs.ENGINE_SUPPLY for load in loads)
+    assert f".subckt {runs.ENGINE_INPUT} X A VDD VSS" in lines
+    assert f"{runs.ENGINE_SUPPLY} {runs.ENGINE_SUPPLY} 0 {{vdd}}" in lines
+    assert not any(runs.ENGINE_SUPPLY in line for line in runs.split_core()[0].splitlines())
+
+
+def test_engine_input_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="missing"):
+        runs.engine_inputs()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
+        runs.engine_inputs()
