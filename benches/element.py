@@ -109,7 +109,7 @@ def chain_deck(header, netlist_path, wide):
     # the tap, whose only load in the latch is the input inverter.
     for k in range(ELEMENTS + 1):
         kind = "latch_rise" if k % 2 == 0 else "latch_fall"
-        lines.append(f"xlatch{k} t{k} vdd 0 0 q{k} vdd 0 {kind}")
+        lines.append(f"xlatch{k} t{k} vdd 0 0 q{k} 0 out{k} vdd 0 {kind}")
     if wide:
         lines.append(widened(netlist))
 

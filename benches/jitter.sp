@@ -65,16 +65,16 @@ xchain8 chain8 vdd chain9 chain_vbn chain_vbp chain_vbnx chain_vbpx vdd 0 ring_o
 xchain9 chain9 vdd chain10 chain_vbn chain_vbp chain_vbnx chain_vbpx vdd 0 ring_even
 
 * sampler latches, out of reset
-xlatch1 chain1 0 0 0 latch1 vdd 0 latch_rise
-xlatch2 chain2 0 0 0 latch2 vdd 0 latch_fall
-xlatch3 chain3 0 0 0 latch3 vdd 0 latch_rise
-xlatch4 chain4 0 0 0 latch4 vdd 0 latch_fall
-xlatch5 chain5 0 0 0 latch5 vdd 0 latch_rise
-xlatch6 chain6 0 0 0 latch6 vdd 0 latch_fall
-xlatch7 chain7 0 0 0 latch7 vdd 0 latch_rise
-xlatch8 chain8 0 0 0 latch8 vdd 0 latch_fall
-xlatch9 chain9 0 0 0 latch9 vdd 0 latch_rise
-xlatch10 chain10 0 0 0 latch10 vdd 0 latch_fall
+xlatch1 chain1 0 0 0 latch1 0 latch1_out vdd 0 latch_rise
+xlatch2 chain2 0 0 0 latch2 0 latch2_out vdd 0 latch_fall
+xlatch3 chain3 0 0 0 latch3 0 latch3_out vdd 0 latch_rise
+xlatch4 chain4 0 0 0 latch4 0 latch4_out vdd 0 latch_fall
+xlatch5 chain5 0 0 0 latch5 0 latch5_out vdd 0 latch_rise
+xlatch6 chain6 0 0 0 latch6 0 latch6_out vdd 0 latch_fall
+xlatch7 chain7 0 0 0 latch7 0 latch7_out vdd 0 latch_rise
+xlatch8 chain8 0 0 0 latch8 0 latch8_out vdd 0 latch_fall
+xlatch9 chain9 0 0 0 latch9 0 latch9_out vdd 0 latch_rise
+xlatch10 chain10 0 0 0 latch10 0 latch10_out vdd 0 latch_fall
 
 * tap wires, estimate
 cwire1 chain1 0 3f
@@ -94,8 +94,8 @@ xtrip_even trip vdd trip_even_out vbn vbp vbnx vbpx vdd 0 ring_even
 xtrip_odd trip vdd trip_odd_out vbn vbp vbnx vbpx vdd 0 ring_odd
 xtrip_next_even trip_even_out vdd trip_next_even vbn vbp vbnx vbpx vdd 0 ring_odd
 xtrip_next_odd trip_odd_out vdd trip_next_odd vbn vbp vbnx vbpx vdd 0 ring_even
-xtrip_latch_even trip_even_out 0 0 0 trip_latch_even vdd 0 latch_fall
-xtrip_latch_odd trip_odd_out 0 0 0 trip_latch_odd vdd 0 latch_rise
+xtrip_latch_even trip_even_out 0 0 0 trip_latch_even 0 trip_latch_even_out vdd 0 latch_fall
+xtrip_latch_odd trip_odd_out 0 0 0 trip_latch_odd 0 trip_latch_odd_out vdd 0 latch_rise
 cwire_trip_even trip_even_out 0 3f
 cwire_trip_odd trip_odd_out 0 3f
 
@@ -116,10 +116,10 @@ xedge_next_even_rise tap_even_rise vdd next_even_rise vbn vbp vbnx vbpx vdd 0 ri
 xedge_next_even_fall tap_even_fall vdd next_even_fall vbn vbp vbnx vbpx vdd 0 ring_odd
 xedge_next_odd_rise tap_odd_rise vdd next_odd_rise vbn vbp vbnx vbpx vdd 0 ring_even
 xedge_next_odd_fall tap_odd_fall vdd next_odd_fall vbn vbp vbnx vbpx vdd 0 ring_even
-xedge_latch_even_rise tap_even_rise 0 0 0 latch_even_rise vdd 0 latch_fall
-xedge_latch_even_fall tap_even_fall 0 0 0 latch_even_fall vdd 0 latch_fall
-xedge_latch_odd_rise tap_odd_rise 0 0 0 latch_odd_rise vdd 0 latch_rise
-xedge_latch_odd_fall tap_odd_fall 0 0 0 latch_odd_fall vdd 0 latch_rise
+xedge_latch_even_rise tap_even_rise 0 0 0 latch_even_rise 0 latch_even_rise_out vdd 0 latch_fall
+xedge_latch_even_fall tap_even_fall 0 0 0 latch_even_fall 0 latch_even_fall_out vdd 0 latch_fall
+xedge_latch_odd_rise tap_odd_rise 0 0 0 latch_odd_rise 0 latch_odd_rise_out vdd 0 latch_rise
+xedge_latch_odd_fall tap_odd_fall 0 0 0 latch_odd_fall 0 latch_odd_fall_out vdd 0 latch_rise
 cwire_even_rise tap_even_rise 0 3f
 cwire_even_fall tap_even_fall 0 3f
 cwire_odd_rise tap_odd_rise 0 3f

@@ -5,7 +5,9 @@ import os
 ELEMENT_PS = 60.0
 SHRINK_PS = 4.0
 TAPS = 32
-PULSES_PS = [300, 400, 1200, 400]
+# 216 ps dies at tap 0 and leaves latch 31 set, and with it lap_clk high,
+# which the settle timer must not take for a running pulse.
+PULSES_PS = [300, 400, 1200, 216, 400]
 MISSED_PS = 30.0
 CLEAR_NS = 10.0
 CLEAR_EDGE_PS = 50.0
@@ -19,6 +21,11 @@ NARROWEST_PS = 84.0
 RAMP_PS = 30.0
 SOURCE_OHMS = 1500
 TAP_FF = 15
+
+# The pins show the latches once the sampler's settle timer has run out,
+# about 3 ns at slow after the last rise of a lap clock, so each run is
+# read this long after its pulse has died.
+READ_AFTER_NS = 5.0
 
 # Width ladder, one latch of each type, cleared between trials
 LADDER_PS = [30 + 5 * step for step in range(20)]
@@ -91,7 +98,7 @@ def main():
                 tap_width = MISSED_PS
             edges[tap_of(element)].append((lead, lead + tap_width * 1e-3))
         end = time + (last * ELEMENT_PS + width - last * SHRINK_PS) * 1e-3
-        check = end + 2.0
+        check = end + READ_AFTER_NS
         cases.append(dict(width=width, start=time, check=check, last=tap_of(last),
                           rises=last // TAPS + 1, half=(last + 16) // TAPS % 2))
         time = check + 1.0
@@ -148,7 +155,7 @@ def main():
     with open(os.path.join(here, "sampler_cases.inc"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     for c in cases:
-        print(f"pulse {c['width']} ps: last tap {c['last']}, {c['rises']} rises of q31, half {c['half']}")
+        print(f"pulse {c['width']} ps: last tap {c['last']}, {c['rises']} rises of latch 31, half {c['half']}")
     print(f"width ladder {LADDER_PS[0]} to {LADDER_PS[-1]} ps, ends at {ladder_clears[-1][1]:.1f} ns")
     print(f"stop at {stop:.1f} ns")
 

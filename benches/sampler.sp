@@ -21,12 +21,50 @@ xcounter lap_clk half_clk clr cnt0 cnt1 cnt2 cnt3 half ovf vdd 0 counter
 cwclk lap_clk 0 5f
 cwhalf half_clk 0 5f
 
-* Width ladder, one latch of each type outside the sampler. Each output
-* carries the sampler's wire estimate and the reset inputs of two latches.
-xladder_rise ladder_tap_rise ladder_clr 0 0 ladder_q_rise vdd 0 latch_rise
-xladder_fall ladder_tap_fall ladder_clr 0 0 ladder_q_fall vdd 0 latch_fall
+* Width ladder, one latch of each type outside the sampler, with its pin
+* held low as during a conversion. Each state carries the sampler's reset
+* wire estimate and the reset inputs of two latches, and each pin the
+* sampler's output wire estimate.
+xladder_rise ladder_tap_rise ladder_clr 0 0 ladder_q_rise 0 ladder_out_rise vdd 0 latch_rise
+xladder_fall ladder_tap_fall ladder_clr 0 0 ladder_q_fall 0 ladder_out_fall vdd 0 latch_fall
 cladder_q_rise ladder_q_rise 0 4f
 cladder_q_fall ladder_q_fall 0 4f
+cladder_out_rise ladder_out_rise 0 3f
+cladder_out_fall ladder_out_fall 0 3f
+
+* engine input on every latch pin, the kit buffer's Liberty pin capacitance
+cengine0 q0 0 2.26f
+cengine1 q1 0 2.26f
+cengine2 q2 0 2.26f
+cengine3 q3 0 2.26f
+cengine4 q4 0 2.26f
+cengine5 q5 0 2.26f
+cengine6 q6 0 2.26f
+cengine7 q7 0 2.26f
+cengine8 q8 0 2.26f
+cengine9 q9 0 2.26f
+cengine10 q10 0 2.26f
+cengine11 q11 0 2.26f
+cengine12 q12 0 2.26f
+cengine13 q13 0 2.26f
+cengine14 q14 0 2.26f
+cengine15 q15 0 2.26f
+cengine16 q16 0 2.26f
+cengine17 q17 0 2.26f
+cengine18 q18 0 2.26f
+cengine19 q19 0 2.26f
+cengine20 q20 0 2.26f
+cengine21 q21 0 2.26f
+cengine22 q22 0 2.26f
+cengine23 q23 0 2.26f
+cengine24 q24 0 2.26f
+cengine25 q25 0 2.26f
+cengine26 q26 0 2.26f
+cengine27 q27 0 2.26f
+cengine28 q28 0 2.26f
+cengine29 q29 0 2.26f
+cengine30 q30 0 2.26f
+cengine31 q31 0 2.26f
 
 * encoder input, estimate
 ccnt0 cnt0 0 5f
@@ -37,7 +75,7 @@ chalf half 0 5f
 covf ovf 0 5f
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
-.save v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(half) v(ovf) v(tap31) v(vdd) i(vsampler)
+.save v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(half) v(ovf) v(tap31) v(xsampler.set31) v(vdd) i(vsampler)
 .save v(ladder_tap_rise) v(ladder_tap_fall) v(ladder_q_rise) v(ladder_q_fall)
 
 .control
@@ -51,8 +89,9 @@ let before = time[0,points-2]
 let step = later - before
 echo "sampler: transient done, checking"
 
-* find rising crossings of q31 and tap31
-let high = v(q31) gt mid
+* Find the rising crossings of latch 31's state and of tap31. The pin q31
+* follows that state only once it holds, so the laps are counted inside.
+let high = v(xsampler.set31) gt mid
 let q31_rising = (high[1,points-1] - high[0,points-2]) gt 0
 let high = v(tap31) gt mid
 let tap31_rising = (high[1,points-1] - high[0,points-2]) gt 0
@@ -62,10 +101,10 @@ let window = (later gt case_start[0] - 0.2e-9) * (later lt case_start[0] + 1e-9)
 let tap_edge = vecmin(later * tap31_rising * window + (1 - tap31_rising * window))
 let q_edge = vecmin(later * q31_rising * window + (1 - q31_rising * window))
 if tap_edge gt 0.5 or q_edge gt 0.5
-  echo "ERROR: no rising edge of tap31 or q31 at the first pulse"
+  echo "ERROR: no rising edge of tap31 or set31 at the first pulse"
 else
-  let q31_delay = (q_edge - tap_edge) * 1e12
-  echo "q31_delay_ps = $&q31_delay"
+  let set31_delay = (q_edge - tap_edge) * 1e12
+  echo "set31_delay_ps = $&set31_delay"
 end
 
 * check every pulse
@@ -101,11 +140,11 @@ while case < length(case_width)
   let count = (v(cnt0)[index] gt mid) + 2 * (v(cnt1)[index] gt mid) + 4 * (v(cnt2)[index] gt mid) + 8 * (v(cnt3)[index] gt mid)
   let half_bit = v(half)[index] gt mid
   let overflow = v(ovf)[index] gt mid
-  echo "sampler: pulse $&width ps: $&rises rises of q31, count $&count, half $&half_bit, last tap $&last, $&length_run set"
+  echo "sampler: pulse $&width ps: $&rises rises of set31, count $&count, half $&half_bit, last tap $&last, $&length_run set"
 
   * compare with the expected result
   if rises ne case_rises[case]
-    echo "sampler: fail, q31 rose $&rises times"
+    echo "sampler: fail, set31 rose $&rises times"
     let errors = errors + 1
   end
   if count ne case_rises[case] - 16 * floor(case_rises[case] / 16)

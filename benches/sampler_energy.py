@@ -24,8 +24,8 @@ REST_NS = 5.0
 
 BLOCKS = ("sampler", "counter")
 CELLS = ("sampler", "latch_rise", "latch_fall", "counter", "counter_stage", "counter_flag")
-INPUTS = {"latch_rise": {"tapin", "clr", "q2", "q3"}, "latch_fall": {"tapin", "clr", "q2", "q3"},
-          "counter_stage": {"clk", "clr"}, "counter_flag": {"clk", "clr"}}
+INPUTS = {"latch_rise": {"tapin", "clr", "q2", "q3", "enable"}, "latch_fall": {"tapin", "clr", "q2", "q3", "enable"},
+          "counter_stage": {"clk", "clr"}, "counter_flag": {"clk", "clr"}, "sampler": {"set15", "set31"}}
 WIRE_CELLS = {"", "sampler"}
 SUPPLY_NETS = {"vdd", "0"}
 
@@ -56,9 +56,7 @@ def switching_nodes(found):
     nodes, seen = [], set()
     for device in found:
         cell = device["cell"]
-        if cell in WIRE_CELLS:
-            if spice.instance_of(device["element"]) is not None:
-                raise spice.SimulationError(f"{device['element'][0]} of {cell or 'digit_core'} is no wire")
+        if cell in WIRE_CELLS and spice.instance_of(device["element"]) is None:
             continue
         if cell not in INPUTS:
             raise spice.SimulationError(f"{device['path']} is a {cell}, whose inputs are not listed")

@@ -38,13 +38,14 @@ xp10 qn qk vdd vdd sg13_lv_pmos w=0.15u l=1u
 xn14 qn qk vss vss sg13_lv_nmos w=0.15u l=1u
 
 * Hold the precharged node while the clock stays high, because the count
-* can stop with a stage clock high for microseconds.
-xp11 y qn vdd vdd sg13_lv_pmos w=0.15u l=2u
-xn10 y clk n5 vss sg13_lv_nmos w=0.15u l=2u
-xn11 n5 qn vss vss sg13_lv_nmos w=0.15u l=2u
+* can stop with a stage clock high for microseconds. The hold devices are
+* 1 um long, since their gates switch with the count.
+xp11 y qn vdd vdd sg13_lv_pmos w=0.15u l=1u
+xn10 y clk n5 vss sg13_lv_nmos w=0.15u l=1u
+xn11 n5 qn vss vss sg13_lv_nmos w=0.15u l=1u
 
 * Hold the input latch low while the clock is high and the precharged node
 * stayed high, the one clock-high state in which nothing else drives it.
-xn12 x clk n6 vss sg13_lv_nmos w=0.15u l=2u
-xn13 n6 y vss vss sg13_lv_nmos w=0.15u l=2u
+xn12 x clk n6 vss sg13_lv_nmos w=0.15u l=1u
+xn13 n6 y vss vss sg13_lv_nmos w=0.15u l=1u
 .ends counter_stage

@@ -1,6 +1,6 @@
 * Rising-edge set latch
 
-.subckt latch_rise tapin clr q2 q3 q vdd vss
+.subckt latch_rise tapin clr q2 q3 q enable out vdd vss
 
 * Tap inverter, the only load on the tap. Its gate area is that of the former
 * balanced buffer, and its wide NMOS switches early in a rising edge and late
@@ -42,4 +42,15 @@ xn6 q qn vss vss sg13_lv_nmos w=0.15u l=0.13u
 xp9 n5 clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xp8 qn q n5 vdd sg13_lv_pmos w=0.15u l=0.13u
 xn7 qn q n4 vss sg13_lv_nmos w=0.15u l=0.13u
+
+* Output gate. While enable is low it holds the pin low and no node of it
+* moves as q cycles once a lap, so only the state that the pulse leaves
+* charges the next stage. The enable device sits at the output and the q
+* device at the rail, so that their middle node stays discharged.
+xp10 outn q vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xp11 outn enable vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xn10 outn enable n6 vss sg13_lv_nmos w=0.15u l=0.13u
+xn11 n6 q vss vss sg13_lv_nmos w=0.15u l=0.13u
+xp12 out outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn12 out outn vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends latch_rise

@@ -434,8 +434,10 @@ REPLICA_PORTS = "{node} vdd {node} vbn vbp vbnx vbpx vdd 0"
 REPLICAS = 4
 CHECK_FROM_NS = 12.0
 IDLE_NS = 1.5
-# past the 3 ns that the trajectory needs after the last leading edge
-RING_IDLE_NS = 3.5
+# Past the 3 ns that the trajectory needs after the last leading edge, and
+# past the sampler's settle timer, which shows the latches on their pins
+# about 3 ns after the last rise of a lap clock at slow.
+RING_IDLE_NS = 5.0
 
 
 def replica_lines():
