@@ -160,7 +160,7 @@ while case < length(case_width)
     let errors = errors + 1
   end
   if last lt 0
-    echo "ERROR: no latch set after the $&width ps pulse"
+    echo "sampler: fail, no latch set after the $&width ps pulse"
   else
     echo "count_$&width = $&count"
     echo "last_tap_$&width = $&last"
