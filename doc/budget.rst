@@ -4,7 +4,7 @@ Budgets
 This record holds every line of the plan's budget (DIGIT architecture,
 sections Budgets and Second revision: edges set by the starved current)
 beside what the present element reaches, with the run that gave each
-figure. "CI run" stands for the local run of ``.ci/run`` on commit 5a3c074
+figure. "CI run" stands for the local run of ``.ci/run`` on commit 4aa185d
 (drawn ring extracted with its capacitance, every other block from its
 schematic). Element bench figures come from ``make element CORNER=...``
 (a chain of schematic elements with the top level's bias and trim DAC,
@@ -42,17 +42,18 @@ Second revision
      - element bench
    * - sigma of the shrink from mismatch
      - about 1.0 ps at slow, shares budgeted
-     - 1.46 to 2.09 ps at slow over the three samples, 1.07 to 1.52 ps at typical,
-       0.94 to 1.31 ps at fast; shares below
+     - 1.48 to 2.07 ps at slow over the three samples, 1.06 to 1.49 ps at typical,
+       0.94 to 1.29 ps at fast; shares below
      - CI run linearity bench (shrink_sigma_ps); mismatch bench
    * - energy of a 1 ns input at typical, with its split
      - within 12 pJ
-     - 11.397 pJ: ring 5.760, sampler with counter 4.860, bias with the
-       trim DAC and the bench current 0.778 pJ
+     - 11.759 pJ with the engine's input on every output: ring 5.748,
+       sampler with counter 5.165, bias with the trim DAC and the bench
+       current 0.846 pJ
      - CI run calibrate bench
    * - trim_high at slow
      - at least 1.55
-     - 1.554
+     - 1.556
      - CI run ring bench
    * - trim_high at ss, 1.08 V, 105 C
      - at least 1.5
@@ -121,11 +122,14 @@ The sampler's part of a 1 ns conversion is the switched capacitance of its
 latches, which set and clear once a lap, and of the counter. ``make
 sampler-energy`` reads every sampler and counter node's capacitance from the
 kit's models and sums capacitance times vdd times its upward travel through
-one conversion. At typical (development run on 936ef08, recorded in Design
-failures, section Converter energy after the element revision) the sum was
-4.74 pJ against the simulated 4.76 pJ: 4.02 pJ in the latches and 0.72 pJ in
-the counter, with every latch setting and clearing six or seven times. The
-q nodes alone, 4.86 fF with their 3 fF wire, take about 1.9 pJ. The
+one conversion. At typical and trim 49, with the engine's input on every
+output (``DIGIT_TRIM=49 make sampler-energy``, development run on
+4aa185d), the sum was 4.98 pJ against the simulated 5.17 pJ: 3.95 pJ in
+the latches, 0.57 pJ in the counter and 0.46 pJ in the counter clock
+buffers and the settle timer, with every latch
+setting and clearing six or seven times. The latch states alone, 5.31 fF
+with their 3 fF reset wire and the inputs of the output gate, take about
+1.7 pJ, and the output gates with the timer and enable about 0.19 pJ. The
 sampler's 1.2 pJ line cannot be met without changing what cycles each lap;
 the energy row is met as a whole.
 
@@ -167,7 +171,7 @@ First revision and plan lines
      - cell netlists
    * - element shrink, trim reach
      - code 0 at most 0.45 and code 63 at least 1.55 times code 32
-     - 0.101 and 1.554 at slow, 0.050 and 1.628 at typical, 0.047 and 1.631 at fast
+     - 0.107 and 1.556 at slow, 0.049 and 1.627 at typical, 0.048 and 1.631 at fast
      - CI run ring bench
    * - each element's nominal shrink within 0.4 ps of its parity's mean
      - every element, 30, 31, 0 and 1 included
@@ -176,7 +180,7 @@ First revision and plan lines
      - none
    * - parity asymmetry
      - at most 0.5 ps at every corner and at sf and fs
-     - 3.6 to 4.7 ps at typical, 7.8 to 9.8 ps at slow, 6.4 to 7.3 ps at fast (linearity bench, read at the DC trip points, which overstate
+     - 2.8 to 4.5 ps at typical, 6.7 to 8.8 ps at slow, 5.8 to 7.2 ps at fast (linearity bench, read at the DC trip points, which overstate
        the split; see signoff/pending, parity_reading)
      - CI run linearity bench
    * - shrink against pulse width
@@ -191,7 +195,7 @@ First revision and plan lines
    * - static current
      - at most 40 uA with the 20 uA bench current
      - the bench current is now 10 uA; the bias part of a conversion is
-       0.778 pJ at typical
+       0.846 pJ at typical
      - CI run calibrate bench
    * - bias lines
      - at least 1 pF each, 2 pF on vbpx and vbnx
@@ -200,7 +204,8 @@ First revision and plan lines
      - cell netlist; bias bench in development runs (C12)
    * - latch and counter hold
      - at least 1 us at fast
-     - not run again on this element
+     - 5 us with no output moved and at most 14 uV of drift (trim 32,
+       development run on 4aa185d)
      - make hold CORNER=fast
    * - jitter estimate, 1 ns
      - at most 0.7 LSB rms

@@ -36,6 +36,16 @@ The code is
 When p lies within eight taps of tap 31, the half-lap bit decides whether a
 runt at tap 31 was counted, and the encoder corrects the count by one lap.
 
+The latches set and clear once a lap, so their outputs are gated. A settle
+timer restarts at every rise of latch 31 and of latch 15. The ``q[31:0]``
+pins stay low while a pulse runs and show the latches only once the timer
+has run for about 2.5 ns (3 ns at slow) after the last lap's rise, so the
+next stage's inputs are charged once a conversion rather than once a lap.
+The conversion time under Results ends at the last output edge and so
+includes this wait. Between conversions the timer has run out, and the
+outputs follow the latches, a clear included. The lap count, ``half`` and
+``ovf`` are not gated.
+
 The shrink per element follows the ratio of a trimmed excess current to the
 edge current of the elements. Both come from the 10 uA bench current. The
 6-bit trim adds 0 to 63 units of about 0.1 uA to a base of 2 units, and
@@ -69,7 +79,7 @@ Macro
      - trim code of the excess current
    * - ``q[31:0]``
      - out
-     - sample latches, one per tap
+     - sample latches, one per tap, gated (How it converts)
    * - ``cnt[3:0]``, ``half``, ``ovf``
      - out
      - lap count, half-lap bit and sticky overflow
@@ -183,46 +193,53 @@ alone.
 Results
 -------
 
-Figures from the local run of ``.ci/run`` on commit 5a3c074 in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of ``.ci/run`` on commit 4aa185d in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; the list of open items says why.
 
 .. code-block:: text
 
    | row | limit | unit | typical | slow | fast | simulated |
    |---|---|---|---|---|---|---|
-   | function_typical | at least 2.67 and at most 8 | ps | 2.898 | - | - | transistors, extracted ring |
-   | function | at least 2.67 and at most 8 | ps | 2.898 | 3.39 | 2.941 | transistors, extracted ring |
-   | uncalibrated_typical (stretch) | printed only | ps | 2.898 | - | - | transistors, extracted ring |
+   | function_typical | at least 2.67 and at most 8 | ps | 2.899 | - | - | transistors, extracted ring |
+   | function | at least 2.67 and at most 8 | ps | 2.899 | 3.39 | 2.941 | transistors, extracted ring |
+   | uncalibrated_typical (stretch) | printed only | ps | 2.899 | - | - | transistors, extracted ring |
    | uncalibrated_slow (stretch) | printed only | ps | - | 3.39 | - | transistors, extracted ring |
    | uncalibrated_fast (stretch) | printed only | ps | - | - | 2.941 | transistors, extracted ring |
    | loop_delay | at least 1.5 | ns | 2.005 | 2.792 | 1.641 | transistors, extracted ring |
-   | trim_low | at most 0.5 |  | 0.05025 | 0.1005 | 0.04695 | transistors, extracted ring |
-   | trim_high | at least 1.5 |  | 1.628 | 1.554 | 1.631 | transistors, extracted ring |
+   | trim_low | at most 0.5 |  | 0.04868 | 0.1067 | 0.04822 | transistors, extracted ring |
+   | trim_high | at least 1.5 |  | 1.627 | 1.556 | 1.631 | transistors, extracted ring |
    | stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
    | startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
    | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 4 | transistors, extracted ring |
    | offset | at most 300 | ps | 192 | 273.3 | 156 | transistors, extracted ring |
-   | conversion_time | at most 40 | ns | 16.3 | 22.1 | 13.71 | transistors, extracted ring |
+   | conversion_time | at most 40 | ns | 18.21 | 23.7 | 15.83 | transistors, extracted ring |
    | no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
-   | energy | at most 12 | pJ | 11.4 | - | - | transistors, extracted ring |
-   | dnl | at most 0.8 | LSB | 0.5396 | 1.133 | 0.7913 | model, block runs of the extracted ring |
-   | inl | at most 2.5 | LSB | 1.122 | 4.979 | 1.369 | model, block runs of the extracted ring |
-   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.5396 | 1.133 | 0.7913 | model, block runs of the extracted ring |
-   | jitter (stretch) | at most 1 | LSB | 0.9903 | 0.9144 | 0.8592 | estimate, schematic |
-   | model_agreement | at most 2 | LSB | 0.261 | - | - | model against transistors |
+   | energy | at most 12 | pJ | 11.76 | - | - | transistors, extracted ring |
+   | dnl | at most 0.8 | LSB | 0.5593 | 1.254 | 0.6969 | model, block runs of the extracted ring |
+   | inl | at most 2.5 | LSB | 1.053 | 4.238 | 1.143 | model, block runs of the extracted ring |
+   | dnl_stretch (stretch) | at most 0.5 | LSB | 0.5593 | 1.254 | 0.6969 | model, block runs of the extracted ring |
+   | jitter (stretch) | at most 1 | LSB | 0.9903 | 0.9144 | 0.8586 | estimate, schematic |
+   | model_agreement | at most 2 | LSB | 0.135 | - | - | model against transistors |
    | engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
    | engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
    | flow_route | at most 0 |  | 0 | - | - | routed logic |
    | slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
    | slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
    | sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
-   | model_agreement_corners | at most 2 | LSB | - | 1 | 0.842 | model against transistors |
-   | inl_converter | at most 2.5 | LSB | 0.526 | - | - | model with transistor conversions |
+   | model_agreement_corners | at most 2 | LSB | - | 1 | 1.026 | model against transistors |
+   | inl_converter | at most 2.5 | LSB | 0.521 | - | - | model with transistor conversions |
+   | energy_engine_input | at most 12 | pJ | 11.76 | - | - | transistors, extracted ring |
+
+The energy figure holds for one load on each of the 38 outputs: the A
+input of the kit's sg13g2_buf_1 (2.26 fF in its typical Liberty), the
+buffer that the engine's stock flow puts on each of its input ports, with
+no routing wire between the macro and the engine. The rows energy and
+energy_engine_input both read it.
 
 Plots
 -----
 
-The plots below come from the same run (commit 5a3c074) and were drawn by
+The plots below come from the same run (commit 4aa185d) and were drawn by
 ``doc/plots.py`` from its sign-off folder. The engine picture comes from
 that run's flow, and the ring picture from ``make doc/ring_layout.png``.
 
@@ -270,7 +287,7 @@ the noise charge collected during its delay, over the about 250 elements
 that a 1 ns input passes. The bias part integrates the noise of the four
 bias lines from 1 MHz over the conversion, weighted by each line's measured
 effect on the shrink. Both are schematic figures from the jitter bench in the
-run of 5a3c074 named under Results.
+run of 4aa185d named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -312,13 +329,13 @@ Limitations
 The rows below are not met, or parts of the design are not finished. Each
 figure names the run it comes from.
 
-* Peak INL at slow is 2.16 to 4.98 LSB and peak DNL 0.73 to 1.13 LSB,
+* Peak INL at slow is 2.33 to 4.24 LSB and peak DNL 0.90 to 1.25 LSB,
   against 2.5 and 0.8 LSB (CI run above, model with block-run shrinks and
   entry runs of each sample). At slow the element shrink rises for pulses
   narrower than about 450 ps, and a 0.3 ns input leaves tap 31 only 255 to
-  275 ps wide, so the bins near 0.3 ns are up to 7 ps wide and short inputs
-  read high. On transistors a 0.3 ns input at slow reads code 10, 2.55 LSB
-  above the line of the model's transfer, whose own peak INL is 4.92 LSB
+  274 ps wide, so the bins near 0.3 ns are up to 7 ps wide and short inputs
+  read high. On transistors a 0.3 ns input at slow reads code 10, 2.60 LSB
+  above the line of the model's transfer, whose own peak INL is 5.11 LSB
   (calibrate bench, CI run above). The attempts are recorded in the design
   failures.
 * The element's edges are still partly set by its input switches at slow:
@@ -326,7 +343,7 @@ figure names the run it comes from.
   bench, schematic, development runs), 1.38 times typical at slow against
   the plan's 1.1, and a 320 to 370 ps pulse loses 1.107 times the shrink of
   a wide one at slow. The element-to-element spread of the shrink at slow
-  is 1.46 to 2.09 ps (CI run above), most of it from the input switches'
+  is 1.48 to 2.07 ps (CI run above), most of it from the input switches'
   thresholds (Budgets).
 * The ring, convert and hold benches were not run again at the crossings
   of supply and temperature on this element, and the fine transistor sweep
@@ -340,11 +357,11 @@ figure names the run it comes from.
   the elements that the leading edge had passed before it shrink the pulse
   about 0.5 ps less (ring block runs at typical with the extracted ring,
   development runs). The model carries this, the circuit does not remove it.
-* Even and odd elements are not trimmed apart. In one sample the even and
-  odd bins split by 3.5 ps at fast, and its peak DNL is 0.79 LSB against
-  the 0.8 LSB row (CI run above). A parity split from an edge-current ratio
-  at sf or fs also stays in the DNL.
+* Even and odd elements are not trimmed apart. The worst sample at fast
+  reads a peak DNL of 0.70 LSB against the 0.8 LSB row (CI run above), and
+  a new draw of mismatch can come closer. A parity split from an
+  edge-current ratio at sf or fs also stays in the DNL.
 * A cleared latch with its tap held active was simulated only in a
   development deck of one latch of each type.
-* A CI run takes 48 minutes and 291 core-minutes on 8 cores (CI run
+* A CI run takes 64 minutes and 341 core-minutes on 8 cores (CI run
   above), above the 30 minutes and 180 core-minutes aimed at.

@@ -8,7 +8,7 @@ were reviewed once more before the ring element was revised, which gave C1
 to C8; their figures name the study runs and benches that made them. C9 to
 C13 were found while the revised element, drawn ring and latches were
 simulated in development runs of the calibrate and sampler benches, with
-the extracted ring. D1 to D14 come from a review of the plan's second
+the extracted ring. D1 to D15 come from a review of the plan's second
 element revision, whose figures name the runs that made them, and from the
 runs of that revision. The last column says which test or run covers each
 case, or which part will once it is built. Rows R1 to C8 are simulated on
@@ -455,3 +455,9 @@ on commit b8ee5ea.
      - high
      - Widths taken at the pin; unstarved input buffer.
      - Linearity bench; row inl_converter.
+   * - D15
+     - Outputs were unloaded in the benches. Each cycles once a lap, so the
+       engine's input buffers put a 1 ns conversion at 12.25 pJ.
+     - high
+     - Outputs gated by a settle timer; every output loaded.
+     - Calibrate bench; row energy_engine_input.

@@ -962,3 +962,45 @@ that ratio within 1% at typical and slow and at 3.5% at fast, and with the
 odd bins stays the thin part of the row dnl, and a later change of the
 drawn ring may draw samples that miss it (see the parity items among the
 open items).
+
+Outputs that cycled once a lap
+------------------------------
+
+The energy row was met with the converter's outputs unloaded. The engine's
+stock flow puts a sg13g2_buf_1 on each of its input ports, and each latch
+output, which sets and clears once a lap, charged that buffer's input six
+or seven times in a 1 ns conversion. At typical and trim 48 the conversion
+took 11.54 pJ unloaded and 12.25 pJ with the buffer on all 38 outputs
+(converter deck with the drawn ring, development runs on 2bfa0cf). The
+converter decks now carry the kit's buffer on every output, on a supply of
+its own, and the row energy_engine_input holds that figure.
+
+A weak output driver in each latch, fed from qn with a pull-up starved
+from vbp, let a set of a lap's 400 ps lift the pin by only 0.13 V, but it
+gave 12.09 pJ (12.04 pJ with a 0.6 um starving device). Its gates on qn,
+its inner node and the bumps cost 0.43 pJ unloaded, nearly all that the
+load had cost, and the load on qn raised the narrowest pulse that a
+falling latch catches at slow from 84 to 89 ps, so the sampler bench
+missed three checks there. Each latch now drives its pin through a NAND
+with a common enable and an inverter, which take 0.45 fF from the latch
+state and move no node while enable is low. A settle timer raises enable
+once the lap and half-lap clocks have stopped. Its first version was
+discharged while a clock was high, and a ring block run at trim 16 read no
+set latch, because a pulse that died with latch 15 or 31 set left its
+clock high. The timer now takes only the clocks' rises, the sampler bench
+has a 216 ps pulse that dies at tap 0, and the planted fault
+settle_timer_level puts the level discharge back. The gate and timer gave
+11.95 pJ at trim 48. The counter stages' hold devices, whose gates switch
+with the count, are now 1 um long instead of 2 um, which took the loaded
+conversion to 11.88 pJ at trim 48 and to 11.759 pJ in the calibrate bench
+at trim 49 (development runs). The sampler bench at every corner and the
+hold bench at fast (5 us) pass, and the narrowest pulses caught at slow
+stay at 73.9 and 84.2 ps.
+
+At slow the linearity bench then read dnl 0.90 to 1.25 and inl 2.33 to
+4.24 LSB, against 0.73 to 1.13 and 2.16 to 4.98 LSB before. The elements
+passed in each sample did not change, but the replica elements, which the
+deck places after the sampler, drew new mismatch. The former circuit with
+inert devices in place of the new ones, so that every draw is the same as
+in the new one, read dnl 0.85 to 1.22 and inl 2.27 to 4.33 LSB (development
+runs), so the circuit moves the worst dnl by 3% and the worst inl by -2%.

@@ -39,50 +39,51 @@ use the macro and the engine.
 
 ## Results
 
-Figures from the local run of `.ci/run` on commit 5a3c074 in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
+Figures from the local run of `.ci/run` on commit 4aa185d in a fresh clone with an empty HOME. Rows with mismatch samples give the worst of their samples.
 A dash means the row was not measured at that corner; the list of open items says why.
 
 | row | limit | unit | typical | slow | fast | simulated |
 |---|---|---|---|---|---|---|
-| function_typical | at least 2.67 and at most 8 | ps | 2.898 | - | - | transistors, extracted ring |
-| function | at least 2.67 and at most 8 | ps | 2.898 | 3.39 | 2.941 | transistors, extracted ring |
-| uncalibrated_typical (stretch) | printed only | ps | 2.898 | - | - | transistors, extracted ring |
+| function_typical | at least 2.67 and at most 8 | ps | 2.899 | - | - | transistors, extracted ring |
+| function | at least 2.67 and at most 8 | ps | 2.899 | 3.39 | 2.941 | transistors, extracted ring |
+| uncalibrated_typical (stretch) | printed only | ps | 2.899 | - | - | transistors, extracted ring |
 | uncalibrated_slow (stretch) | printed only | ps | - | 3.39 | - | transistors, extracted ring |
 | uncalibrated_fast (stretch) | printed only | ps | - | - | 2.941 | transistors, extracted ring |
 | loop_delay | at least 1.5 | ns | 2.005 | 2.792 | 1.641 | transistors, extracted ring |
-| trim_low | at most 0.5 |  | 0.05025 | 0.1005 | 0.04695 | transistors, extracted ring |
-| trim_high | at least 1.5 |  | 1.628 | 1.554 | 1.631 | transistors, extracted ring |
+| trim_low | at most 0.5 |  | 0.04868 | 0.1067 | 0.04822 | transistors, extracted ring |
+| trim_high | at least 1.5 |  | 1.627 | 1.556 | 1.631 | transistors, extracted ring |
 | stability | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
 | startup | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
 | lsb | at least 3.68 and at most 4.32 | ps | 4 | 3.96 | 4 | transistors, extracted ring |
 | offset | at most 300 | ps | 192 | 273.3 | 156 | transistors, extracted ring |
-| conversion_time | at most 40 | ns | 16.3 | 22.1 | 13.71 | transistors, extracted ring |
+| conversion_time | at most 40 | ns | 18.21 | 23.7 | 15.83 | transistors, extracted ring |
 | no_overflow | at most 0 |  | 0 | 0 | 0 | transistors, extracted ring |
-| energy | at most 12 | pJ | 11.4 | - | - | transistors, extracted ring |
-| dnl | at most 0.8 | LSB | 0.5396 | 1.133 | 0.7913 | model, block runs of the extracted ring |
-| inl | at most 2.5 | LSB | 1.122 | 4.979 | 1.369 | model, block runs of the extracted ring |
-| dnl_stretch (stretch) | at most 0.5 | LSB | 0.5396 | 1.133 | 0.7913 | model, block runs of the extracted ring |
-| jitter (stretch) | at most 1 | LSB | 0.9903 | 0.9144 | 0.8592 | estimate, schematic |
-| model_agreement | at most 2 | LSB | 0.261 | - | - | model against transistors |
+| energy | at most 12 | pJ | 11.76 | - | - | transistors, extracted ring |
+| dnl | at most 0.8 | LSB | 0.5593 | 1.254 | 0.6969 | model, block runs of the extracted ring |
+| inl | at most 2.5 | LSB | 1.053 | 4.238 | 1.143 | model, block runs of the extracted ring |
+| dnl_stretch (stretch) | at most 0.5 | LSB | 0.5593 | 1.254 | 0.6969 | model, block runs of the extracted ring |
+| jitter (stretch) | at most 1 | LSB | 0.9903 | 0.9144 | 0.8586 | estimate, schematic |
+| model_agreement | at most 2 | LSB | 0.135 | - | - | model against transistors |
 | engine_bench | at most 0 |  | 0 | - | - | logic in Icarus |
 | engine_reset | at most 0 |  | 0 | - | - | logic in Icarus |
 | flow_route | at most 0 |  | 0 | - | - | routed logic |
 | slack_slow | at least 0 | ns | 0.2252 | - | - | routed logic |
 | slack_fast | at least 0 | ns | 0.109 | - | - | routed logic |
 | sampler_reset | at most 0 |  | 0 | 0 | 0 | transistors, schematic |
-| model_agreement_corners | at most 2 | LSB | - | 1 | 0.842 | model against transistors |
-| inl_converter | at most 2.5 | LSB | 0.526 | - | - | model with transistor conversions |
+| model_agreement_corners | at most 2 | LSB | - | 1 | 1.026 | model against transistors |
+| inl_converter | at most 2.5 | LSB | 0.521 | - | - | model with transistor conversions |
+| energy_engine_input | at most 12 | pJ | 11.76 | - | - | transistors, extracted ring |
 
 The stretch rows gate nothing. The open rows (inl and dnl at slow) are
 listed with their cause and the attempts at them in `signoff/pending` and
 in the datasheet's limitations.
 
-The local CI run of 5a3c074 (fresh clone, empty HOME, otherwise idle
-8-core machine) took 48 minutes (2903 s of wall time) and 291 core-minutes
+The local CI run of 4aa185d (fresh clone, empty HOME, otherwise idle
+8-core machine) took 64 minutes (3862 s of wall time) and 341 core-minutes
 (user time of the whole run), above the aims of 30 minutes and 180
-core-minutes. The benches of `signoff/digit.toml` took 34 minutes, its four
-planted faults 12 minutes and `signoff/ring.toml` under 2 minutes. The
-calibrate bench is the longest at about 22 minutes a corner, and the
+core-minutes. The benches of `signoff/digit.toml` took 37 minutes, its five
+planted faults 25 minutes and `signoff/ring.toml` under 2 minutes. The
+calibrate bench is the longest at 24 to 26 minutes a corner, and the
 linearity bench's entry runs, which its model needs, add four short runs to
 each of its nine samples.
 
@@ -142,7 +143,7 @@ it. Magic, netgen and KLayout draw and check the ring.
 | `start_n` | input | pulse to convert, active low |
 | `clr` | input | clears the ring, latches and counter while high |
 | `trim0`..`trim5` | input | trim code, `trim0` is the LSB |
-| `q0`..`q31` | output | sample latches, one a tap |
+| `q0`..`q31` | output | sample latches, one a tap, low while a pulse circulates |
 | `cnt0`..`cnt3` | output | lap count, `cnt0` is the LSB |
 | `half` | output | half-lap bit, toggled by q15 |
 | `ovf` | output | sticky counter overflow |
