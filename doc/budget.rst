@@ -123,14 +123,14 @@ latches, which set and clear once a lap, and of the counter. ``make
 sampler-energy`` reads every sampler and counter node's capacitance from the
 kit's models and sums capacitance times vdd times its upward travel through
 one conversion. At typical and trim 49, with the engine's input on every
-output (``DIGIT_TRIM=49 make sampler-energy``, development run on
-4aa185d), the sum was 4.98 pJ against the simulated 5.17 pJ: 3.95 pJ in
-the latches, 0.57 pJ in the counter and 0.46 pJ in the counter clock
-buffers and the settle timer, with every latch
-setting and clearing six or seven times. The latch states alone, 5.31 fF
-with their 3 fF reset wire and the inputs of the output gate, take about
-1.7 pJ, and the output gates with the timer and enable about 0.19 pJ. The
-sampler's 1.2 pJ line cannot be met without changing what cycles each lap;
+output (``DIGIT_TRIM=49 make sampler-energy``, development run on 4aa185d,
+drawn ring extracted, sampler and counter from their schematic), the sum
+was 4.98 pJ against the simulated 5.17 pJ: 3.95 pJ in the latches, 0.57 pJ
+in the counter and 0.46 pJ in the counter clock buffers and the settle
+timer, with every latch setting and clearing six or seven times. The latch
+states alone, 5.31 fF with their 3 fF reset wire and the inputs of the
+output gate, take about 1.7 pJ, and the output gates with the timer and
+enable about 0.19 pJ. The sampler's 1.2 pJ line cannot be met without changing what cycles each lap;
 the energy row is met as a whole.
 
 First revision and plan lines
@@ -205,7 +205,8 @@ First revision and plan lines
    * - latch and counter hold
      - at least 1 us at fast
      - 5 us with no output moved and at most 14 uV of drift (trim 32,
-       development run on 4aa185d)
+       development run on 4aa185d, drawn ring extracted, other blocks
+       from their schematic)
      - make hold CORNER=fast
    * - jitter estimate, 1 ns
      - at most 0.7 LSB rms

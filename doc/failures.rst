@@ -975,32 +975,38 @@ took 11.54 pJ unloaded and 12.25 pJ with the buffer on all 38 outputs
 converter decks now carry the kit's buffer on every output, on a supply of
 its own, and the row energy_engine_input holds that figure.
 
-A weak output driver in each latch, fed from qn with a pull-up starved
-from vbp, let a set of a lap's 400 ps lift the pin by only 0.13 V, but it
-gave 12.09 pJ (12.04 pJ with a 0.6 um starving device). Its gates on qn,
-its inner node and the bumps cost 0.43 pJ unloaded, nearly all that the
-load had cost, and the load on qn raised the narrowest pulse that a
-falling latch catches at slow from 84 to 89 ps, so the sampler bench
+The energies below are at typical and trim 48 from the converter deck with
+the drawn ring extracted and the other blocks from their schematic, and the
+narrowest caught pulses from the sampler bench on the schematic, all
+development runs. A weak output driver in each latch, fed from qn with a
+pull-up starved from vbp, let a set of a lap's 400 ps lift the pin by only
+0.13 V, but it gave 12.09 pJ (12.04 pJ with a 0.6 um starving device). Its
+gates on qn, its inner node and the bumps cost 0.43 pJ unloaded, nearly all
+that the load had cost, and the load on qn raised the narrowest pulse that
+a falling latch catches at slow from 84 to 89 ps, so the sampler bench
 missed three checks there. Each latch now drives its pin through a NAND
-with a common enable and an inverter, which take 0.45 fF from the latch
-state and move no node while enable is low. A settle timer raises enable
-once the lap and half-lap clocks have stopped. Its first version was
-discharged while a clock was high, and a ring block run at trim 16 read no
-set latch, because a pulse that died with latch 15 or 31 set left its
-clock high. The timer now takes only the clocks' rises, the sampler bench
-has a 216 ps pulse that dies at tap 0, and the planted fault
-settle_timer_level puts the level discharge back. The gate and timer gave
-11.95 pJ at trim 48. The counter stages' hold devices, whose gates switch
-with the count, are now 1 um long instead of 2 um, which took the loaded
-conversion to 11.88 pJ at trim 48 and to 11.759 pJ in the calibrate bench
-at trim 49 (development runs). The sampler bench at every corner and the
-hold bench at fast (5 us) pass, and the narrowest pulses caught at slow
-stay at 73.9 and 84.2 ps.
+with a common enable and an inverter, which load the latch state (5.31 fF
+in ``make sampler-energy`` on 4aa185d, against 4.86 fF on 936ef08) and move
+no node while enable is low. A settle timer raises enable once the lap and
+half-lap clocks have stopped. Its first version was discharged while a
+clock was high, and a ring block run at trim 16 read no set latch, because
+a pulse that died with latch 15 or 31 set left its clock high. The timer
+now takes only the clocks' rises, the sampler bench has a 216 ps pulse that
+dies at tap 0, and the planted fault settle_timer_level puts the level
+discharge back. The gate and timer gave 11.95 pJ. The counter stages' hold
+devices, whose gates switch with the count, are now 1 um long, not 2 um,
+which took the loaded conversion to 11.88 pJ and to 11.759 pJ in the
+calibrate bench at trim 49. The sampler bench at every corner and the hold
+bench at fast (5 us) pass, and the narrowest pulses caught at slow stay at
+73.9 and 84.2 ps, as the CI run of 4aa185d also reads (sampler bench,
+schematic).
 
-At slow the linearity bench then read dnl 0.90 to 1.25 and inl 2.33 to
-4.24 LSB, against 0.73 to 1.13 and 2.16 to 4.98 LSB before. The elements
-passed in each sample did not change, but the replica elements, which the
-deck places after the sampler, drew new mismatch. The former circuit with
-inert devices in place of the new ones, so that every draw is the same as
-in the new one, read dnl 0.85 to 1.22 and inl 2.27 to 4.33 LSB (development
-runs), so the circuit moves the worst dnl by 3% and the worst inl by -2%.
+At slow the linearity bench (model with block runs of the drawn ring) then
+read dnl 0.90 to 1.25 and inl 2.33 to 4.24 LSB in the CI run of 4aa185d,
+against 0.73 to 1.13 and 2.16 to 4.98 LSB in the CI run of 5a3c074. The
+elements passed in each sample did not change, but the replica elements,
+which the deck places after the sampler, drew new mismatch. The former
+circuit with inert devices in place of the new ones, so that every draw is
+the same as in the new one, read dnl 0.85 to 1.22 and inl 2.27 to 4.33 LSB
+(development runs), so the circuit moves the worst dnl by 3% and the worst
+inl by -2%.
